@@ -3,14 +3,28 @@ SHELL := bash
 
 BENCHES := iq dc loop psrr step startup reenable
 CORNER ?= tt
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the crossings sweep runs from its own target, outside CI
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard cells/*.spice) benches/fixture.spice benches/measure.tcl
 
-.PHONY: all table test signoff check clean
+.PHONY: all setup table test signoff check crossings clean
 
 all: table
 
-build/$(CORNER)/%/spec/table.md: benches/%.sp $(SOURCES) signoff/ldo.toml
+# Debian's tcl8.6 is installed where missing; the simulator, the layout tools and signoff
+# come with the machine image, so a missing one stops here by name
+setup:
+	@command -v tclsh > /dev/null || { \
+	    if [ "$$(id -u)" = 0 ] && command -v apt-get > /dev/null; then \
+	        apt-get update -qq && apt-get install -y -qq --no-install-recommends tcl8.6 > /dev/null; \
+	    else echo "make: tclsh is missing; install the Debian package tcl8.6" >&2; exit 1; fi; }
+	@for tool in ngspice signoff magic netgen klayout; do \
+	    command -v $$tool > /dev/null || { echo "make: $$tool is missing; it comes with the machine image" >&2; exit 1; }; done
+	@ngspice --version 2>&1 | grep -q "ngspice-45" || { echo "make: ngspice 45 is required" >&2; exit 1; }
+	@test -n "$${PDK_ROOT:-}" && test -d "$$PDK_ROOT/sky130A" || { echo "make: PDK_ROOT does not hold sky130A" >&2; exit 1; }
+
+# the benches run on the extracted core, so the layout is drawn first
+build/$(CORNER)/%/spec/table.md: benches/%.sp $(SOURCES) signoff/ldo.toml layout/ldo_core.tcl | setup layout
 	@mkdir -p build/$(CORNER)
 	signoff sim signoff/ldo.toml $* --corner $(CORNER) --out build/$(CORNER)/$* > build/$(CORNER)/$*.log
 
@@ -18,11 +32,11 @@ table: $(BENCHES:%=build/$(CORNER)/%/spec/table.md)
 	@head -n 2 $<
 	@for bench in $(BENCHES); do tail -n +3 build/$(CORNER)/$$bench/spec/table.md; done
 
-test:
+test: setup
 	tclsh tests/all.tcl
 
 # every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero
-signoff:
+signoff: setup layout
 	@mkdir -p build
 	@test -n "$(CONFIGS)"
 	@echo "open items (signoff/pending):"
@@ -30,6 +44,29 @@ signoff:
 	for config in $(CONFIGS); do signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; done
 
 check: test signoff
+
+.PHONY: layout plot
+
+# Magic writes the generated device cells beside the core, and exits 0 even when the
+# script fails, so the target checks that the core was written
+layout: setup
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/ldo_core.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/ldo_core.mag || { tail -n 5 build/layout/magic.log >&2; exit 1; }
+
+# plot of the core for the datasheet, from the GDS that signoff writes beside the extracted netlist
+plot: layout
+	signoff extract signoff/ldo_core.toml
+	$${PYTHON_EXE:-python3} doc/plot_layout.py build/extracted/ldo_core.gds doc/ldo_core.png
+
+# every locked and project row at the crossings of process, supply, temperature and passives
+crossings: setup layout signoff/crossings.toml
+	@mkdir -p build
+	signoff run signoff/crossings.toml | tee build/crossings.signoff.log
+
+signoff/crossings.toml: signoff/crossings.tcl
+	tclsh $< > $@
 
 clean:
 	rm -rf build

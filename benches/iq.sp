@@ -1,7 +1,6 @@
 * iq: quiescent current at no load
 
 .include fixture.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 
 vin vin 0 {vdd}

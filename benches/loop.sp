@@ -1,7 +1,6 @@
 * loop: loop gain broken at the pass gate
 
 .include fixture.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 iload=1m
 .param vprobe_ac=1 iprobe_ac=0
 

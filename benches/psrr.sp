@@ -1,7 +1,6 @@
 * psrr: supply rejection at a load
 
 .include fixture.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 iload=2m
 
 vin vin 0 dc {vdd} ac 1

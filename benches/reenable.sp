@@ -1,7 +1,6 @@
 * reenable: enable low for 2 us, then high again, at a load
 
 .include fixture.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 iload=2m
 
 vin vin 0 {vdd}

@@ -1,7 +1,6 @@
 * startup: enable with the supply up
 
 .include fixture.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 iload=10u
 
 vin vin 0 {vdd}

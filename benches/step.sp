@@ -1,7 +1,6 @@
 * step: load step from 10 uA to 2 mA in 1 us
 
 .include fixture.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 
 vin vin 0 {vdd}

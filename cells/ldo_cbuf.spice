@@ -7,8 +7,9 @@
 XMB VIN VOUT X VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * sink floor
-* 1/4 of the 1 uA bias diode, sets Ro near 130 kOhm at light load
-XMF X NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/2 of the 1 uA bias diode: with the extracted core, 0.25 uA (L = 4 um) left 42.3 deg at fs_hot,
+* 1.95 V and 50 uA; 0.5 uA gives 50 deg there, and 37 to 40 deg instead of 42 at no load
+XMF X NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load-tracking sink
 * TAP carries I_load/250 from the pass replica, mirrored 1:1 onto X
@@ -19,7 +20,4 @@ XMR2 X TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * holds X at VSS while disabled; left floating, X is kicked above VIN through Cc when node I is
 * pulled up, and the next enable at 2 mA falls into a relaxation oscillation
 XMS X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-cw_tap TAP VSS 20f
 .ends ldo_cbuf

@@ -11,10 +11,4 @@ XCC1 OUT X sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XCC2 OUT X sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XCC3 OUT X sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XCC4 OUT X sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-
-* wire loads
-cw_out OUT VSS 20f
-cw_x X VSS 10f
-cw_fb FB VSS 10f
-cw_vref VREF VSS 10f
 .ends ldo_core

@@ -24,11 +24,4 @@ XM5 dp d1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=3
 XM6 OUT d2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM7 dp dp VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM8 OUT dp VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-
-* wire loads
-* pair drains run across the common-centroid quad
-cw_tail TAIL VSS 10f
-cw_d1 d1 VSS 10f
-cw_d2 d2 VSS 10f
-cw_dp dp VSS 5f
 .ends ldo_ea

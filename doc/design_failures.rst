@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives the failing case as it was simulated on the schematic, its cause and the fix that is now in the cells.
+Each note gives the failing case, its cause and the fix that is now in the cells, and says whether it was simulated on the schematic or with the extracted core (Magic extraction of ldo_core, beside the schematic driver, pass device, divider and bias). Where a row stays unmet, the note lists the attempts that were run, each with its figures; the runs were `signoff sim signoff/ldo.toml BENCH` at the five locked corners, and their run folders were not kept.
 
 Input pair out of headroom at ss_cold
 -------------------------------------
@@ -42,3 +42,52 @@ Undershoot read from the edge midpoint
 --------------------------------------
 
 The first step measurement started the step where the load current passes the midpoint of its edge. At 10 uA the pass gate is slow to move, so the output reaches its minimum 0.2 us into the 1 us edge, before that midpoint, and the measurement read 46 mV where the dip was 220 mV. The step now starts where the load has risen 2% of its swing. The test case step_early_dip holds a dip inside the first fifth of the edge, which the midpoint rule reads as 49 mV instead of 200 mV.
+
+Output at no load, fs_hot
+-------------------------
+
+At fs, 85 C and 1.95 V with no load the output read 1.2467 V on the schematic (regulation_light, limit 1.23 V). The gate stopped at VIN less 0.19 V, where the pass device at 85 C carries more than the divider's 2 uA. The divider now draws 4 uA (twelve 52 um res_high_po segments), which the pass device reaches with the gate at VIN less 0.22 V: 1.2165 V with the extracted core. The same change lifted the no-load phase margin from 34 to 42 degrees on the schematic, for 2 uA more quiescent current (12.26 uA at tt).
+
+Ideal wire capacitors in the drawn core
+---------------------------------------
+
+ldo_core, ldo_ea and ldo_cbuf carried ideal capacitors as wire loads (cw_*). LVS compares the schematic with the drawn devices, and the drawing has no such devices, so they are gone from the three cells. Their wiring is now in the extracted netlist. The driver, pass device, divider and bias, which are not drawn, keep theirs.
+
+Phase margin on the extracted core
+----------------------------------
+
+With the extracted core, the landed buffer floor of 0.25 uA (XMF at L = 4 um) gave 42.3 degrees at fs_hot, 1.95 V and 50 uA, a miss of the locked row phase_margin that the schematic had met with 44.2 degrees before the divider change. These variants were each run with the loop bench at both supplies and at no load, 10 uA, 50 uA, 200 uA, 1 mA and 2 mA (figures: worst in the locked row, ss_cold at 1.95 V and 2 mA, worst at no load):
+
+1. Driver pull-up at 8 uA instead of 4 uA: 41.4 deg at fs_hot, 50 uA; 42.9 deg; 42.3 deg.
+2. Buffer tap at 1:125 instead of 1:250: 40.8 deg at ff_hot, 1.95 V, 10 uA; 43.7 deg; 39.4 deg.
+3. Buffer floor at 0.125 uA (L = 8 um) with the 1:125 tap: 37.3 deg at fs_hot, 10 uA; 43.6 deg; 34.0 deg.
+4. Buffer floor at 0.33 uA (L = 3 um): 45.6 deg at fs_hot, 50 uA; 43.2 deg; 39.5 deg.
+5. Buffer floor at 0.5 uA (L = 2 um): 46.2 deg at ff_hot, 1.95 V, 10 uA; 43.4 deg; 36.9 deg.
+6. Buffer floor at 0.5 uA with the 1:125 tap: 42.3 deg at ff_hot, 1.95 V, 10 uA; 43.9 deg; 35.5 deg.
+7. Buffer floor at 0.67 uA (L = 1.5 um) with the 1:125 tap: 42.4 deg at ff_hot, 1.95 V, 10 uA; 43.9 deg; 34.1 deg.
+
+Variant 5 is in the cells: it meets the locked row at the five corners. A larger floor raises the buffer's zero and pole together; it helps from 50 uA up and costs margin at no load, where the crossover sits lowest. Two project rows stay unmet: phase_margin_supply at ss_cold, 1.95 V and 2 mA, where no variant passed 43.9 degrees (the follower and buffer poles at full load do not move with the light-load knobs), and no_load_margin, 36.9 degrees at sf_cold, 1.95 V, against 42.1 degrees with the floor of 0.25 uA.
+
+Undershoot at 1.6 V
+-------------------
+
+The locked corners run fs_hot and ff_hot at 1.95 V, where the extracted core gives 245.1 mV and 241.7 mV (limit 250 mV). At 1.6 V the gate has further to fall and the output 254.7 mV (fs_hot) and 252.5 mV (ff_hot) with the floor of 0.5 uA. Step bench at both supplies, worst at 1.6 V:
+
+1. Buffer floor at 0.25 uA: 249.3 mV at fs_hot, but the locked phase margin falls to 42.3 degrees.
+2. Buffer tap at 1:125 with the floor of 0.5 uA: 240.6 mV at fs_hot, but 42.3 degrees at ff_hot, 1.95 V and 10 uA.
+3. Buffer tap at 1:125 with a floor of 0.67 uA: 244.1 mV at ff_hot, with 42.4 degrees at the same point.
+
+Each variant that holds the undershoot at 1.6 V misses the locked phase margin, so the row undershoot_supply stays unmet with its best figure in the cells, 254.7 mV.
+
+Supply rejection at sf_cold
+---------------------------
+
+At sf, -20 C, 1.6 V and 2 mA node I sits at 0.172 V (dc bench), where the NMOS output device of the amplifier (XM6, 16/4) leaves saturation and its output conductance rises to about 0.7 uS, so the amplifier's gain falls to about 44 dB. The fast PMOS pass device and follower set the gate at 0.587 V and the follower's level shift pushes node I below it. psrr_1k reads 34.6 dB and psrr_100k 18.9 dB with the extracted core (limits 40 dB and 20 dB); the core alone gives 44.9 dB of gain at ss_cold with node I held at 0.3 V (ldo_core.toml, row core_gain, limit 46 dB). These attempts were run on the schematic with the psrr, dc and loop benches:
+
+1. Pass device at 4800 um: node I 31 mV higher, but 1.34 V at fs_hot and no load, where the wider device leaks more than the divider current.
+2. The driver replica's source resistor doubled, to hold the follower current lower at 2 mA: node I only 12 mV higher.
+3. NMOS cascodes (nfet_01v8, 32/2) on the output mirror devices: psrr_1k 5 dB higher, psrr_100k 3 dB lower at every corner; lvt cascodes left no headroom; a cascode on XM6 alone gave erratic operating points.
+4. Pass device 3600 um at L = 0.2 um, follower pfet_01v8_lvt 600/0.35, tail replica 1:250, replica source resistor at L = 6.6 um, divider 4 uA: psrr 41.8 dB and 21.5 dB at sf_cold with the window held, but phase margins of 24 to 33 degrees. With the resistor at L = 10 um the regulator latched at fs_hot and 2 mA with VOUT at VIN. That operating point was not analysed further; the tail replica, whose current rises as the gate falls, is the suspected positive loop, and the review table lists it.
+5. Divider 4 uA with a follower of 400 um: psrr 39.1 dB and 19.2 dB, 1.2335 V at fs_hot and no load, phase margins of 41 to 43 degrees.
+
+Every attempt that lifts node I at sf_cold either widens the window at fs_hot beyond the no-load row or costs the phase margin, so psrr_1k, psrr_100k and core_gain stay unmet with the figures above.

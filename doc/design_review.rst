@@ -66,7 +66,7 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - The kit's generator draws cap_mim_m3_1 no larger than 30 um a side and cuts a larger size down without an error, so a 42 um Cc would be drawn at about 1.8 pF. The same limit holds for the 100 pF output capacitor.
      - high
      - Cc is four tiles of 21 um (3.58 pF), the same in the schematic and the layout to come. The output capacitor is not drawn, and its tiling is part of the drawn work.
-     - ldo_core_layout, listed in signoff/pending. LVS and the loop bench on the extracted core will show the drawn value.
+     - layout/ldo_core.tcl draws the four tiles beside node I; signoff run signoff/ldo_core.toml: drc (Magic and KLayout), lvs (netgen) and pex pass, so the drawn Cc matches the schematic's four 21 um devices.
    * - 12
      - In shutdown the buffer output X is kicked above VIN through Cc and left floating, so the next enable starts from another state than a start-up from rest.
      - medium
@@ -80,8 +80,8 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
    * - 14
      - The 46.1 deg at ff_hot and 10 uA leaves little room for the extracted core, where the bottom plate of Cc adds about 30 fF at X and wiring adds to the poles of the L = 4 um mirrors.
      - medium
-     - Not run yet. Shorter mirrors or a higher standing tail are the candidates if the extracted core misses.
-     - ldo_core_layout, listed in signoff/pending (phase_margin on the extracted core).
+     - The extracted core missed: 42.3 deg at fs_hot, 1.95 V and 50 uA. The buffer's floor went from 0.25 uA to 0.5 uA (design failure notes, Phase margin on the extracted core).
+     - loop bench with the extracted core, locked row phase_margin: worst 45.97 deg at ss_cold and 2 mA; 46.2 deg at ff_hot and 10 uA (signoff run signoff/ldo.toml).
    * - 15
      - At ff_hot with no load the PMOS output mirror leaves saturation (node I at 1.87 V with VIN at 1.95 V), which lowers the local gain and lifts VOUT by a few millivolts.
      - low
@@ -92,3 +92,43 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - low
      - No fix. Its effect is inside the psrr figure, which is met with 0.4 dB to spare at 100 kHz.
      - psrr bench at ss_cold, row psrr_100k (20.4 dB).
+   * - 17
+     - Review of the first circuits, finding 8. Supply rejection at sf, -20 C, 1.6 V, resistors and capacitors high, 2 mA: psrr_1k 34.5 dB, psrr_100k 19.2 dB on the schematic, with node I at 0.172 V on the slow NMOS output sink.
+     - high
+     - Not met. Five attempts (a wider pass device, a degenerated driver replica, NMOS cascodes, a resized window, a wider follower) each lifted node I or the gain only by giving away the no-load output at fs_hot or the phase margin; they are listed with their figures in the design failure notes (Supply rejection at sf_cold). psrr_1k, psrr_100k and core_gain stay in signoff/pending with their best figures.
+     - psrr bench at sf_cold and 2 mA, rows psrr_1k and psrr_100k: 34.6 dB and 18.9 dB with the extracted core (make check, signoff run signoff/ldo.toml). dc bench: node_i_v 0.172 V, gate_v 0.587 V there. ldo_core.toml, row core_gain: 44.9 dB at ss_cold.
+   * - 18
+     - Review of the first circuits, finding 9. Phase margin 44.2 deg at fs, 85 C, 1.95 V, capacitors low, 50 uA.
+     - high
+     - The divider went to 4 uA, and the buffer's sink floor to 0.5 uA (XMF at L = 2 um), after the extracted core read 42.3 deg there with the floor of 0.25 uA.
+     - loop bench, locked row phase_margin at the five corners with the extracted core: worst 45.97 deg at ss_cold and 2 mA; 49.95 deg at fs_hot and 50 uA (signoff run signoff/ldo.toml).
+   * - 19
+     - Review of the first circuits, finding 10. Output 1.2467 V at fs_hot with no load, the gate stopping at VIN less 0.19 V.
+     - high
+     - The divider draws 4 uA, so the pass device leaks less than the divider current with the gate at VIN less 0.22 V. No standing load was added.
+     - dc bench, project row regulation_light at no load and 10 uA, every corner: worst 1.2165 V at fs_hot with the extracted core.
+   * - 20
+     - Review of the first circuits, finding 11. Phase margin at the other supply (44.1 deg at ss, -20 C, 1.95 V, 2 mA) and at no load (33.7 to 37 deg).
+     - high
+     - Rows added; the margins are not met. The light-load knobs (buffer floor, buffer tap, driver pull-up) move the no-load margin and the low-load margins against each other and leave the 2 mA margin at 1.95 V between 42.9 and 43.9 deg; seven variants are listed in the design failure notes (Phase margin on the extracted core). Both rows stay in signoff/pending.
+     - loop bench, project rows phase_margin_supply (43.4 deg at ss_cold, 1.95 V, 2 mA) and no_load_margin (36.9 deg at sf_cold, 1.95 V), extracted core. The schematic gives 44.4 and 37.0 deg (signoff sim signoff/ldo.toml loop --schematic).
+   * - 21
+     - Review of the first circuits, finding 12. Undershoot 246.8 mV at ss, 85 C, 1.6 V, capacitors low, with 3 mV to spare before extraction.
+     - medium
+     - Row added; not met at 1.6 V with the extracted core. Every variant that holds it misses the locked phase margin (design failure notes, Undershoot at 1.6 V). The locked row, at 1.95 V for fs_hot and ff_hot, is met.
+     - step bench, locked row undershoot (245.1 mV at fs_hot) and project row undershoot_supply (254.7 mV at fs_hot, 1.6 V), extracted core; the crossings run holds ss at 85 C with capacitors low.
+   * - 22
+     - Review of the first circuits, finding 13. psrr_100k at 10 uA is 7.4 to 10 dB, since the adaptive tail leaves gm1 at its standing value there.
+     - medium
+     - None required by a row. The datasheet is to plot PSRR against frequency at 10 uA, 200 uA and 2 mA; the datasheet is not written yet.
+     - psrr bench at 10 uA: not run for this table yet; the datasheet's plot will name its run.
+   * - 23
+     - Review of the first circuits, finding 14. The follower's well sits on node I, forward-biased by 0.37 V at ss_cold and 2 mA.
+     - low
+     - Kept on node I; its junction current is printed and held. The kit's model gives the junction only; the vertical PNP under it is not modelled, so the figure is a lower bound.
+     - dc bench, well_a, follower_a and well_pct at every corner, both supplies, no load and 2 mA; project row follower_well (at most 1%): worst 0.0002% (fs_hot, no load, reverse bias), 8.9 pA against 35 uA at sf_cold and 2 mA.
+   * - 24
+     - A stronger tail replica (attempt 4 for finding 8, replica source resistor at L = 10 um) latched the regulator at fs_hot and 2 mA with VOUT at VIN.
+     - medium
+     - Not in the cells: the landed driver replica's source resistor is L = 2.5 um (2.6 kOhm) and the tail replica is 1:333. The latch was not analysed further; the suspected loop is the tail replica, whose current rises as the gate falls.
+     - step and dc benches at fs_hot with the landed cells (no latch: 1.2025 V at 2 mA, 1.95 V). No row searches for a second operating point.

@@ -1,6 +1,6 @@
 # natron-ldo
 
-natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 10 uA at no load.
+natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 12.3 uA at no load (tt).
 
 The error amplifier and the pass device form a two-stage Miller loop. The compensation capacitor Cc is driven by an NMOS follower that senses VOUT, so Cc carries the feedback current but no feedforward current. This removes the right-half-plane zero at gm/Cc and leaves a left-half-plane zero at 1/(Ro Cc) (Lecture X: RHP Zero, section Actual Implementation of Buffer-Based Zero Cancellation). A PMOS follower drives the wide pass gate, so the Miller node stays small.
 
@@ -20,32 +20,52 @@ The error amplifier and the pass device form a two-stage Miller loop. The compen
  EN, IBIAS ──► ldo_bias (bias mirrors, enable, shutdown pull-ups)
 ```
 
-ldo_ea, ldo_cbuf and Cc make up ldo_core, the block that will be drawn. The pass device carries three replica taps. They give the follower, the buffer's sink and the amplifier's tail a share of the load current, so each of them is biased for the load it sees.
+ldo_ea, ldo_cbuf and Cc make up ldo_core, the drawn block (layout/ldo_core.tcl, plotted in doc/ldo_core.png). The pass device carries three replica taps. They give the follower, the buffer's sink and the amplifier's tail a share of the load current, so each of them is biased for the load it sees.
 
 ## Results
 
-Figures from the whole sign-off run of this revision (`make check`, which runs `signoff run signoff/ldo.toml`) on the schematic, at tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, resistors and capacitors low). No figure comes from an extracted layout or from the model yet.
+Figures from the whole sign-off run of this revision (`make check`, which runs `signoff run signoff/ldo.toml`), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. No figure comes from the model, which is not built yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Quiescent current, no load | at most 30 uA (goal 15 uA) | 10.0 uA | tt | schematic |
-| Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 46.1 deg | ff_hot, 10 uA | schematic |
-| Output at 1.6 V and 2 mA | at least 1.15 V | 1.198 V | ss_cold | schematic |
-| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 232.8 mV | ff_hot | schematic |
-| Settling, 10 us after the step to the end | at most 12 mV | below 0.001 mV | every corner | schematic |
-| PSRR at 1 kHz, 2 mA | at least 40 dB | 43.8 dB | ss_cold | schematic |
-| PSRR at 100 kHz, 2 mA | at least 20 dB | 20.4 dB | ss_cold | schematic |
-| Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.193 to 1.208 V | tt | schematic |
-| Start-up to within 2% | at most 20 us | 7.4 us | ss_cold, 10 uA | schematic |
-| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2036 V | tt | schematic |
-| Output at 1 mA | 1.17 to 1.23 V | 1.1986 to 1.2027 V | every corner | schematic |
-| Output at no load and 10 uA | 1.17 to 1.23 V | 1.2154 V | ff_hot, no load | schematic |
-| Overshoot after EN low for 2 us and high again | at most 60 mV | 26.4 mV | ff_hot, 10 uA | schematic |
-| Output 33 to 38 us after that restart | 1.17 to 1.23 V | 1.1983 to 1.2066 V | every corner | schematic |
+| Quiescent current, no load | at most 30 uA (goal 15 uA) | 12.26 uA | tt | extracted core |
+| Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 45.97 deg | ss_cold, 2 mA | extracted core |
+| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1972 V | sf_cold | extracted core |
+| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 245.1 mV | fs_hot | extracted core |
+| Settling, 10 us after the step to the end | at most 12 mV | below 0.001 mV | every corner | extracted core |
+| PSRR at 1 kHz, 2 mA | at least 40 dB | **34.6 dB, unmet** | sf_cold | extracted core |
+| PSRR at 100 kHz, 2 mA | at least 20 dB | **18.9 dB, unmet** | sf_cold | extracted core |
+| Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.1963 to 1.2070 V | tt | extracted core |
+| Start-up to within 2% | at most 20 us | 8.46 us | sf_cold, 10 uA | extracted core |
+| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2007 to 1.2036 V | tt | extracted core |
+| Output at 1 mA | 1.17 to 1.23 V | 1.1978 to 1.2030 V | every corner | extracted core |
 | Model undershoot against the transistors | at most 20% | not measured | | the model is not built yet |
-| Core area | reported | not measured | | the core is not drawn yet |
+| Core area (stretch, no limit) | reported | 6938.2 um2 | bounding box of ldo_core | drawn layout |
+| Output at no load and 10 uA | 1.17 to 1.23 V | 1.2009 to 1.2165 V | fs_hot, no load | extracted core |
+| Overshoot after EN low for 2 us and high again | at most 60 mV | 36.6 mV | ff_hot, 10 uA | extracted core |
+| Output 33 to 38 us after that restart | 1.17 to 1.23 V | 1.1972 to 1.2074 V | every corner | extracted core |
+| Phase margin at 1.6 V and 1.95 V, 10 uA to 2 mA | at least 45 deg | **43.4 deg, unmet** | ss_cold, 1.95 V, 2 mA | extracted core |
+| Phase margin at no load, both supplies | at least 45 deg | **36.9 deg, unmet** | sf_cold, 1.95 V | extracted core |
+| Undershoot at 1.6 V and 1.95 V | at most 250 mV | **254.7 mV, unmet** | fs_hot, 1.6 V | extracted core |
+| Follower well current against follower current | at most 1% | 0.0002% | fs_hot, no load | extracted core |
+| Output peak-to-peak over the dc bench's last 10 us | at most 2 mV | below 0.001 mV | every corner | extracted core |
+| Amplifier gain, FB to node I, node I at 0.3 V (ldo_core.toml) | at least 46 dB | **44.9 dB, unmet** | ss_cold | extracted core |
 
-The last three rows are the project's own (signoff/ldo.toml). The phase margin misses its 60 degree goal at every corner (46.1 to 59.9 deg), and at no load, outside the specified range, it is 37 deg at tt. Phase margin and undershoot must be judged on the extracted core, which is not drawn yet, so both are schematic figures for now. The crossings outside CI (other pairings of process, supply, temperature and passives) have not been run. Every item still open is listed in signoff/pending, which CI prints with the verdict.
+The rows from "Model undershoot" up are the specification's; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The phase margin misses its 60 degree goal at every corner. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
+
+Phase margin and undershoot, schematic against extracted core, worst over the five corners:
+
+| Row | Schematic | Extracted core |
+|---|---|---|
+| Phase margin, 10 uA to 2 mA (locked) | 46.9 deg, ff_hot, 10 uA | 45.97 deg, ss_cold, 2 mA |
+| Phase margin at 1.6 V and 1.95 V | 44.4 deg, ss_cold, 1.95 V, 2 mA | 43.4 deg, ss_cold, 1.95 V, 2 mA |
+| Phase margin at no load | 37.0 deg, sf_cold, 1.95 V | 36.9 deg, sf_cold, 1.95 V |
+| Undershoot (locked) | 233.4 mV, fs_hot | 245.1 mV, fs_hot |
+| Undershoot at 1.6 V and 1.95 V | 243.2 mV, ff_hot, 1.6 V | 254.7 mV, fs_hot, 1.6 V |
+
+The schematic column comes from `signoff sim signoff/ldo.toml loop --schematic` and `signoff sim signoff/ldo.toml step --schematic` at the five corners, with the same cells; the extracted column from the whole sign-off run above.
+
+The drawn core passes Magic and KLayout DRC, netgen LVS and extraction (`signoff run signoff/ldo_core.toml`), and the planted layout fault mirror_drains_swapped is caught by LVS.
 
 ## Ports
 
@@ -62,27 +82,35 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 
 ## Use
 
-`make` simulates every bench at tt and prints the results table. `make CORNER=ss_cold` does the same at another corner of signoff/ldo.limits.toml.
+`make` draws the core and simulates every bench at tt, then prints the results table. `make CORNER=ss_cold` does the same at another corner of signoff/ldo.limits.toml. On a fresh machine both `make` and `make check` first run `make setup`, which installs Tcl from Debian's packages when run as root, and otherwise stops with a message naming the missing package or tool.
 
-`make check` is the test command that CI runs. It runs the measurement tests (`tclsh tests/all.tcl`) and then `signoff run` on every configuration in signoff/, and it fails on SIGNOFF FAIL or SIGNOFF ERROR. The last line of a sign-off run gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make check` is the test command that CI runs. It runs the measurement tests (`tclsh tests/all.tcl`), draws the core, and then runs `signoff run` on signoff/ldo.toml and signoff/ldo_core.toml, and it fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff is the project's sign-off command, and the tool that the project needs for it. The last line of a sign-off run gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints.
+
+`make layout` runs layout/ldo_core.tcl in Magic's batch mode and writes the core and its generated devices to build/layout/. `make plot` extracts the core with signoff, which writes build/extracted/ldo_core.gds, and draws doc/ldo_core.png from it.
+
+`make crossings` runs every row at 24 crossings of process, supply, temperature and passives outside CI (signoff/crossings.toml, typed out by signoff/crossings.tcl). Its last run is recorded in doc/crossings.rst.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, with the reason for each size beside the device |
-| benches/ | The ngspice decks (iq, dc, loop, psrr, step, startup, reenable), their fixture of real sources and loads, and measure.tcl |
-| signoff/ | ldo.toml, the copy of the locked limits, and the pending list |
-| tests/ | Tests of measure.tcl, with their inputs in tests/cases/ |
-| doc/ | The design review table and the design failure notes |
+| benches/ | The ngspice decks (iq, dc, loop, psrr, step, startup, reenable, and core_gain for the core alone), their fixture of real sources and loads, and measure.tcl |
+| layout/ | ldo_core.tcl, the Magic script that draws the core from the kit's device generators |
+| signoff/ | ldo.toml, ldo_core.toml, crossings.toml with its generator, the copy of the locked limits, and the pending list |
+| tests/ | Tests of measure.tcl, with their inputs in tests/cases/; planted faults in tests/faults/ |
+| doc/ | The design review table, the design failure notes, the crossings record, and the plot of the layout with its generator |
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | The sign-off command, which runs the benches at every corner and judges each row |
+| signoff | The sign-off command, which runs the benches at every corner and judges each row, and checks the drawn core (DRC, LVS, extraction) |
 | ngspice 45 | Every simulation, with the SKY130 models under $PDK_ROOT/sky130A |
-| Tcl 8.6 with tcltest | measure.tcl and its tests |
-| GNU make | The two commands |
+| Magic | Draws the core (make layout), DRC and extraction, through signoff |
+| netgen, KLayout | LVS and the second DRC, through signoff |
+| Python with the klayout module | doc/plot_layout.py, for make plot only |
+| Tcl 8.6 with tcltest | measure.tcl, its tests and the crossings generator |
+| GNU make | The commands above |
 
-.ci/run installs make and Tcl from Debian's packages and checks that ngspice 45, signoff and the PDK are present before it runs `make check`.
+.ci/run installs make and Tcl from Debian's packages and checks that ngspice 45, signoff, Magic, netgen, KLayout and the PDK are present before it runs `make check`.
