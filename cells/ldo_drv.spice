@@ -3,8 +3,9 @@
 .subckt ldo_drv VIN VSS PB IN G
 
 * standing pull-up
-* 4 uA keeps the follower pole above 5 MHz at light load
-XMU G PB VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 6 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
+* too slowly for the load step at 1.6 V (254.7 mV at fs_hot); 8 uA cost phase margin at fs_hot, 50 uA
+XMU G PB VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * follower
 * lvt, its own well tied to the gate: the well forward-biases at ss, -20 C and 2 mA and

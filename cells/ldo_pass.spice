@@ -9,11 +9,12 @@ XMP VOUT G VIN VIN sky130_fd_pr__pfet_01v8 w=2400 l=0.18 nf=160 ad=348 as=350.2 
 
 * replica taps
 * 1:25 for the driver's adaptive current, drain on G
-* lower ratios leave the follower pole on the crossover from 10 uA to 200 uA; the 2.6 kOhm
-* source resistor holds the follower current near 40 uA at 2 mA, which would otherwise lift
-* its level shift and pin node I at ss, -20 C and 1.6 V
+* lower ratios leave the follower pole on the crossover from 10 uA to 200 uA; the source
+* resistor caps the follower current at 2 mA, which would otherwise lift its level shift and
+* pin node I at ss, -20 C and 1.6 V; l = 1.25 um (half of the first 2.5 um) lets more through,
+* which lifts the follower pole and the phase margin at ss, -20 C, 1.95 V and 2 mA by 5 deg
 XMRD TAPD G sd VIN sky130_fd_pr__pfet_01v8 w=96 l=0.18 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XRD VIN sd VSS sky130_fd_pr__res_high_po w=0.69 l=2.5
+XRD VIN sd VSS sky130_fd_pr__res_high_po w=0.69 l=1.25
 * 1:250 for the buffer's load-tracking sink
 XMRB TAPB G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
 * 1:333 into the amplifier's tail

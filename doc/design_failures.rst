@@ -46,7 +46,7 @@ The first step measurement started the step where the load current passes the mi
 Output at no load, fs_hot
 -------------------------
 
-At fs, 85 C and 1.95 V with no load the output read 1.2467 V on the schematic (regulation_light, limit 1.23 V). The gate stopped at VIN less 0.19 V, where the pass device at 85 C carries more than the divider's 2 uA. The divider now draws 4 uA (twelve 52 um res_high_po segments), which the pass device reaches with the gate at VIN less 0.22 V: 1.2165 V with the extracted core. The same change lifted the no-load phase margin from 34 to 42 degrees on the schematic, for 2 uA more quiescent current (12.26 uA at tt).
+At fs, 85 C and 1.95 V with no load the output read 1.2467 V on the schematic (regulation_light, limit 1.23 V). The gate stopped at VIN less 0.19 V, where the pass device at 85 C carries more than the divider's 2 uA. The divider now draws 4 uA (twelve 52 um res_high_po segments), which the pass device reaches with the gate at VIN less 0.22 V: 1.2165 V with the extracted core. The same change lifted the no-load phase margin from 34 to 42 degrees on the schematic, for 2 uA more quiescent current (12.26 uA at tt, before the driver pull-up went from 4 uA to 6 uA).
 
 Ideal wire capacitors in the drawn core
 ---------------------------------------
@@ -66,7 +66,17 @@ With the extracted core, the landed buffer floor of 0.25 uA (XMF at L = 4 um) ga
 6. Buffer floor at 0.5 uA with the 1:125 tap: 42.3 deg at ff_hot, 1.95 V, 10 uA; 43.9 deg; 35.5 deg.
 7. Buffer floor at 0.67 uA (L = 1.5 um) with the 1:125 tap: 42.4 deg at ff_hot, 1.95 V, 10 uA; 43.9 deg; 34.1 deg.
 
-Variant 5 is in the cells: it meets the locked row at the five corners. A larger floor raises the buffer's zero and pole together; it helps from 50 uA up and costs margin at no load, where the crossover sits lowest. Two project rows stay unmet: phase_margin_supply at ss_cold, 1.95 V and 2 mA, where no variant passed 43.9 degrees (the follower and buffer poles at full load do not move with the light-load knobs), and no_load_margin, 36.9 degrees at sf_cold, 1.95 V, against 42.1 degrees with the floor of 0.25 uA.
+Variant 5 stayed: it meets the locked row at the five corners. A larger floor raises the buffer's zero and pole together; it helps from 50 uA up and costs margin at no load, where the crossover sits lowest. None of these knobs moved phase_margin_supply at ss_cold, 1.95 V and 2 mA past 43.9 degrees, because the follower and buffer poles at full load do not move with the light-load knobs.
+
+The full-load pole is the driver's follower, whose current at 2 mA is set by the source resistor of the driver replica (ldo_pass, XRD). These variants change it and the driver's standing pull-up (ldo_drv, XMU), each run at the points that had failed or stood closest (loop bench at ss_cold 1.95 V 2 mA, fs_hot 1.95 V 50 uA, ff_hot 1.95 V 10 uA, sf_cold 1.95 V no load; step bench at fs_hot 1.6 V; psrr bench at sf_cold):
+
+8. Resistor L = 1.25 um, pull-up 8 uA: 48.7 deg at ss_cold 2 mA; 49.3, 46.8 and 37.2 deg; 236.3 mV; psrr_1k 32.2 dB; 15.3 uA quiescent at tt, above the 15 uA goal.
+9. Resistor L = 1.25 um, pull-up 4 uA: 49.0 deg; 50.2, 46.3 and 37.0 deg; 256.6 mV, a miss of undershoot_supply.
+10. Resistor L = 1.25 um, pull-up 6 uA: 48.8 deg; 49.6, 46.6 and 37.1 deg; 244.7 mV; psrr_1k 32.5 dB; 13.8 uA.
+11. Resistor L = 1.6 um, pull-up 6 uA: 47.0 deg; 49.6, 46.6 and 37.1 deg; 244.1 mV; psrr_1k 33.1 dB.
+12. Resistor L = 1.6 um, pull-up 8 uA: 46.9 deg; 49.3, 46.8 and 37.2 deg; 243.3 mV; psrr_1k 32.8 dB.
+
+Variant 10 is in the cells. The whole sign-off run of ldo.toml with it meets phase_margin_supply (worst 46.6 deg at ff_hot, 1.95 V, 10 uA) and undershoot_supply (worst 244.7 mV at fs_hot, 1.6 V) at the five corners, and keeps the quiescent current under its goal. It costs 2.1 dB of psrr_1k at sf_cold, a row that was already unmet (next section). no_load_margin stays unmet, 37.1 degrees at sf_cold, 1.95 V, against 42.1 degrees with the buffer floor of 0.25 uA, which misses the locked row; no variant of the twelve moved it past 42.3 degrees while holding the locked row.
 
 Undershoot at 1.6 V
 -------------------
@@ -77,7 +87,7 @@ The locked corners run fs_hot and ff_hot at 1.95 V, where the extracted core giv
 2. Buffer tap at 1:125 with the floor of 0.5 uA: 240.6 mV at fs_hot, but 42.3 degrees at ff_hot, 1.95 V and 10 uA.
 3. Buffer tap at 1:125 with a floor of 0.67 uA: 244.1 mV at ff_hot, with 42.4 degrees at the same point.
 
-Each variant that holds the undershoot at 1.6 V misses the locked phase margin, so the row undershoot_supply stays unmet with its best figure in the cells, 254.7 mV.
+Each of these three variants that holds the undershoot at 1.6 V misses the locked phase margin. The driver's pull-up raised from 4 uA to 6 uA, with the shorter replica source resistor (Phase margin on the extracted core, variant 10), lets the gate follow the step faster without that cost: 244.7 mV at fs_hot, 1.6 V, and the row undershoot_supply is met.
 
 Supply rejection at sf_cold
 ---------------------------

@@ -1,6 +1,6 @@
 # natron-ldo
 
-natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 12.3 uA at no load (tt).
+natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 13.8 uA at no load (tt).
 
 The error amplifier and the pass device form a two-stage Miller loop. The compensation capacitor Cc is driven by an NMOS follower that senses VOUT, so Cc carries the feedback current but no feedforward current. This removes the right-half-plane zero at gm/Cc and leaves a left-half-plane zero at 1/(Ro Cc) (Lecture X: RHP Zero, section Actual Implementation of Buffer-Based Zero Cancellation). A PMOS follower drives the wide pass gate, so the Miller node stays small.
 
@@ -28,26 +28,26 @@ Figures from the whole sign-off run of this revision (`make check`, which runs `
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Quiescent current, no load | at most 30 uA (goal 15 uA) | 12.26 uA | tt | extracted core |
-| Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 45.97 deg | ss_cold, 2 mA | extracted core |
-| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1972 V | sf_cold | extracted core |
-| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 245.1 mV | fs_hot | extracted core |
+| Quiescent current, no load | at most 30 uA (goal 15 uA) | 13.79 uA | tt | extracted core |
+| Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 46.59 deg | ff_hot, 10 uA | extracted core |
+| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1969 V | sf_cold | extracted core |
+| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 234.3 mV | fs_hot | extracted core |
 | Settling, 10 us after the step to the end | at most 12 mV | below 0.001 mV | every corner | extracted core |
-| PSRR at 1 kHz, 2 mA | at least 40 dB | **34.6 dB, unmet** | sf_cold | extracted core |
-| PSRR at 100 kHz, 2 mA | at least 20 dB | **18.9 dB, unmet** | sf_cold | extracted core |
-| Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.1963 to 1.2070 V | tt | extracted core |
-| Start-up to within 2% | at most 20 us | 8.46 us | sf_cold, 10 uA | extracted core |
-| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2007 to 1.2036 V | tt | extracted core |
-| Output at 1 mA | 1.17 to 1.23 V | 1.1978 to 1.2030 V | every corner | extracted core |
+| PSRR at 1 kHz, 2 mA | at least 40 dB | **32.5 dB, unmet** | sf_cold | extracted core |
+| PSRR at 100 kHz, 2 mA | at least 20 dB | **18.7 dB, unmet** | sf_cold | extracted core |
+| Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.1962 to 1.2069 V | tt | extracted core |
+| Start-up to within 2% | at most 20 us | 8.51 us | sf_cold, 10 uA | extracted core |
+| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2006 to 1.2035 V | tt | extracted core |
+| Output at 1 mA | 1.17 to 1.23 V | 1.1977 to 1.2029 V | every corner | extracted core |
 | Model undershoot against the transistors | at most 20% | not measured | | the model is not built yet |
 | Core area (stretch, no limit) | reported | 6938.2 um2 | bounding box of ldo_core | drawn layout |
-| Output at no load and 10 uA | 1.17 to 1.23 V | 1.2009 to 1.2165 V | fs_hot, no load | extracted core |
-| Overshoot after EN low for 2 us and high again | at most 60 mV | 36.6 mV | ff_hot, 10 uA | extracted core |
-| Output 33 to 38 us after that restart | 1.17 to 1.23 V | 1.1972 to 1.2074 V | every corner | extracted core |
-| Phase margin at 1.6 V and 1.95 V, 10 uA to 2 mA | at least 45 deg | **43.4 deg, unmet** | ss_cold, 1.95 V, 2 mA | extracted core |
-| Phase margin at no load, both supplies | at least 45 deg | **36.9 deg, unmet** | sf_cold, 1.95 V | extracted core |
-| Undershoot at 1.6 V and 1.95 V | at most 250 mV | **254.7 mV, unmet** | fs_hot, 1.6 V | extracted core |
-| Follower well current against follower current | at most 1% | 0.0002% | fs_hot, no load | extracted core |
+| Output at no load and 10 uA | 1.17 to 1.23 V | 1.2008 to 1.2123 V | fs_hot, no load | extracted core |
+| Overshoot after EN low for 2 us and high again | at most 60 mV | 35.1 mV | ff_hot, 10 uA | extracted core |
+| Output 33 to 38 us after that restart | 1.17 to 1.23 V | 1.1969 to 1.2070 V | every corner | extracted core |
+| Phase margin at 1.6 V and 1.95 V, 10 uA to 2 mA | at least 45 deg | 46.59 deg | ff_hot, 1.95 V, 10 uA | extracted core |
+| Phase margin at no load, both supplies | at least 45 deg | **37.1 deg, unmet** | sf_cold, 1.95 V | extracted core |
+| Undershoot at 1.6 V and 1.95 V | at most 250 mV | 244.7 mV | fs_hot, 1.6 V | extracted core |
+| Follower well current against follower current | at most 1% | 0.0001% | fs_hot, 1.95 V, no load | extracted core |
 | Output peak-to-peak over the dc bench's last 10 us | at most 2 mV | below 0.001 mV | every corner | extracted core |
 | Amplifier gain, FB to node I, node I at 0.3 V (ldo_core.toml) | at least 46 dB | **44.9 dB, unmet** | ss_cold | extracted core |
 
@@ -57,11 +57,11 @@ Phase margin and undershoot, schematic against extracted core, worst over the fi
 
 | Row | Schematic | Extracted core |
 |---|---|---|
-| Phase margin, 10 uA to 2 mA (locked) | 46.9 deg, ff_hot, 10 uA | 45.97 deg, ss_cold, 2 mA |
-| Phase margin at 1.6 V and 1.95 V | 44.4 deg, ss_cold, 1.95 V, 2 mA | 43.4 deg, ss_cold, 1.95 V, 2 mA |
-| Phase margin at no load | 37.0 deg, sf_cold, 1.95 V | 36.9 deg, sf_cold, 1.95 V |
-| Undershoot (locked) | 233.4 mV, fs_hot | 245.1 mV, fs_hot |
-| Undershoot at 1.6 V and 1.95 V | 243.2 mV, ff_hot, 1.6 V | 254.7 mV, fs_hot, 1.6 V |
+| Phase margin, 10 uA to 2 mA (locked) | 47.3 deg, ff_hot, 10 uA | 46.6 deg, ff_hot, 10 uA |
+| Phase margin at 1.6 V and 1.95 V | 47.3 deg, ff_hot, 1.95 V, 10 uA | 46.6 deg, ff_hot, 1.95 V, 10 uA |
+| Phase margin at no load | 37.2 deg, sf_cold, 1.95 V | 37.1 deg, sf_cold, 1.95 V |
+| Undershoot (locked) | 223.5 mV, fs_hot | 234.3 mV, fs_hot |
+| Undershoot at 1.6 V and 1.95 V | 234.5 mV, ff_hot, 1.6 V | 244.7 mV, fs_hot, 1.6 V |
 
 The schematic column comes from `signoff sim signoff/ldo.toml loop --schematic` and `signoff sim signoff/ldo.toml step --schematic` at the five corners, with the same cells; the extracted column from the whole sign-off run above.
 
