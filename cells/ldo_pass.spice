@@ -11,14 +11,15 @@ XMP VOUT G VIN VIN sky130_fd_pr__pfet_01v8 w=2400 l=0.18 nf=160 ad=348 as=350.2 
 * 1:25 for the driver's adaptive current, drain on G
 * lower ratios leave the follower pole on the crossover from 10 uA to 200 uA; the source
 * resistor caps the follower current at 2 mA, which would otherwise lift its level shift and
-* pin node I at ss, -20 C and 1.6 V; l = 1.25 um (half of the first 2.5 um) lets more through,
-* which lifts the follower pole and the phase margin at ss, -20 C, 1.95 V and 2 mA by 5 deg
+* pin node I at ss, -20 C and 1.6 V; l = 1.0 um lets enough through for the follower pole to
+* hold the phase margin at ss, -20 C, 1.95 V and 2 mA with the stronger tail tap below
 XMRD TAPD G sd VIN sky130_fd_pr__pfet_01v8 w=96 l=0.18 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XRD VIN sd VSS sky130_fd_pr__res_high_po w=0.69 l=1.25
+XRD VIN sd VSS sky130_fd_pr__res_high_po w=0.69 l=1.0
 * 1:250 for the buffer's load-tracking sink
 XMRB TAPB G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
-* 1:333 into the amplifier's tail
-XMRA TAPA G VIN VIN sky130_fd_pr__pfet_01v8 w=7.2 l=0.18 ad=2.09 as=2.09 pd=15.18 ps=15.18
+* 1:250 into the amplifier's tail: gm1 at 2 mA sets the loop gain at 100 kHz, and 1:333 left
+* psrr_100k at 19.2 dB at sf, -20 C; 1:200 costs 5 deg of phase margin at ss, -20 C, 2 mA
+XMRA TAPA G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
 
 * output capacitor, 100 pF
 * four schematic blocks; the kit's generator draws at most 30 um a side, so a layout tiles them

@@ -76,7 +76,7 @@ The full-load pole is the driver's follower, whose current at 2 mA is set by the
 11. Resistor L = 1.6 um, pull-up 6 uA: 47.0 deg; 49.6, 46.6 and 37.1 deg; 244.1 mV; psrr_1k 33.1 dB.
 12. Resistor L = 1.6 um, pull-up 8 uA: 46.9 deg; 49.3, 46.8 and 37.2 deg; 243.3 mV; psrr_1k 32.8 dB.
 
-Variant 10 is in the cells. The whole sign-off run of ldo.toml with it meets phase_margin_supply (worst 46.6 deg at ff_hot, 1.95 V, 10 uA) and undershoot_supply (worst 244.7 mV at fs_hot, 1.6 V) at the five corners, and keeps the quiescent current under its goal. It costs 2.1 dB of psrr_1k at sf_cold, a row that was already unmet (next section). no_load_margin stays unmet, 37.1 degrees at sf_cold, 1.95 V, against 42.1 degrees with the buffer floor of 0.25 uA, which misses the locked row; no variant of the twelve moved it past 42.3 degrees while holding the locked row.
+Variant 10 went into the cells. The whole sign-off run of ldo.toml with it met phase_margin_supply (worst 46.6 deg at ff_hot, 1.95 V, 10 uA) and undershoot_supply (worst 244.7 mV at fs_hot, 1.6 V) at the five corners, with the quiescent current under its goal, but cost 2.1 dB of psrr_1k at sf_cold. The supply rejection work (next section, attempts 8 and 9) then moved the driver again: follower 400 um, pull-up 7 uA, replica source resistor L = 1.0 um, tail tap 1:250. The whole sign-off run with those cells gives 46.2 deg at ff_hot, 1.95 V, 10 uA for both phase margin rows and 245.7 mV for undershoot_supply at fs_hot, 1.6 V. no_load_margin stays unmet, 36.8 degrees at sf_cold, 1.95 V, against 42.1 degrees with the buffer floor of 0.25 uA, which misses the locked row; no variant moved it past 42.3 degrees while holding the locked row.
 
 Undershoot at 1.6 V
 -------------------
@@ -87,7 +87,18 @@ The locked corners run fs_hot and ff_hot at 1.95 V, where the extracted core giv
 2. Buffer tap at 1:125 with the floor of 0.5 uA: 240.6 mV at fs_hot, but 42.3 degrees at ff_hot, 1.95 V and 10 uA.
 3. Buffer tap at 1:125 with a floor of 0.67 uA: 244.1 mV at ff_hot, with 42.4 degrees at the same point.
 
-Each of these three variants that holds the undershoot at 1.6 V misses the locked phase margin. The driver's pull-up raised from 4 uA to 6 uA, with the shorter replica source resistor (Phase margin on the extracted core, variant 10), lets the gate follow the step faster without that cost: 244.7 mV at fs_hot, 1.6 V, and the row undershoot_supply is met.
+Each of these three variants that holds the undershoot at 1.6 V misses the locked phase margin. The driver's pull-up raised from 4 uA to 6 uA, with the shorter replica source resistor (Phase margin on the extracted core, variant 10), lets the gate follow the step faster without that cost: 244.7 mV at fs_hot, 1.6 V, and the row undershoot_supply is met. The 400 um follower and the stronger tail tap of the supply rejection work brought it back to 249.9 mV with the 6 uA pull-up (extracted core); at 7 uA it reads 245.7 mV.
+
+Undershoot at the crossings
+---------------------------
+
+The crossings run (make crossings, extracted core) reads 254.8 mV at x_ss_hot_lo_rhigh_clow (ss, 85 C, 1.6 V, resistors high, capacitors low) and 251.6 mV at x_sf_hot_lo (sf, 85 C, 1.6 V, passives low), against 250 mV. The schematic gives 236.6 mV and 241.8 mV at the same points, so the drawn core adds about 15 mV. The fast path of the step runs from VOUT through the buffer and Cc to node I and through the follower to the gate; the capacitance at node I divides what Cc carries, and low capacitors weaken Cc with it. Attempts, each with the step bench at both crossings and 1.6 V on the schematic, and the loop, psrr, dc and iq benches at the points listed under Supply rejection at sf_cold:
+
+1. Driver pull-up at 8 uA instead of 7 uA: 232.6 mV and 238.3 mV, 4 mV less, far short of the 15 mV that the drawn core adds; 15.3 uA of quiescent current at tt, past the 15 uA goal. Not run on the extracted core.
+2. Output capacitance at 110 pF and 120 pF (MIM tiles of 117 and 122 um): 237.2 and 242.4 mV, and 236.1 and 243.2 mV, no gain, with the phase margin at ff_hot, 10 uA down to 45.8 and 44.9 deg. The drop is set by how fast the gate moves, not by the output charge, and the specification sets 100 pF.
+3. The follower at 200 um with a 6 uA pull-up, the cells before the supply rejection work: 251.5 mV at x_sf_hot_lo on the extracted core (the earlier run of make crossings), still a miss, with psrr_100k at 18.7 dB at sf_cold.
+
+undershoot and undershoot_supply stay unmet at these two crossings with 254.8 mV, in signoff/pending under crossings:spec.
 
 Supply rejection at sf_cold
 ---------------------------
@@ -100,4 +111,11 @@ At sf, -20 C, 1.6 V and 2 mA node I sits at 0.172 V (dc bench), where the NMOS o
 4. Pass device 3600 um at L = 0.2 um, follower pfet_01v8_lvt 600/0.35, tail replica 1:250, replica source resistor at L = 6.6 um, divider 4 uA: psrr 41.8 dB and 21.5 dB at sf_cold with the window held, but phase margins of 24 to 33 degrees. With the resistor at L = 10 um the regulator latched at fs_hot and 2 mA with VOUT at VIN. That operating point was not analysed further; the tail replica, whose current rises as the gate falls, is the suspected positive loop, and the review table lists it.
 5. Divider 4 uA with a follower of 400 um: psrr 39.1 dB and 19.2 dB, 1.2335 V at fs_hot and no load, phase margins of 41 to 43 degrees.
 
-Every attempt that lifts node I at sf_cold either widens the window at fs_hot beyond the no-load row or costs the phase margin, so psrr_1k, psrr_100k and core_gain stay unmet with the figures above.
+With the driver of the phase margin work (pull-up 6 uA, replica source resistor L = 1.25 um) the extracted core gave 32.5 dB and 18.7 dB at sf_cold, and psrr_100k also read 19.98 dB at ss_cold. Later attempts, each run on the schematic with the psrr bench at sf_cold and ss_cold, the loop bench at the four points named under Phase margin on the extracted core, the step bench at fs_hot and 1.6 V, the dc bench at fs_hot and sf_cold and the iq bench at tt:
+
+6. NMOS mirror loads and output mirrors (XM3 to XM6) at 32/4 instead of 16/4: psrr_1k 34.6 dB, but 43.9 deg at ff_hot, 1.95 V, 10 uA and 247.2 mV at fs_hot, 1.6 V.
+7. A MIM capacitor from VIN to node I, 0.5 pF or 1 pF, so that the gate follows the supply: no gain in either row (32.3 dB and 18.9 dB), and 42.9 or 40.1 deg at ff_hot, 10 uA, with 348 or 511 mV of undershoot.
+8. The follower (pfet_01v8_lvt, L = 0.35 um) widened from 200 um, which lowers its level shift at 45 uA: 400 um, 37.6 dB with 1.222 V at fs_hot and no load; 500 um, 38.9 dB with 1.228 V; 600 um, 39.9 dB with 1.2345 V, a miss of regulation_light; 800 um, 41.3 dB with 1.248 V, 45.1 deg at ss_cold, 1.95 V, 2 mA and 257 mV of undershoot; 600 um with an 8 uA pull-up, 39.8 dB with 1.225 V and 15.3 uA quiescent current, past its goal; 800 um at L = 0.5 um, 29.0 dB. A wider follower leaks more at fs, 85 C with node I above its gate, so the gate stops lower and the output rises at no load. psrr_100k did not move (19.1 to 19.2 dB).
+9. With the 400 um follower, the tail tap at 1:250, 1:286 and 1:200 instead of 1:333: psrr_100k 20.8, 20.0 and 22.1 dB at sf_cold, with 45.5, 46.8 and 41.9 deg at ss_cold, 1.95 V, 2 mA; with 1:250 and the replica source resistor at L = 1.0 um, 46.9 deg there.
+
+The cells hold attempt 9 with 1:250 and L = 1.0 um, and a 7 uA pull-up: the whole sign-off run of ldo.toml with the extracted core meets psrr_100k (20.4 dB at sf_cold) and reads 36.5 dB for psrr_1k there. psrr_1k stays unmet: every attempt that lifts node I further at sf_cold either raises the no-load output at fs_hot beyond its row or costs the phase margin. core_gain, the core alone, is unchanged by these cells.

@@ -1,6 +1,6 @@
 # natron-ldo
 
-natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 13.8 uA at no load (tt).
+natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 14.6 uA at no load (tt).
 
 The error amplifier and the pass device form a two-stage Miller loop. The compensation capacitor Cc is driven by an NMOS follower that senses VOUT, so Cc carries the feedback current but no feedforward current. This removes the right-half-plane zero at gm/Cc and leaves a left-half-plane zero at 1/(Ro Cc) (Lecture X: RHP Zero, section Actual Implementation of Buffer-Based Zero Cancellation). A PMOS follower drives the wide pass gate, so the Miller node stays small.
 
@@ -28,26 +28,26 @@ Figures from the whole sign-off run of this revision (`make check`, which runs `
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Quiescent current, no load | at most 30 uA (goal 15 uA) | 13.79 uA | tt | extracted core |
-| Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 46.59 deg | ff_hot, 10 uA | extracted core |
-| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1969 V | sf_cold | extracted core |
-| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 234.3 mV | fs_hot | extracted core |
+| Quiescent current, no load | at most 30 uA (goal 15 uA) | 14.57 uA | tt | extracted core |
+| Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 46.16 deg | ff_hot, 10 uA | extracted core |
+| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1977 V | sf_cold | extracted core |
+| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 238.4 mV | fs_hot | extracted core |
 | Settling, 10 us after the step to the end | at most 12 mV | below 0.001 mV | every corner | extracted core |
-| PSRR at 1 kHz, 2 mA | at least 40 dB | **32.5 dB, unmet** | sf_cold | extracted core |
-| PSRR at 100 kHz, 2 mA | at least 20 dB | **18.7 dB, unmet** | sf_cold | extracted core |
-| Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.1962 to 1.2069 V | tt | extracted core |
-| Start-up to within 2% | at most 20 us | 8.51 us | sf_cold, 10 uA | extracted core |
-| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2006 to 1.2035 V | tt | extracted core |
-| Output at 1 mA | 1.17 to 1.23 V | 1.1977 to 1.2029 V | every corner | extracted core |
+| PSRR at 1 kHz, 2 mA | at least 40 dB | **36.5 dB, unmet** | sf_cold | extracted core |
+| PSRR at 100 kHz, 2 mA | at least 20 dB | 20.4 dB | sf_cold | extracted core |
+| Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.1965 to 1.2072 V | tt | extracted core |
+| Start-up to within 2% | at most 20 us | 8.44 us | sf_cold, 10 uA | extracted core |
+| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2009 to 1.2037 V | tt | extracted core |
+| Output at 1 mA | 1.17 to 1.23 V | 1.1982 to 1.2032 V | every corner | extracted core |
 | Model undershoot against the transistors | at most 20% | not measured | | the model is not built yet |
 | Core area (stretch, no limit) | reported | 6938.2 um2 | bounding box of ldo_core | drawn layout |
-| Output at no load and 10 uA | 1.17 to 1.23 V | 1.2008 to 1.2123 V | fs_hot, no load | extracted core |
-| Overshoot after EN low for 2 us and high again | at most 60 mV | 35.1 mV | ff_hot, 10 uA | extracted core |
-| Output 33 to 38 us after that restart | 1.17 to 1.23 V | 1.1969 to 1.2070 V | every corner | extracted core |
-| Phase margin at 1.6 V and 1.95 V, 10 uA to 2 mA | at least 45 deg | 46.59 deg | ff_hot, 1.95 V, 10 uA | extracted core |
-| Phase margin at no load, both supplies | at least 45 deg | **37.1 deg, unmet** | sf_cold, 1.95 V | extracted core |
-| Undershoot at 1.6 V and 1.95 V | at most 250 mV | 244.7 mV | fs_hot, 1.6 V | extracted core |
-| Follower well current against follower current | at most 1% | 0.0001% | fs_hot, 1.95 V, no load | extracted core |
+| Output at no load and 10 uA | 1.17 to 1.23 V | 1.2010 to 1.2192 V | fs_hot, no load | extracted core |
+| Overshoot after EN low for 2 us and high again | at most 60 mV | 35.9 mV | ff_hot, 10 uA | extracted core |
+| Output 33 to 38 us after that restart | 1.17 to 1.23 V | 1.1977 to 1.2078 V | every corner | extracted core |
+| Phase margin at 1.6 V and 1.95 V, 10 uA to 2 mA | at least 45 deg | 46.16 deg | ff_hot, 1.95 V, 10 uA | extracted core |
+| Phase margin at no load, both supplies | at least 45 deg | **36.8 deg, unmet** | sf_cold, 1.95 V | extracted core |
+| Undershoot at 1.6 V and 1.95 V | at most 250 mV | 245.7 mV | fs_hot, 1.6 V | extracted core |
+| Follower well current against follower current | at most 1% | 0.0002% | fs_hot, 1.95 V, no load | extracted core |
 | Output peak-to-peak over the dc bench's last 10 us | at most 2 mV | below 0.001 mV | every corner | extracted core |
 | Amplifier gain, FB to node I, node I at 0.3 V (ldo_core.toml) | at least 46 dB | **44.9 dB, unmet** | ss_cold | extracted core |
 
@@ -57,13 +57,15 @@ Phase margin and undershoot, schematic against extracted core, worst over the fi
 
 | Row | Schematic | Extracted core |
 |---|---|---|
-| Phase margin, 10 uA to 2 mA (locked) | 47.3 deg, ff_hot, 10 uA | 46.6 deg, ff_hot, 10 uA |
-| Phase margin at 1.6 V and 1.95 V | 47.3 deg, ff_hot, 1.95 V, 10 uA | 46.6 deg, ff_hot, 1.95 V, 10 uA |
-| Phase margin at no load | 37.2 deg, sf_cold, 1.95 V | 37.1 deg, sf_cold, 1.95 V |
-| Undershoot (locked) | 223.5 mV, fs_hot | 234.3 mV, fs_hot |
-| Undershoot at 1.6 V and 1.95 V | 234.5 mV, ff_hot, 1.6 V | 244.7 mV, fs_hot, 1.6 V |
+| Phase margin, 10 uA to 2 mA (locked) | 46.9 deg, ff_hot, 10 uA | 46.2 deg, ff_hot, 10 uA |
+| Phase margin at 1.6 V and 1.95 V | 46.9 deg, ff_hot, 1.95 V, 10 uA | 46.2 deg, ff_hot, 1.95 V, 10 uA |
+| Phase margin at no load | 36.9 deg, sf_cold, 1.95 V | 36.8 deg, sf_cold, 1.95 V |
+| Undershoot (locked) | 221.1 mV, fs_hot | 238.4 mV, fs_hot |
+| Undershoot at 1.6 V and 1.95 V | 231.4 mV, ff_hot, 1.6 V | 245.7 mV, fs_hot, 1.6 V |
 
 The schematic column comes from `signoff sim signoff/ldo.toml loop --schematic` and `signoff sim signoff/ldo.toml step --schematic` at the five corners, with the same cells; the extracted column from the whole sign-off run above.
+
+At the 24 crossing corners (`make crossings`, recorded in doc/crossings.rst, extracted core) the undershoot reaches 254.8 mV at ss, 85 C, 1.6 V with capacitors low and resistors high, and the no-load phase margin 35.9 deg there; both are unmet and pending. Every other row holds at the crossings except psrr_1k, which misses only at the locked corner sf_cold.
 
 The drawn core passes Magic and KLayout DRC, netgen LVS and extraction (`signoff run signoff/ldo_core.toml`), and the planted layout fault mirror_drains_swapped is caught by LVS.
 
