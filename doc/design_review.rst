@@ -95,28 +95,28 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
    * - 17
      - Review of the first circuits, finding 8. Supply rejection at sf, -20 C, 1.6 V, resistors and capacitors high, 2 mA: psrr_1k 34.5 dB, psrr_100k 19.2 dB on the schematic, with node I at 0.172 V on the slow NMOS output sink.
      - high
-     - Not met. Five attempts (a wider pass device, a degenerated driver replica, NMOS cascodes, a resized window, a wider follower) each lifted node I or the gain only by giving away the no-load output at fs_hot or the phase margin; they are listed with their figures in the design failure notes (Supply rejection at sf_cold). psrr_1k, psrr_100k and core_gain stay in signoff/pending with their best figures.
-     - psrr bench at sf_cold and 2 mA, rows psrr_1k and psrr_100k: 32.5 dB and 18.7 dB with the extracted core and the 6 uA driver pull-up (signoff run signoff/ldo.toml); 34.6 dB and 18.9 dB with the earlier 4 uA pull-up. dc bench: node_i_v 0.172 V, gate_v 0.587 V there. ldo_core.toml, row core_gain: 44.9 dB at ss_cold.
+     - psrr_100k met: the tail tap went from 1:333 to 1:250, which lifts gm1 at 2 mA, with the replica source resistor at L = 1.0 um to hold the phase margin. psrr_1k not met: the follower went from 200 um to 400 um, which lifts node I by about 30 mV at sf_cold and psrr_1k by 4 dB; wider followers raise the no-load output at fs_hot past 1.23 V. Nine attempts are listed with their figures in the design failure notes (Supply rejection at sf_cold). psrr_1k and core_gain stay in signoff/pending with their best figures.
+     - psrr bench at sf_cold and 2 mA, rows psrr_1k and psrr_100k: 36.5 dB and 20.4 dB with the extracted core (signoff run signoff/ldo.toml); every crossing meets both (make crossings). dc bench: node_i_v 0.188 V, gate_v 0.587 V there. ldo_core.toml, row core_gain: 44.9 dB at ss_cold.
    * - 18
      - Review of the first circuits, finding 9. Phase margin 44.2 deg at fs, 85 C, 1.95 V, capacitors low, 50 uA.
      - high
      - The divider went to 4 uA, and the buffer's sink floor to 0.5 uA (XMF at L = 2 um), after the extracted core read 42.3 deg there with the floor of 0.25 uA.
-     - loop bench, locked row phase_margin at the five corners with the extracted core: worst 46.59 deg at ff_hot and 10 uA (signoff run signoff/ldo.toml); 49.6 deg at fs_hot and 50 uA (signoff sim, loop bench at that point).
+     - loop bench, locked row phase_margin at the five corners with the extracted core: worst 46.16 deg at ff_hot and 10 uA; 47.4 deg at fs_hot, 1.95 V and 50 uA (signoff run signoff/ldo.toml).
    * - 19
      - Review of the first circuits, finding 10. Output 1.2467 V at fs_hot with no load, the gate stopping at VIN less 0.19 V.
      - high
      - The divider draws 4 uA, so the pass device leaks less than the divider current with the gate at VIN less 0.22 V. No standing load was added.
-     - dc bench, project row regulation_light at no load and 10 uA, every corner: worst 1.2123 V at fs_hot with the extracted core.
+     - dc bench, project row regulation_light at no load and 10 uA, every corner: worst 1.2192 V at fs_hot with the extracted core; 1.2116 V at the worst crossing.
    * - 20
      - Review of the first circuits, finding 11. Phase margin at the other supply (44.1 deg at ss, -20 C, 1.95 V, 2 mA) and at no load (33.7 to 37 deg).
      - high
-     - Rows added. The 2 mA margin at 1.95 V is set by the driver's follower pole: the driver replica's source resistor went from L = 2.5 um to 1.25 um, which lets the follower carry more current at full load, and the driver pull-up from 4 uA to 6 uA; phase_margin_supply is met. The no-load margin is not: the light-load knobs (buffer floor, buffer tap, driver pull-up) move it and the low-load margins against each other; twelve variants are listed in the design failure notes (Phase margin on the extracted core), and no_load_margin stays in signoff/pending.
-     - loop bench, project rows phase_margin_supply (46.6 deg at ff_hot, 1.95 V, 10 uA; 48.8 deg at ss_cold, 1.95 V, 2 mA) and no_load_margin (37.1 deg at sf_cold, 1.95 V), extracted core. The schematic gives 47.3 and 37.2 deg (signoff sim signoff/ldo.toml loop --schematic).
+     - Rows added. The 2 mA margin at 1.95 V is set by the driver's follower pole: the driver replica's source resistor went from L = 2.5 um to 1.0 um, which lets the follower carry more current at full load, and the driver pull-up from 4 uA to 7 uA; phase_margin_supply is met. The no-load margin is not: the light-load knobs (buffer floor, buffer tap, driver pull-up) move it and the low-load margins against each other; twelve variants are listed in the design failure notes (Phase margin on the extracted core), and no_load_margin stays in signoff/pending.
+     - loop bench, project rows phase_margin_supply (46.2 deg at ff_hot, 1.95 V, 10 uA; 46.5 deg at ss_cold, 1.95 V, 2 mA) and no_load_margin (36.8 deg at sf_cold, 1.95 V), extracted core. The schematic gives 46.9 and 36.9 deg (signoff sim signoff/ldo.toml loop --schematic). At the crossings: 45.2 deg and 35.9 deg (make crossings).
    * - 21
      - Review of the first circuits, finding 12. Undershoot 246.8 mV at ss, 85 C, 1.6 V, capacitors low, with 3 mV to spare before extraction.
      - medium
-     - Row added. The three buffer variants that held it missed the locked phase margin (design failure notes, Undershoot at 1.6 V); the driver pull-up at 6 uA with the shorter replica source resistor meets both.
-     - step bench, locked row undershoot (234.3 mV at fs_hot) and project row undershoot_supply (244.7 mV at fs_hot, 1.6 V), extracted core; the crossings run holds ss at 85 C with capacitors low.
+     - Row added. The three buffer variants that held it missed the locked phase margin (design failure notes, Undershoot at 1.6 V); the driver pull-up at 7 uA with the shorter replica source resistor meets both at the five corners. At two crossings, ss and sf at 85 C and 1.6 V, it reads 254.8 and 251.6 mV; three attempts are in the design failure notes (Undershoot at the crossings), and the row is pending there.
+     - step bench, locked row undershoot (238.4 mV at fs_hot) and project row undershoot_supply (245.7 mV at fs_hot, 1.6 V), extracted core; make crossings, 254.8 mV at x_ss_hot_lo_rhigh_clow.
    * - 22
      - Review of the first circuits, finding 13. psrr_100k at 10 uA is 7.4 to 10 dB, since the adaptive tail leaves gm1 at its standing value there.
      - medium
@@ -126,9 +126,9 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - Review of the first circuits, finding 14. The follower's well sits on node I, forward-biased by 0.37 V at ss_cold and 2 mA.
      - low
      - Kept on node I; its junction current is printed and held. The kit's model gives the junction only; the vertical PNP under it is not modelled, so the figure is a lower bound.
-     - dc bench, well_a, follower_a and well_pct at every corner, both supplies, no load and 2 mA; project row follower_well (at most 1%): worst 0.0001% (fs_hot, 1.95 V, no load, reverse bias), 8.9 pA against 35 uA at sf_cold and 2 mA.
+     - dc bench, well_a, follower_a and well_pct at every corner, both supplies, no load and 2 mA; project row follower_well (at most 1%): worst 0.0002% (fs_hot, 1.95 V, no load, reverse bias), 6.7 pA against 49 uA at sf_cold and 2 mA.
    * - 24
      - A stronger tail replica (attempt 4 for finding 8, replica source resistor at L = 10 um) latched the regulator at fs_hot and 2 mA with VOUT at VIN.
      - medium
-     - Not in the cells: the driver replica's source resistor is L = 1.25 um and the tail replica is 1:333. The latch was not analysed further; the suspected loop is the tail replica, whose current rises as the gate falls.
-     - dc and reenable benches at fs_hot with the cells in this revision (no latch: 1.2023 V at fs_hot, 2 mA and 1.6 V, row dropout; 1.2025 V 33 to 38 us after a restart at 2 mA, row restart_regulation). No row searches for a second operating point.
+     - The attempt 4 cells are not kept: the driver replica's source resistor is L = 1.0 um. The tail replica is now 1:250 (from 1:333), not the 1:250 of attempt 4 together with its other changes. The latch was not analysed further; the suspected loop is the tail replica, whose current rises as the gate falls.
+     - dc and reenable benches at fs_hot with the cells in this revision (no latch: 1.2027 V at fs_hot, 2 mA and 1.6 V, row dropout; 1.2027 V 33 to 38 us after a restart at 2 mA, row restart_regulation; the same rows hold at the 24 crossings). No row searches for a second operating point.
