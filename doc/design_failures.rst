@@ -46,7 +46,7 @@ The first step measurement started the step where the load current passes the mi
 Output at no load, fs_hot
 -------------------------
 
-At fs, 85 C and 1.95 V with no load the output read 1.2467 V on the schematic (regulation_light, limit 1.23 V). The gate stopped at VIN less 0.19 V, where the pass device at 85 C carries more than the divider's 2 uA. The divider now draws 4 uA (twelve 52 um res_high_po segments), which the pass device reaches with the gate at VIN less 0.22 V: 1.2165 V with the extracted core. The same change lifted the no-load phase margin from 34 to 42 degrees on the schematic, for 2 uA more quiescent current (12.26 uA at tt, before the driver pull-up was raised from 4 uA to 7 uA).
+At fs, 85 C and 1.95 V with no load the output read 1.2467 V on the schematic (regulation_light, limit 1.23 V). The gate stopped at VIN less 0.19 V, where the pass device at 85 C carries more than the divider's 2 uA. The divider now draws 4 uA (twelve 52 um res_high_po segments), which the pass device reaches with the gate at VIN less 0.22 V: 1.2165 V with the extracted core then, and 1.2192 V with the wider follower of this revision. The same change lifted the no-load phase margin from 34 to 42 degrees on the schematic, for 2 uA more quiescent current (12.26 uA at tt, before the driver pull-up was raised from 4 uA to 7 uA).
 
 Ideal wire capacitors in the drawn core
 ---------------------------------------
