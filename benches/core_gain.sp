@@ -11,8 +11,8 @@ xmnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ipb pb 0 dc 1u
 xmpb pb pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* replica currents of the pass device at 2 mA: 1/333 into the tail, 1/250 into the buffer's mirror
-itapa vin tapa dc 6u
+* replica currents of the pass device at 2 mA (ldo_pass): 1/250 into the tail, 1/250 into the buffer's mirror
+itapa vin tapa dc 8u
 itapb vin tapb dc 8u
 
 * reference behind its source resistance, output held, driver gate as the load on node I

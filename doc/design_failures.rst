@@ -103,7 +103,7 @@ undershoot and undershoot_supply stay unmet at these two crossings with 254.8 mV
 Supply rejection at sf_cold
 ---------------------------
 
-At sf, -20 C, 1.6 V and 2 mA node I sits at 0.172 V (dc bench), where the NMOS output device of the amplifier (XM6, 16/4) leaves saturation and its output conductance rises to about 0.7 uS, so the amplifier's gain falls to about 44 dB. The fast PMOS pass device and follower set the gate at 0.587 V and the follower's level shift pushes node I below it. psrr_1k reads 34.6 dB and psrr_100k 18.9 dB with the extracted core (limits 40 dB and 20 dB); the core alone gives 44.9 dB of gain at ss_cold with node I held at 0.3 V (ldo_core.toml, row core_gain, limit 46 dB). These attempts were run on the schematic with the psrr, dc and loop benches:
+At sf, -20 C, 1.6 V and 2 mA node I sits at 0.172 V (dc bench), where the NMOS output device of the amplifier (XM6, 16/4) leaves saturation and its output conductance rises to about 0.7 uS, so the amplifier's gain falls to about 44 dB. The fast PMOS pass device and follower set the gate at 0.587 V and the follower's level shift pushes node I below it. psrr_1k reads 34.6 dB and psrr_100k 18.9 dB with the extracted core (limits 40 dB and 20 dB); the core alone gave 44.9 dB of gain at ss_cold with node I held at 0.3 V and the 1:333 tail tap (ldo_core.toml, row core_gain, limit 46 dB). These attempts were run on the schematic with the psrr, dc and loop benches:
 
 1. Pass device at 4800 um: node I 31 mV higher, but 1.34 V at fs_hot and no load, where the wider device leaks more than the divider current.
 2. The driver replica's source resistor doubled, to hold the follower current lower at 2 mA: node I only 12 mV higher.
@@ -118,4 +118,4 @@ With the driver of the phase margin work (pull-up 6 uA, replica source resistor 
 8. The follower (pfet_01v8_lvt, L = 0.35 um) widened from 200 um, which lowers its level shift at 45 uA: 400 um, 37.6 dB with 1.222 V at fs_hot and no load; 500 um, 38.9 dB with 1.228 V; 600 um, 39.9 dB with 1.2345 V, a miss of regulation_light; 800 um, 41.3 dB with 1.248 V, 45.1 deg at ss_cold, 1.95 V, 2 mA and 257 mV of undershoot; 600 um with an 8 uA pull-up, 39.8 dB with 1.225 V and 15.3 uA quiescent current, past its goal; 800 um at L = 0.5 um, 29.0 dB. A wider follower leaks more at fs, 85 C with node I above its gate, so the gate stops lower and the output rises at no load. psrr_100k did not move (19.1 to 19.2 dB).
 9. With the 400 um follower, the tail tap at 1:250, 1:286 and 1:200 instead of 1:333: psrr_100k 20.8, 20.0 and 22.1 dB at sf_cold, with 45.5, 46.8 and 41.9 deg at ss_cold, 1.95 V, 2 mA; with 1:250 and the replica source resistor at L = 1.0 um, 46.9 deg there.
 
-The cells hold attempt 9 with 1:250 and L = 1.0 um, and a 7 uA pull-up: the whole sign-off run of ldo.toml with the extracted core meets psrr_100k (20.4 dB at sf_cold) and reads 36.5 dB for psrr_1k there. psrr_1k stays unmet: every attempt that lifts node I further at sf_cold either raises the no-load output at fs_hot beyond its row or costs the phase margin. core_gain, the core alone, is unchanged by these cells.
+The cells hold attempt 9 with 1:250 and L = 1.0 um, and a 7 uA pull-up: the whole sign-off run of ldo.toml with the extracted core meets psrr_100k (20.4 dB at sf_cold) and reads 36.5 dB for psrr_1k there. psrr_1k stays unmet: every attempt that lifts node I further at sf_cold either raises the no-load output at fs_hot beyond its row or costs the phase margin. core_gain, the core alone with the 1:250 tail tap's 8 uA at 2 mA, reads 44.7 dB at fs_hot (signoff run signoff/ldo_core.toml).

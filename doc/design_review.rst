@@ -96,7 +96,7 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - Review of the first circuits, finding 8. Supply rejection at sf, -20 C, 1.6 V, resistors and capacitors high, 2 mA: psrr_1k 34.5 dB, psrr_100k 19.2 dB on the schematic, with node I at 0.172 V on the slow NMOS output sink.
      - high
      - psrr_100k met: the tail tap went from 1:333 to 1:250, which lifts gm1 at 2 mA, with the replica source resistor at L = 1.0 um to hold the phase margin. psrr_1k not met: the follower went from 200 um to 400 um, which lifts node I by about 30 mV at sf_cold and psrr_1k by 4 dB; wider followers raise the no-load output at fs_hot past 1.23 V. Nine attempts are listed with their figures in the design failure notes (Supply rejection at sf_cold). psrr_1k and core_gain stay in signoff/pending with their best figures.
-     - psrr bench at sf_cold and 2 mA, rows psrr_1k and psrr_100k: 36.5 dB and 20.4 dB with the extracted core (signoff run signoff/ldo.toml); every crossing meets both (make crossings). dc bench: node_i_v 0.188 V, gate_v 0.587 V there. ldo_core.toml, row core_gain: 44.9 dB at ss_cold.
+     - psrr bench at sf_cold and 2 mA, rows psrr_1k and psrr_100k: 36.5 dB and 20.4 dB with the extracted core (signoff run signoff/ldo.toml); every crossing meets both (make crossings). dc bench: node_i_v 0.188 V, gate_v 0.587 V there. ldo_core.toml, row core_gain: 44.7 dB at fs_hot.
    * - 18
      - Review of the first circuits, finding 9. Phase margin 44.2 deg at fs, 85 C, 1.95 V, capacitors low, 50 uA.
      - high

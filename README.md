@@ -49,7 +49,7 @@ Figures from the whole sign-off run of this revision (`make check`, which runs `
 | Undershoot at 1.6 V and 1.95 V | at most 250 mV | 245.7 mV | fs_hot, 1.6 V | extracted core |
 | Follower well current against follower current | at most 1% | 0.0002% | fs_hot, 1.95 V, no load | extracted core |
 | Output peak-to-peak over the dc bench's last 10 us | at most 2 mV | below 0.001 mV | every corner | extracted core |
-| Amplifier gain, FB to node I, node I at 0.3 V (ldo_core.toml) | at least 46 dB | **44.9 dB, unmet** | ss_cold | extracted core |
+| Amplifier gain, FB to node I, node I at 0.3 V (ldo_core.toml) | at least 46 dB | **44.7 dB, unmet** | fs_hot | extracted core |
 
 The rows from "Model undershoot" up are the specification's; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The phase margin misses its 60 degree goal at every corner. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
 
