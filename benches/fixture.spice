@@ -1,4 +1,4 @@
-* the regulator's cells and the bench's real sources
+* the regulator's cells and the benches' sources
 
 .include ../cells/ldo_ea.spice
 .include ../cells/ldo_cbuf.spice
@@ -9,32 +9,4 @@
 .include ../cells/ldo_bias.spice
 .include ../cells/ldo.spice
 
-* reference, 0.6 V behind 20 kOhm with 1 pF at the pin
-.subckt ldo_vref_source VREF VSS
-vref_ideal vref_src VSS dc 0.6
-rref vref_src VREF 20k
-cref VREF VSS 1p
-.ends ldo_vref_source
-
-* bias, 1 uA into the pin, 50 MOhm and 0.5 pF across the source
-.subckt ldo_ibias_source VIN IBIAS
-iref VIN IBIAS dc 1u
-rpar VIN IBIAS 50meg
-cpar VIN IBIAS 0.5p
-.ends ldo_ibias_source
-
-* enable through 1 kOhm, 10 ns edges
-.subckt ldo_en_source EN VSS params: delay=1u level=1.8 start=0
-ven en_src VSS pwl(0 {start} {delay} {start} {delay+10n} {level})
-ren en_src EN 1k
-.ends ldo_en_source
-
-* load, a current sink with 20 pF
-* the sink runs out of headroom below about 50 mV, as a transistor sink would,
-* so a disabled regulator is not pulled below ground
-.subckt ldo_load VOUT VSS params: low=10u high=10u start=20u edge=1u
-cload VOUT VSS 20p
-vsense VOUT sink 0
-vlevel level VSS pwl(0 {low} {start} {low} {start+edge} {high})
-bsink sink VSS i = v(level) * tanh(max(v(sink), 0) / 20m)
-.ends ldo_load
+.include sources.spice
