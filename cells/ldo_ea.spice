@@ -4,7 +4,7 @@
 
 * tail
 * 1.25 uA from the 1 uA reference keeps the light-load crossover low; the pass replica adds
-* I_load/333 at TAIL, which lifts gm1 and the supply rejection at 100 kHz near full load only
+* I_load/250 at TAIL, which lifts gm1 and the supply rejection at 100 kHz near full load only
 XMT TAIL PB VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair, own well on the tail
