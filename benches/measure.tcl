@@ -293,13 +293,62 @@ proc measure_startup {path} {
     figure settle_us [expr {1e6 * $settle}]
 }
 
+# dropout: VIN swept down at a fixed load; the drop is read where VOUT has fallen 1%
+# below its value at the highest VIN
+proc measure_dropout {path} {
+    lassign [read_columns $path {vin vout}] vin vout
+    set top [lsearch -exact $vin [tcl::mathfunc::max {*}$vin]]
+    set reference [lindex $vout $top]
+    if {$reference <= 0.0} {
+        fail "$path: vout is [format %.4g $reference] V at the highest vin, the output is not up"
+    }
+    set level [expr {0.99 * $reference}]
+
+    # walk down from the highest vin
+    set order [lsort -real -decreasing -indices $vin]
+    set previous [lindex $order 0]
+    foreach k [lrange $order 1 end] {
+        set v1 [lindex $vout $k]
+        if {$v1 < $level} {
+            set v0 [lindex $vout $previous]
+            set u [expr {($level - $v0) / ($v1 - $v0)}]
+            set at [expr {[lindex $vin $previous] + $u * ([lindex $vin $k] - [lindex $vin $previous])}]
+            figure dropout_mv [expr {1000.0 * ($at - $level)}]
+            return
+        }
+        set previous $k
+    }
+    fail "$path: vout stays within 1% down to vin = [format %.4g [tcl::mathfunc::min {*}$vin]] V"
+}
+
+# load regulation across the step: the output before the step against the end of the record
+proc measure_regulation {path} {
+    lassign [read_columns $path {time vout iload}] times vout iload
+    check_scale $path time $times 0
+    set end [lindex $times end]
+    set low [lindex $iload 0]
+    set high [lindex $iload end]
+    if {$high - $low <= 0.0} {
+        fail "$path: iload ends at [format %.4g $high] A, not above its first value"
+    }
+    set t0 [rising_edge $times $iload [expr {$low + 0.02 * ($high - $low)}]]
+    if {$t0 eq "" || $t0 - 2e-6 < [lindex $times 0] - 1e-12} {
+        fail "$path: no 2 us of record at the first load"
+    }
+    set before [window_mean $times $vout [expr {$t0 - 2e-6}] $t0]
+    set after [window_mean $times $vout [expr {$end - 2e-6}] $end]
+    figure rout_ohm [expr {($before - $after) / ($high - $low)}]
+}
+
 if {[llength $argv] != 2} {
-    fail "usage: tclsh measure.tcl loop|step|startup FILE"
+    fail "usage: tclsh measure.tcl loop|step|startup|dropout|regulation FILE"
 }
 lassign $argv kind path
 switch -- $kind {
     loop    { measure_loop $path }
     step    { measure_step $path }
     startup { measure_startup $path }
-    default { fail "unknown measurement '$kind', expected loop, step or startup" }
+    dropout { measure_dropout $path }
+    regulation { measure_regulation $path }
+    default { fail "unknown measurement '$kind', expected loop, step, startup, dropout or regulation" }
 }

@@ -62,5 +62,5 @@ foreach test $failed {
         incr unlisted
     }
 }
-puts "measure: $passed passed, [llength $failed] failed"
+puts "tests: $passed passed, [llength $failed] failed"
 exit [expr {$unlisted > 0}]

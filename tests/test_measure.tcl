@@ -299,5 +299,65 @@ test startup-garbled {missing or broken input} -body {
     garbled startup [file join $cases startup_ring_late.dat] en
 } -result {absent refused misspelt refused missing refused word refused infinite refused short refused few refused empty refused}
 
+# dropout
+proc write_dropout {name shape {start 1.6} {stop 1.1}} {
+    set lines [list "vin vout"]
+    for {set n 0} {$n <= 500} {incr n} {
+        set vin [expr {$start + ($stop - $start) * $n / 500.0}]
+        lappend lines [format "%.10e %.10e" $vin [apply [list vin $shape] $vin]]
+    }
+    spill $name [join $lines \n]\n
+}
+
+test dropout-clamp {1.2 V held until VIN less 50 mV falls below it} -body {
+    # VOUT is 1.2 V at 1.6 V and falls 1% to 1.188 V where VIN is 1.238 V
+    expect dropout [write_dropout clamp.dat {expr {min(1.2, $vin - 0.05)}}] dropout_mv 50 0.01
+} -result {}
+
+test dropout-rising-sweep {the same record with VIN swept up} -body {
+    expect dropout [write_dropout rising.dat {expr {min(1.2, $vin - 0.05)}} 1.1 1.6] dropout_mv 50 0.01
+} -result {}
+
+test dropout-reference {the reference is VOUT at the highest VIN, not 1.2 V} -body {
+    # 1.21 V at 1.6 V; 1% below is 1.1979 V, reached at VIN = 1.1979 + 0.1 V
+    expect dropout [write_dropout slope.dat {expr {min(1.21, $vin - 0.1)}}] dropout_mv 100 0.01
+} -result {}
+
+test dropout-refused {no drop within the sweep, output never up} -body {
+    list [refuse dropout [write_dropout flat.dat {expr {1.2}}]] \
+        [refuse dropout [write_dropout down.dat {expr {0.0}}]]
+} -result {refused refused}
+
+test dropout-garbled {missing or broken input} -body {
+    garbled dropout [write_dropout good.dat {expr {min(1.2, $vin - 0.05)}}] vout
+} -result {absent refused misspelt refused missing refused word refused infinite refused short refused few refused empty refused}
+
+# load regulation
+proc write_regulation {name rout {low 10e-6} {high 2e-3}} {
+    set lines [list "time vout iload"]
+    for {set n 0} {$n <= 650} {incr n} {
+        set t [expr {$n * 0.1e-6}]
+        set i [expr {$t < 20e-6 ? $low : ($t < 21e-6 ? $low + ($high - $low) * ($t - 20e-6) / 1e-6 : $high)}]
+        lappend lines [format "%.10e %.10e %.10e" $t [expr {1.2 - $rout * $i}] $i]
+    }
+    spill $name [join $lines \n]\n
+}
+
+test regulation-known {2 ohm: 3.98 mV from 10 uA to 2 mA} -body {
+    expect regulation [write_regulation two.dat 2.0] rout_ohm 2.0 0.001
+} -result {}
+
+test regulation-sign {output rising with load reads negative} -body {
+    expect regulation [write_regulation rising.dat -1.5] rout_ohm -1.5 0.001
+} -result {}
+
+test regulation-refused {load falling instead of rising} -body {
+    refuse regulation [write_regulation falling.dat 2.0 2e-3 10e-6]
+} -result {refused}
+
+test regulation-garbled {missing or broken input} -body {
+    garbled regulation [write_regulation good.dat 2.0] iload
+} -result {absent refused misspelt refused missing refused word refused infinite refused short refused few refused empty refused}
+
 cleanupTests
 file delete -force $scratch

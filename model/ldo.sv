@@ -1,0 +1,198 @@
+`timescale 1ns / 1ps
+
+module ldo_model #(
+    // divider
+    parameter real BETA = 0.5,
+    parameter real R_DIV = 300.0e3,
+
+    // pass device: source-gate voltage at 12 uA, 200 uA and 2 mA
+    parameter real VSG_LOW = 0.507,
+    parameter real VSG_MID = 0.689,
+    parameter real VSG_HIGH = 0.837,
+
+    // driver: node I and gate voltage at the same three currents
+    parameter real VI_LOW = 1.198,
+    parameter real VI_MID = 0.984,
+    parameter real VI_HIGH = 0.779,
+    parameter real VG_LOW = 1.293,
+    parameter real VG_MID = 1.111,
+    parameter real VG_HIGH = 0.963,
+
+    // drop across the pass device at full drive, same three currents
+    parameter real DROP_LOW = 0.16e-3,
+    parameter real DROP_MID = 2.7e-3,
+    parameter real DROP_HIGH = 25.3e-3,
+
+    // error amplifier: transconductance at its standing tail, the input offset that holds
+    // node I at each of the three levels, and the pass device's tap into the tail
+    parameter real GM = 14.1e-6,
+    parameter real VOS_LOW = 1.9e-3,
+    parameter real VOS_MID = 1.0e-3,
+    parameter real VOS_HIGH = 0.0,
+    parameter real I_TAIL = 1.27e-6,
+    parameter real TAIL_RATIO = 3.66e-3,
+
+    // capacitance at VOUT (on chip and load), node I, and Cc seen through the buffer
+    parameter real C_OUT = 99.9e-12,
+    parameter real C_LOAD = 0.0,
+    parameter real C_NODE = 3.79e-12,
+    parameter real C_COUPLE = 3.02e-12,
+
+    parameter real STEP_NS = 1.0
+) (
+    input real vin,
+    input real vref,
+    input real iload,
+    input logic en,
+    output real vout
+);
+
+    localparam real I_LOW = 12.0e-6;
+    localparam real I_MID = 200.0e-6;
+    localparam real I_HIGH = 2.0e-3;
+
+    typedef enum {OFF, DELAY, RAMP, REGULATE} mode_t;
+
+    mode_t mode = OFF;
+    real vi = 0.0;
+    real vg = 0.0;
+    real ip = 0.0;
+    real iamp = 0.0;
+    real itail = 0.0;
+    real t_enable = 0.0;
+
+    function automatic real segment(input real x, input real x0, input real x1,
+                                    input real y0, input real y1);
+        return y0 + (x - x0) * (y1 - y0) / (x1 - x0);
+    endfunction
+
+    // pass current against source-gate voltage, exponential between the table's points;
+    // above 2 mA it goes on at the slope it has there, since the exponential would run away
+    function automatic real pass_current(input real vsg);
+        real slope;
+        if (vsg < VSG_MID)
+            return $exp(segment(vsg, VSG_LOW, VSG_MID, $ln(I_LOW), $ln(I_MID)));
+        if (vsg < VSG_HIGH)
+            return $exp(segment(vsg, VSG_MID, VSG_HIGH, $ln(I_MID), $ln(I_HIGH)));
+        slope = I_HIGH * ($ln(I_HIGH) - $ln(I_MID)) / (VSG_HIGH - VSG_MID);
+        return I_HIGH + slope * (vsg - VSG_HIGH);
+    endfunction
+
+    // follower: gate against node I
+    function automatic real gate(input real v);
+        if (v > VI_MID)
+            return segment(v, VI_MID, VI_LOW, VG_MID, VG_LOW);
+        return segment(v, VI_HIGH, VI_MID, VG_HIGH, VG_MID);
+    endfunction
+
+    function automatic real node_for_current(input real i);
+        real vsg;
+        if (i < I_MID)
+            vsg = segment($ln(i > 1.0e-9 ? i : 1.0e-9), $ln(I_LOW), $ln(I_MID), VSG_LOW, VSG_MID);
+        else
+            vsg = segment($ln(i), $ln(I_MID), $ln(I_HIGH), VSG_MID, VSG_HIGH);
+        if (vin - vsg > VG_MID)
+            return segment(vin - vsg, VG_MID, VG_LOW, VI_MID, VI_LOW);
+        return segment(vin - vsg, VG_HIGH, VG_MID, VI_HIGH, VI_MID);
+    endfunction
+
+    // drop across the fully driven pass device, linear between the table's points
+    function automatic real drop(input real i);
+        if (i < I_MID)
+            return segment(i, I_LOW, I_MID, DROP_LOW, DROP_MID);
+        return segment(i, I_MID, I_HIGH, DROP_MID, DROP_HIGH);
+    endfunction
+
+    // input offset against node I
+    function automatic real offset(input real v);
+        if (v > VI_MID)
+            return segment(v, VI_MID, VI_LOW, VOS_MID, VOS_LOW);
+        return segment(v, VI_HIGH, VI_MID, VOS_HIGH, VOS_MID);
+    endfunction
+
+    function automatic real tail(input real i);
+        return I_TAIL + TAIL_RATIO * i;
+    endfunction
+
+    function automatic real set_point(input real i);
+        return (vref + offset(node_for_current(i))) / BETA;
+    endfunction
+
+    // enable
+    always @(en) begin
+        if (en === 1'b1) begin
+            mode = DELAY;
+            t_enable = $realtime;
+        end else begin
+            mode = OFF;
+        end
+    end
+
+    // node I slews from VIN to the level that carries the load, at the standing tail;
+    // the Miller loop then ramps VOUT at the tail current over Cc
+    function automatic real enable_delay_ns();
+        return 1.0e9 * C_NODE * (vin - node_for_current(iload + 1.0e-9)) / I_TAIL;
+    endfunction
+
+    function automatic real slew();
+        return tail(iload) / C_COUPLE;
+    endfunction
+
+    real dt;
+    real dvout;
+    real ceiling;
+    real target;
+
+    initial begin
+        vout = 0.0;
+        dt = STEP_NS * 1.0e-9;
+        forever begin
+            #(STEP_NS);
+            case (mode)
+                OFF: begin
+                    vout = 0.0;
+                    vi = vin;
+                end
+
+                DELAY: begin
+                    vout = 0.0;
+                    if ($realtime - t_enable >= enable_delay_ns())
+                        mode = RAMP;
+                end
+
+                RAMP: begin
+                    target = set_point(iload + vout / R_DIV);
+                    vout = vout + slew() * dt;
+                    if (vout >= target) begin
+                        vout = target;
+                        vi = node_for_current(iload + vout / R_DIV);
+                        mode = REGULATE;
+                    end
+                end
+
+                REGULATE: begin
+                    // output node
+                    vg = gate(vi);
+                    ip = pass_current(vin - vg);
+                    dvout = (ip - iload - vout / R_DIV) * dt / (C_OUT + C_LOAD);
+
+                    // node I: VOUT couples at unity through the buffer and Cc, and the
+                    // amplifier adds its tanh-limited current, scaled with the adaptive tail
+                    itail = tail(ip);
+                    iamp = itail * $tanh(GM / I_TAIL * (BETA * vout - vref - offset(vi)));
+                    vi = vi + dvout + iamp * dt / C_NODE;
+                    vout = vout + dvout;
+
+                    // dropout; node I is not held at ground here, because the gate tables
+                    // come from saturation and the drop table alone must set VOUT
+                    ceiling = vin - drop(iload);
+                    if (vout > ceiling)
+                        vout = ceiling;
+                    if (vi > vin)
+                        vi = vin;
+                end
+            endcase
+        end
+    end
+
+endmodule

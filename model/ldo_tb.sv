@@ -1,0 +1,105 @@
+`timescale 1ns / 1ps
+`include "ldo_tt.svh"
+
+// expected values: the transistor figures at tt from `signoff run signoff/ldo.toml` of
+// revision 9bd1b8a (extracted core), and the drive bench of the model bench at tt
+module ldo_tb;
+
+    localparam real VOUT_10U = 1.203717;       // regulation_typical, 10 uA
+    localparam real VOUT_2M = 1.200914;        // regulation_typical, 2 mA
+    localparam real VOUT_1V6_2M = 1.200807;    // dropout row, 1.6 V and 2 mA
+    localparam real DROP_2M = 25.349e-3;       // drive bench, pass device fully driven at 2 mA
+    localparam real UNDERSHOOT = 218.028e-3;   // undershoot row
+    localparam real STARTUP_10U = 5.92862e3;   // startup row, 10 uA, in ns
+
+    real vin = 1.8;
+    real vref = 0.6;
+    real iload = 10.0e-6;
+    logic en;
+    real vout;
+
+    ldo_model #(`LDO_PARAMETERS, .C_LOAD(20.0e-12)) dut (
+        .vin(vin), .vref(vref), .iload(iload), .en(en), .vout(vout)
+    );
+
+    integer errors = 0;
+    real start_level;
+    real lowest;
+    real t_enable;
+
+    task automatic check(input string what, input real value, input real expected, input real tolerance);
+        if (value != value || value < expected - tolerance || value > expected + tolerance) begin
+            $display("FAIL %s: %g, expected %g within %g", what, value, expected, tolerance);
+            errors = errors + 1;
+        end else begin
+            $display("ok   %s: %g", what, value);
+        end
+    endtask
+
+    // no unknown or undefined output at any time
+    always #10 begin
+        if (vout != vout) begin
+            $display("FAIL vout is not a number at %t", $realtime);
+            errors = errors + 1;
+        end
+    end
+
+    initial begin
+        // power-up with EN undriven, then low
+        #2000;
+        check("vout, EN unknown", vout, 0.0, 0.0);
+        en = 1'b0;
+        #2000;
+        check("vout, EN low", vout, 0.0, 0.0);
+
+        // start-up at 10 uA: not up at half the transistors' time, within 2% at 1.3 times it
+        en = 1'b1;
+        t_enable = $realtime;
+        #(0.5 * STARTUP_10U);
+        if (vout > 0.98 * VOUT_10U) begin
+            $display("FAIL vout is up %g ns after EN", $realtime - t_enable);
+            errors = errors + 1;
+        end
+        #(0.8 * STARTUP_10U);
+        check("vout 1.3 start-up times after EN", vout, VOUT_10U, 0.02 * VOUT_10U);
+        #20000;
+        check("vout at 10 uA", vout, VOUT_10U, 2.0e-3);
+
+        // load step 10 uA to 2 mA in 1 us; the model must agree within 20%
+        start_level = vout;
+        lowest = vout;
+        for (int k = 0; k < 1000; k++) begin
+            iload = 10.0e-6 + (2.0e-3 - 10.0e-6) * k / 1000.0;
+            #1;
+            lowest = vout < lowest ? vout : lowest;
+        end
+        iload = 2.0e-3;
+        repeat (10000) begin
+            #1;
+            lowest = vout < lowest ? vout : lowest;
+        end
+        check("undershoot", start_level - lowest, UNDERSHOOT, 0.2 * UNDERSHOOT);
+        #30000;
+        check("vout at 2 mA", vout, VOUT_2M, 2.0e-3);
+
+        // 1.6 V at 2 mA, then VIN 10 mV above the drop
+        vin = 1.6;
+        #20000;
+        check("vout at 1.6 V and 2 mA", vout, VOUT_1V6_2M, 2.0e-3);
+        vin = 1.2 + DROP_2M - 10.0e-3;
+        #50000;
+        check("vout below VIN less the drop", vout, vin - DROP_2M, 1.0e-3);
+
+        // shutdown
+        en = 1'b0;
+        #100;
+        check("vout after EN falls", vout, 0.0, 0.0);
+
+        if (errors == 0)
+            $display("PASS ldo_tb");
+        else
+            $display("FAIL ldo_tb: %0d errors", errors);
+        $finish;
+    end
+
+endmodule

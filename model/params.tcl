@@ -1,0 +1,130 @@
+package require Tcl 8.6
+
+namespace eval params {
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc params::fail {message} {
+    return -code error "params: $message"
+}
+
+# the "name = value" lines that a block bench prints; every name asked for must be there, once
+proc params::read_figures {path names} {
+    variable number
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) = (\S+)\s*$} $line - name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {![regexp $number $value] || abs(double($value)) > 1.0e300} {
+            fail "$path: $name is not a finite number: $value"
+        }
+        if {[dict exists $found $name]} {
+            fail "$path: $name is printed twice"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "$path: no value for $name"
+        }
+    }
+    return $found
+}
+
+proc params::positive {figures names} {
+    foreach name $names {
+        if {[dict get $figures $name] <= 0.0} {
+            fail "$name is [dict get $figures $name], not positive"
+        }
+    }
+}
+
+# a table's points must run one way, or the model's interpolation folds over
+proc params::falling {figures names} {
+    set previous ""
+    foreach name $names {
+        set value [dict get $figures $name]
+        if {$previous ne "" && $value >= [dict get $figures $previous]} {
+            fail "$name ($value) is not below $previous ([dict get $figures $previous])"
+        }
+        set previous $name
+    }
+}
+
+proc params::rising {figures names} {
+    falling $figures [lreverse $names]
+}
+
+# model parameters from the drive, amp and div benches, at the supply vdd
+proc params::model {drive amp div vdd} {
+    set d [read_figures $drive {vi_12u vi_200u vi_2m vg_12u vg_200u vg_2m itail_2m
+        cout cdrive drop_12u drop_200u drop_2m}]
+    set a [read_figures $amp {isink isource gm vos_low vos_mid vos_high ccouple cnode}]
+    set r [read_figures $div {beta rdiv}]
+
+    falling $d {vi_12u vi_200u vi_2m}
+    falling $d {vg_12u vg_200u vg_2m}
+    rising $d {drop_12u drop_200u drop_2m}
+    positive $d {itail_2m cout cdrive drop_12u}
+    positive $a {isource gm ccouple cnode}
+    positive $r {beta rdiv}
+    if {[dict get $a isink] >= 0.0} {
+        fail "isink is [dict get $a isink], the amplifier does not sink"
+    }
+
+    set p [dict create]
+    dict set p BETA [dict get $r beta]
+    dict set p R_DIV [dict get $r rdiv]
+    foreach {suffix point} {LOW 12u MID 200u HIGH 2m} {
+        dict set p VSG_$suffix [expr {$vdd - [dict get $d vg_$point]}]
+        dict set p VI_$suffix [dict get $d vi_$point]
+        dict set p VG_$suffix [dict get $d vg_$point]
+        dict set p DROP_$suffix [dict get $d drop_$point]
+    }
+
+    dict set p GM [dict get $a gm]
+    foreach suffix {LOW MID HIGH} {
+        dict set p VOS_$suffix [dict get $a vos_[string tolower $suffix]]
+    }
+    dict set p I_TAIL [expr {0.5 * ([dict get $a isource] - [dict get $a isink])}]
+    dict set p TAIL_RATIO [expr {[dict get $d itail_2m] / 2.0e-3}]
+
+    dict set p C_OUT [dict get $d cout]
+    dict set p C_NODE [expr {[dict get $a cnode] + [dict get $d cdrive]}]
+    dict set p C_COUPLE [dict get $a ccouple]
+    return $p
+}
+
+# node I's levels and the taps' share at 12 uA, 200 uA and 2 mA, for the amp bench
+proc params::amp_levels {drive} {
+    set d [read_figures $drive {vi_12u vi_200u vi_2m itail_2m}]
+    set ratio [expr {[dict get $d itail_2m] / 2.0e-3}]
+    return [list \
+        vi_low [dict get $d vi_12u] vi_mid [dict get $d vi_200u] vi_high [dict get $d vi_2m] \
+        tap_low [expr {$ratio * 12.0e-6}] tap_mid [expr {$ratio * 200.0e-6}] \
+        tap_high [expr {$ratio * 2.0e-3}]]
+}
+
+# parameter list for ldo_model, as a macro the benches put in its #( )
+proc params::write_header {path parameters comment} {
+    set lines [list "// $comment" "`define LDO_PARAMETERS \\"]
+    set names [dict keys $parameters]
+    foreach name $names {
+        set tail [expr {$name eq [lindex $names end] ? "" : ", \\"}]
+        lappend lines [format "    .%s(%.6g)%s" $name [dict get $parameters $name] $tail]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}

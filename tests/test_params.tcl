@@ -1,0 +1,97 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] model params.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] params-test-[pid]]
+file mkdir $scratch
+configure {*}$argv
+
+proc spill {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# bench logs as ngspice prints them, with meas lines and noise around the figures
+proc log {figures} {
+    set lines {"Doing analysis at TEMP = 27.000000 and TNOM = 27.000000" "vi_12u              =  9.9e-01"}
+    foreach {name value} $figures {
+        lappend lines "$name = $value"
+    }
+    lappend lines "Note: Simulation executed from .control section"
+    join $lines \n
+}
+
+set drive {vi_12u 1.2 vi_200u 1.0 vi_2m 0.8 vg_12u 1.3 vg_200u 1.1 vg_2m 0.95 itail_2m 8e-06
+    cout 1e-10 cdrive 2e-13 drop_12u 1e-04 drop_200u 3e-03 drop_2m 3e-02}
+set amp {isink -1.2e-06 isource 1.4e-06 gm 1.5e-05 vos_low 2e-03 vos_mid 1e-03 vos_high 5e-04
+    ccouple 3e-12 cnode 3.5e-12}
+set div {beta 0.5 rdiv 3e+05}
+
+proc model {drive amp div} {
+    params::model [spill drive.log [log $drive]] [spill amp.log [log $amp]] [spill div.log [log $div]] 1.8
+}
+
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return [expr {[string match "params: *" $message] ? "refused" : "crashed: $message"}]
+    }
+    return accepted
+}
+
+test params-known {parameters from known bench figures} -body {
+    set p [model $drive $amp $div]
+    set problems {}
+    foreach {name want} {VSG_LOW 0.5 VSG_MID 0.7 VSG_HIGH 0.85 VI_MID 1.0 VG_HIGH 0.95
+            DROP_HIGH 0.03 BETA 0.5 R_DIV 3e5 GM 1.5e-5 VOS_LOW 2e-3 VOS_HIGH 5e-4
+            I_TAIL 1.3e-6 TAIL_RATIO 4e-3 C_OUT 1e-10 C_NODE 3.7e-12 C_COUPLE 3e-12} {
+        if {abs([dict get $p $name] - $want) > 1e-9 * abs($want)} {
+            lappend problems "$name = [dict get $p $name], expected $want"
+        }
+    }
+    set problems
+} -result {}
+
+test params-tail-from-both-sides {tail is the mean of sink and source, not their sum} -body {
+    set p [model $drive [dict replace $amp isink -1e-06 isource 3e-06] $div]
+    expr {abs([dict get $p I_TAIL] - 2e-6) < 1e-15}
+} -result 1
+
+test params-table-order {node I, gate and drop tables out of order, in either place} -body {
+    list [outcome {model [dict replace $drive vi_12u 0.9] $amp $div}] \
+        [outcome {model [dict replace $drive vi_2m 1.1] $amp $div}] \
+        [outcome {model [dict replace $drive vg_200u 1.4] $amp $div}] \
+        [outcome {model [dict replace $drive drop_12u 0.05] $amp $div}] \
+        [outcome {model [dict replace $drive drop_2m 1e-3] $amp $div}]
+} -result {refused refused refused refused refused}
+
+test params-signs {no sink, a negative capacitance, a zero transconductance} -body {
+    list [outcome {model $drive [dict replace $amp isink 1e-06] $div}] \
+        [outcome {model [dict replace $drive cout -1e-10] $amp $div}] \
+        [outcome {model $drive [dict replace $amp gm 0] $div}]
+} -result {refused refused refused}
+
+test params-garbled {missing, repeated or broken figures, and a missing log} -body {
+    list [outcome {model [dict remove $drive drop_2m] $amp $div}] \
+        [outcome {model $drive $amp [concat $div beta 0.5]}] \
+        [outcome {model $drive [dict replace $amp gm 1.5e-05x] $div}] \
+        [outcome {model $drive [dict replace $amp gm nan] $div}] \
+        [outcome {model $drive [dict replace $amp gm 1e999] $div}] \
+        [outcome {params::model [file join $::scratch absent.log] \
+            [spill amp.log [log $amp]] [spill div.log [log $div]] 1.8}]
+} -result {refused refused refused refused refused refused}
+
+test params-header {the macro lists every parameter once, and the last without a comma} -body {
+    set path [file join $::scratch ldo_params.svh]
+    params::write_header $path [dict create BETA 0.5 R_DIV 300000.0] "test"
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text
+} -result "// test\n`define LDO_PARAMETERS \\\n    .BETA(0.5), \\\n    .R_DIV(300000)\n"
+
+cleanupTests
+file delete -force $scratch
