@@ -1,13 +1,14 @@
 SHELL := bash
 .SHELLFLAGS := -e -o pipefail -c
 
-BENCHES := iq dc loop psrr step startup reenable
+BENCHES := iq dc loop psrr step startup reenable model
 CORNER ?= tt
 # the crossings sweep runs from its own target, outside CI
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
-SOURCES := $(wildcard cells/*.spice) benches/fixture.spice benches/measure.tcl
+SOURCES := $(wildcard cells/*.spice) benches/fixture.spice benches/sources.spice benches/measure.tcl
+MODEL := model/ldo.sv model/run.sv model/model.tcl model/params.tcl $(wildcard model/*.sp)
 
-.PHONY: all setup table test signoff check crossings clean
+.PHONY: all setup table test model-test model-params signoff check crossings clean
 
 all: table
 
@@ -18,7 +19,7 @@ setup:
 	    if [ "$$(id -u)" = 0 ] && command -v apt-get > /dev/null; then \
 	        apt-get update -qq && apt-get install -y -qq --no-install-recommends tcl8.6 > /dev/null; \
 	    else echo "make: tclsh is missing; install the Debian package tcl8.6" >&2; exit 1; fi; }
-	@for tool in ngspice signoff magic netgen klayout; do \
+	@for tool in ngspice signoff magic netgen klayout iverilog vvp; do \
 	    command -v $$tool > /dev/null || { echo "make: $$tool is missing; it comes with the machine image" >&2; exit 1; }; done
 	@ngspice --version 2>&1 | grep -q "ngspice-45" || { echo "make: ngspice 45 is required" >&2; exit 1; }
 	@test -n "$${PDK_ROOT:-}" && test -d "$$PDK_ROOT/sky130A" || { echo "make: PDK_ROOT does not hold sky130A" >&2; exit 1; }
@@ -28,12 +29,30 @@ build/$(CORNER)/%/spec/table.md: benches/%.sp $(SOURCES) signoff/ldo.toml layout
 	@mkdir -p build/$(CORNER)
 	signoff sim signoff/ldo.toml $* --corner $(CORNER) --out build/$(CORNER)/$* > build/$(CORNER)/$*.log
 
+# the model bench is a command, not a deck
+build/$(CORNER)/model/spec/table.md: $(MODEL) $(SOURCES) benches/step.sp signoff/ldo.toml layout/ldo_core.tcl | setup layout
+	@mkdir -p build/$(CORNER)
+	signoff sim signoff/ldo.toml model --corner $(CORNER) --out build/$(CORNER)/model > build/$(CORNER)/model.log
+
 table: $(BENCHES:%=build/$(CORNER)/%/spec/table.md)
 	@head -n 2 $<
 	@for bench in $(BENCHES); do tail -n +3 build/$(CORNER)/$$bench/spec/table.md; done
 
 test: setup
 	tclsh tests/all.tcl
+
+# the model's own testbench, with the parameters of the model bench at tt
+model-test: setup
+	@mkdir -p build
+	iverilog -g2012 -I model -o build/ldo_tb model/ldo.sv model/ldo_tb.sv
+	vvp -n build/ldo_tb | tee build/ldo_tb.log
+	@grep -qx "PASS ldo_tb" build/ldo_tb.log && ! grep -q "^FAIL" build/ldo_tb.log
+
+# model/ldo_tt.svh is generated: the model bench at tt writes it from its block benches
+model-params: setup layout
+	@mkdir -p build
+	signoff sim signoff/ldo.toml model --corner tt --out build/model-params > build/model-params.log
+	cp build/model-params/spec/model/tt/ldo_params.svh model/ldo_tt.svh
 
 # every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero
 signoff: setup layout
@@ -43,7 +62,7 @@ signoff: setup layout
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; done
 
-check: test signoff
+check: test model-test signoff
 
 .PHONY: layout plot
 
