@@ -38,3 +38,11 @@ vsense VOUT sink 0
 vlevel level VSS pwl(0 {low} {start} {low} {start+edge} {high})
 bsink sink VSS i = v(level) * tanh(max(v(sink), 0) / 20m)
 .ends ldo_load
+
+* load pulse, low to high and back to low, each edge in {edge}
+.subckt ldo_load_pulse VOUT VSS params: low=10u high=2m start=20u edge=1u width=40u
+cload VOUT VSS 20p
+vsense VOUT sink 0
+vlevel level VSS pwl(0 {low} {start} {low} {start+edge} {high} {start+edge+width} {high} {start+2*edge+width} {low})
+bsink sink VSS i = v(level) * tanh(max(v(sink), 0) / 20m)
+.ends ldo_load_pulse
