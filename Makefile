@@ -1,7 +1,8 @@
 SHELL := bash
 .SHELLFLAGS := -e -o pipefail -c
 
-BENCHES := iq dc loop psrr step startup reenable
+# the load and line benches are dc sweeps of about 15 s each, so only signoff runs them
+BENCHES := iq dc loop psrr step startup reenable shutdown ground noise loadstep
 CORNER ?= tt
 # the crossings sweep runs from its own target, outside CI
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))

@@ -84,7 +84,7 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 
 ## Use
 
-`make` draws the core and simulates every bench at tt, then prints the results table. `make CORNER=ss_cold` does the same at another corner of signoff/ldo.limits.toml. On a fresh machine both `make` and `make check` first run `make setup`, which installs Tcl from Debian's packages when run as root, and otherwise stops with a message naming the missing package or tool.
+`make` draws the core and simulates every bench at tt except the load and line sweeps, then prints the results table. `make CORNER=ss_cold` does the same at another corner of signoff/ldo.limits.toml. On a fresh machine both `make` and `make check` first run `make setup`, which installs Tcl from Debian's packages when run as root, and otherwise stops with a message naming the missing package or tool.
 
 `make check` is the test command that CI runs. It runs the measurement tests (`tclsh tests/all.tcl`), draws the core, and then runs `signoff run` on signoff/ldo.toml and signoff/ldo_core.toml, and it fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff is the project's sign-off command, and the tool that the project needs for it. The last line of a sign-off run gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints.
 
@@ -97,7 +97,7 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, with the reason for each size beside the device |
-| benches/ | The ngspice decks (iq, dc, loop, psrr, step, startup, reenable, and core_gain for the core alone), their fixture of real sources and loads, and measure.tcl |
+| benches/ | The ngspice decks (iq, dc, loop, psrr, step, startup, reenable, the datasheet benches shutdown, ground, load, line, noise and loadstep, and core_gain for the core alone), their fixture of real sources and loads, and measure.tcl |
 | layout/ | ldo_core.tcl, the Magic script that draws the core from the kit's device generators |
 | signoff/ | ldo.toml, ldo_core.toml, crossings.toml with its generator, the copy of the locked limits, and the pending list |
 | tests/ | Tests of measure.tcl, with their inputs in tests/cases/; planted faults in tests/faults/ |
