@@ -20,7 +20,6 @@ meas tran ivin avg i(vsense_vin) from=40u to=60u
 meas tran ivin_pp pp i(vsense_vin) from=40u to=60u
 meas tran iibias avg i(vsense_ibias) from=40u to=60u
 meas tran iout avg i(v.xload.vsense) from=40u to=60u
-meas tran vout_v avg v(vout) from=40u to=60u
 let ground_ua = 1e6 * (ivin + iibias - iout)
 let ground_pp_ua = 1e6 * ivin_pp
 print ground_ua ground_pp_ua

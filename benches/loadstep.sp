@@ -18,7 +18,6 @@ tran 10n 110u 0 20n
 * release starts at 61 us
 meas tran release_before avg v(vout) from=59u to=61u
 meas tran release_peak max v(vout) from=61u to=110u
-meas tran release_final avg v(vout) from=105u to=110u
 let release_overshoot_mv = 1000 * (release_peak - release_before)
 print release_overshoot_mv
 

@@ -24,7 +24,8 @@ meas tran ivin_pp pp i(vsense_vin) from=250u to=300u
 meas tran iibias avg i(vsense_ibias) from=250u to=300u
 meas tran vout_off avg v(vout) from=250u to=300u
 let shutdown_ua = 1e6 * (ivin + iibias)
+let shutdown_pp_ua = 1e6 * ivin_pp
 let shutdown_vout_mv = 1000 * vout_off
-print shutdown_ua shutdown_vout_mv
+print shutdown_ua shutdown_pp_ua shutdown_vout_mv
 .endc
 .end
