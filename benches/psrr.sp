@@ -19,5 +19,9 @@ meas ac vout_100k_db find vdb(vout) at=100k
 let psrr_1k_db = -vout_1k_db
 let psrr_100k_db = -vout_100k_db
 print psrr_1k_db psrr_100k_db
+set wr_singlescale
+set wr_vecnames
+let vout_db = vdb(vout)
+wrdata psrr.dat vout_db
 .endc
 .end
