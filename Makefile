@@ -45,7 +45,7 @@ signoff: setup layout
 
 check: test signoff
 
-.PHONY: layout plot
+.PHONY: layout plot plots
 
 # Magic writes the generated device cells beside the core, and exits 0 even when the
 # script fails, so the target checks that the core was written
@@ -70,3 +70,32 @@ signoff/crossings.toml: signoff/crossings.tcl
 
 clean:
 	rm -rf build
+
+# curves for the datasheet, at tt with the extracted core
+# The load step uses the loadstep bench, 10 uA to 2 mA and back, once signoff/ldo.toml has it,
+# and the step bench until then. signoff sim exits 1 when a row misses its limit, which the
+# light-load supply rejection does by design, so the log decides: a run that gave no value stops here.
+LOADSTEP := $(if $(shell grep -s 'benches/loadstep.sp' signoff/ldo.toml),loadstep,step)
+PLOT_RUN = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain cells benches layout signoff),+local)
+PLOTS := loadstep loop psrr startup load
+LOOP_AT := --at vdd=1.8 --at iload=10u,2m
+PSRR_AT := --at vdd=1.8 --at iload=10u,200u,2m
+STARTUP_AT := --at vdd=1.8 --at iload=10u,2m
+LOAD_AT := --at vdd=1.6,1.8,1.95 --at iload=0,10u,50u,100u,200u,500u,1m,1.5m,2m
+
+define simulate
+	signoff sim signoff/ldo.toml $(2) --corner tt --samples 0 -j 2 --out build/plots/$(1) > build/plots/$(1).log || true
+	@grep -q "^Not a sign-off" build/plots/$(1).log && ! grep -E "not measured|ERROR" build/plots/$(1).log \
+	    || { tail -n 5 build/plots/$(1).log >&2; exit 1; }
+endef
+
+plots: setup layout
+	@command -v gnuplot > /dev/null || { echo "make: gnuplot is missing; install the Debian package gnuplot-nox" >&2; exit 1; }
+	@rm -rf build/plots && mkdir -p build/plots
+	$(call simulate,loadstep,$(LOADSTEP) --at vdd=1.8)
+	$(call simulate,loop,loop $(LOOP_AT))
+	$(call simulate,psrr,psrr $(PSRR_AT))
+	$(call simulate,startup,startup $(STARTUP_AT))
+	$(call simulate,load,dc $(LOAD_AT))
+	for plot in $(PLOTS); do \
+	    gnuplot -e "data = 'build/plots'; run = '$(PLOT_RUN)'; bench = '$(LOADSTEP)'" doc/plot_$$plot.gp; done
