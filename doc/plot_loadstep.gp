@@ -5,6 +5,7 @@ if (!readable(file)) { print "no data file ", file; exit status 1 }
 
 set multiplot title sprintf("Load step, %s (%s bench)", source, bench)
 set lmargin 10
+set autoscale xfix
 
 set size 1, 0.62
 set origin 0, 0.36
