@@ -45,7 +45,7 @@ signoff: setup layout
 
 check: test signoff
 
-.PHONY: layout plot plots
+.PHONY: layout plot plots area
 
 # Magic writes the generated device cells beside the core, and exits 0 even when the
 # script fails, so the target checks that the core was written
@@ -70,6 +70,16 @@ signoff/crossings.toml: signoff/crossings.tcl
 
 clean:
 	rm -rf build
+
+# area estimate of the whole regulator: the drawn core beside the kit's generated pass device,
+# output capacitor tiles, driver, divider and bias, unwired; Magic exits 0 on a script error,
+# so the report that the script writes last is the check
+area: layout
+	@rm -rf build/area && mkdir -p build/area
+	cd build/area && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/area.tcl < /dev/null > magic.log 2>&1
+	@test -s build/area/area.txt || { tail -n 5 build/area/magic.log >&2; exit 1; }
+	@cat build/area/area.txt
 
 # curves for the datasheet, at tt with the extracted core
 # The load step uses the loadstep bench, 10 uA to 2 mA and back, once signoff/ldo.toml has it,
