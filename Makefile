@@ -45,7 +45,7 @@ signoff: setup layout
 
 check: test signoff
 
-.PHONY: layout plot plots area
+.PHONY: layout plot plots area datasheet
 
 # Magic writes the generated device cells beside the core, and exits 0 even when the
 # script fails, so the target checks that the core was written
@@ -109,3 +109,8 @@ plots: setup layout
 	$(call simulate,load,dc $(LOAD_AT))
 	for plot in $(PLOTS); do \
 	    gnuplot -e "data = 'build/plots'; run = '$(PLOT_RUN)'; bench = '$(LOADSTEP)'" doc/plot_$$plot.gp; done
+
+# the datasheet, from the tables of the last whole sign-off run (make check), the area
+# estimate and the committed plots; the generator stops on a missing or stale table
+datasheet: setup area
+	tclsh doc/datasheet.tcl doc/datasheet.rst
