@@ -90,6 +90,8 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 
 `make layout` runs layout/ldo_core.tcl in Magic's batch mode and writes the core and its generated devices to build/layout/. `make plot` extracts the core with signoff, which writes build/extracted/ldo_core.gds, and draws doc/ldo_core.png from it.
 
+`make datasheet` writes doc/datasheet.rst from the tables of the last `make check` and from `make area`, which places the kit's generated pass device, output capacitor tiles and the other blocks beside the drawn core and prints their bounding boxes (layout/area.tcl). `make plots` simulates the datasheet's curves at tt with `signoff sim` and draws them with gnuplot into doc/.
+
 `make crossings` runs every row at 24 crossings of process, supply, temperature and passives outside CI (signoff/crossings.toml, typed out by signoff/crossings.tcl). Its last run is recorded in doc/crossings.rst.
 
 ## Repository
@@ -98,10 +100,10 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 |---|---|
 | cells/ | One SPICE subcircuit a block, with the reason for each size beside the device |
 | benches/ | The ngspice decks (iq, dc, loop, psrr, step, startup, reenable, and core_gain for the core alone), their fixture of real sources and loads, and measure.tcl |
-| layout/ | ldo_core.tcl, the Magic script that draws the core from the kit's device generators |
+| layout/ | ldo_core.tcl, the Magic script that draws the core from the kit's device generators, and area.tcl, the area estimate of the whole regulator |
 | signoff/ | ldo.toml, ldo_core.toml, crossings.toml with its generator, the copy of the locked limits, and the pending list |
 | tests/ | Tests of measure.tcl, with their inputs in tests/cases/; planted faults in tests/faults/ |
-| doc/ | The design review table, the design failure notes, the crossings record, and the plot of the layout with its generator |
+| doc/ | The datasheet with its generator, the plots with their gnuplot scripts, the design review table, the design failure notes, the crossings record, and the plot of the layout with its generator |
 
 ## Tools
 
@@ -113,6 +115,8 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 | netgen, KLayout | LVS and the second DRC, through signoff |
 | Python with the klayout module | doc/plot_layout.py, for make plot only |
 | Tcl 8.6 with tcltest | measure.tcl, its tests and the crossings generator |
+| gnuplot (Debian package gnuplot-nox) | The datasheet's curves, for make plots only |
+| Tcl 8.6 with tcllib | The datasheet generator |
 | GNU make | The commands above |
 
 .ci/run installs make and Tcl from Debian's packages and checks that ngspice 45, signoff, Magic, netgen, KLayout and the PDK are present before it runs `make check`.
