@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH_PX = 1400
+WIDTH_PX = 960
 SCALE_UM = 20.0
 
 
