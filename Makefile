@@ -113,4 +113,6 @@ plots: setup layout
 # the datasheet, from the tables of the last whole sign-off run (make check), the area
 # estimate and the committed plots; the generator stops on a missing or stale table
 datasheet: setup area
+	@echo 'package require csv; package require json; package require sha256' | tclsh 2> /dev/null \
+	    || { echo "make: the datasheet needs tcllib; install the Debian package tcllib" >&2; exit 1; }
 	tclsh doc/datasheet.tcl doc/datasheet.rst

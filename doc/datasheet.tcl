@@ -652,7 +652,7 @@ foreach {image caption} {
     psrr.png "Supply rejection against frequency at tt, 1.8 V, extracted core (psrr bench at 10 uA, 200 uA and 2 mA). The specification's limits hold at 2 mA. At light load the amplifier's tail runs at its standing current, so the rejection at 100 kHz is lower."
     startup.png "Start-up from EN at tt, 1.8 V, extracted core (startup bench at 10 uA and 2 mA). EN rises at 5 us with the supply already up."
     load.png "Output against load at tt, extracted core, from the dc bench run at nine loads from no load to 2 mA at each of 1.6, 1.8 and 1.95 V (the output averaged over the last 10 us of a 40 us transient)."
-    ldo_core.png "Layout of ldo_core, drawn by layout/ldo_core.tcl and plotted by ``make plot`` from the GDS that signoff writes. The input pair and the mirrors are at the left, the buffer below them and the four Cc tiles at the right."
+    ldo_core.png "Layout of ldo_core, drawn by layout/ldo_core.tcl and plotted by ``make plot`` from the GDS that signoff writes. The input pair is at the left, the PMOS output mirror with the tail, the NMOS mirrors and the buffer are stacked in the middle, and the four Cc tiles are at the right."
 } {
     if {![file isfile doc/$image]} {
         fail "doc/$image: no such file; run make plots"
