@@ -65,7 +65,7 @@ signoff: setup layout
 
 check: test model-test signoff
 
-.PHONY: layout plot
+.PHONY: layout plot plots area datasheet
 
 # Magic writes the generated device cells beside the core, and exits 0 even when the
 # script fails, so the target checks that the core was written
@@ -90,3 +90,49 @@ signoff/crossings.toml: signoff/crossings.tcl
 
 clean:
 	rm -rf build
+
+# area estimate of the whole regulator: the drawn core beside the kit's generated pass device,
+# output capacitor tiles, driver, divider and bias, unwired; Magic exits 0 on a script error,
+# so the report that the script writes last is the check
+area: layout
+	@rm -rf build/area && mkdir -p build/area
+	cd build/area && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/area.tcl < /dev/null > magic.log 2>&1
+	@test -s build/area/area.txt || { tail -n 5 build/area/magic.log >&2; exit 1; }
+	@cat build/area/area.txt
+
+# curves for the datasheet, at tt with the extracted core
+# The load step uses the loadstep bench, 10 uA to 2 mA and back, once signoff/ldo.toml has it,
+# and the step bench until then. signoff sim exits 1 when a row misses its limit, which the
+# light-load supply rejection does by design, so the log decides: a run that gave no value stops here.
+LOADSTEP := $(if $(shell grep -s 'benches/loadstep.sp' signoff/ldo.toml),loadstep,step)
+PLOT_RUN = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain cells benches layout signoff),+local)
+PLOTS := loadstep loop psrr startup load
+LOOP_AT := --at vdd=1.8 --at iload=10u,2m
+PSRR_AT := --at vdd=1.8 --at iload=10u,200u,2m
+STARTUP_AT := --at vdd=1.8 --at iload=10u,2m
+LOAD_AT := --at vdd=1.6,1.8,1.95 --at iload=0,10u,50u,100u,200u,500u,1m,1.5m,2m
+
+define simulate
+	signoff sim signoff/ldo.toml $(2) --corner tt --samples 0 -j 2 --out build/plots/$(1) > build/plots/$(1).log || true
+	@grep -q "^Not a sign-off" build/plots/$(1).log && ! grep -E "not measured|ERROR" build/plots/$(1).log \
+	    || { tail -n 5 build/plots/$(1).log >&2; exit 1; }
+endef
+
+plots: setup layout
+	@command -v gnuplot > /dev/null || { echo "make: gnuplot is missing; install the Debian package gnuplot-nox" >&2; exit 1; }
+	@rm -rf build/plots && mkdir -p build/plots
+	$(call simulate,loadstep,$(LOADSTEP) --at vdd=1.8)
+	$(call simulate,loop,loop $(LOOP_AT))
+	$(call simulate,psrr,psrr $(PSRR_AT))
+	$(call simulate,startup,startup $(STARTUP_AT))
+	$(call simulate,load,dc $(LOAD_AT))
+	for plot in $(PLOTS); do \
+	    gnuplot -e "data = 'build/plots'; run = '$(PLOT_RUN)'; bench = '$(LOADSTEP)'" doc/plot_$$plot.gp; done
+
+# the datasheet, from the tables of the last whole sign-off run (make check), the area
+# estimate and the committed plots; the generator stops on a missing or stale table
+datasheet: setup area
+	@echo 'package require csv; package require json; package require sha256' | tclsh 2> /dev/null \
+	    || { echo "make: the datasheet needs tcllib; install the Debian package tcllib" >&2; exit 1; }
+	tclsh doc/datasheet.tcl doc/datasheet.rst
