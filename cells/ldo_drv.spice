@@ -1,6 +1,6 @@
 * ldo_drv: gate driver, pmos source follower from the amplifier output
 
-.subckt ldo_drv VIN VSS PB IN G
+.subckt ldo_drv VIN VSS PB EN IN G
 
 * standing pull-up
 * 7 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
@@ -14,7 +14,12 @@ XMU G PB VIN VIN sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56
 * W = 400 um lowers its level shift at 45 uA, so node I sits 50 mV higher at sf, -20 C and 2 mA
 * (5 dB of psrr_1k); wider leaks more at fs, 85 C with no load, where the gate then stops lower
 * and the output reaches 1.235 V at 600 um; L = 0.35 um is the lvt minimum, and 0.5 um lowers node I
-XMD VSS IN G IN sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=16 ad=58 as=65.25 pd=433.2 ps=487.44
+XMD fd IN G IN sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=16 ad=58 as=65.25 pd=433.2 ps=487.44
+
+* shutdown switch
+* with G and IN both pulled to VIN the lvt follower still leaks about 44 uA at fs, 85 C, which
+* sags the gate and lifts VOUT to 0.15 V; 10/0.15 drops under 5 mV at the 90 uA of 2 mA
+XMSW fd EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire loads
 cw_g G VSS 50f
