@@ -25,15 +25,22 @@ setup:
 	@ngspice --version 2>&1 | grep -q "ngspice-45" || { echo "make: ngspice 45 is required" >&2; exit 1; }
 	@test -n "$${PDK_ROOT:-}" && test -d "$$PDK_ROOT/sky130A" || { echo "make: PDK_ROOT does not hold sky130A" >&2; exit 1; }
 
+# signoff sim exits 1 when a row misses its limit, as the pending rows do, so its log
+# decides: a run that gave no value, or a crash, stops the table
+define bench_at_corner
+	@mkdir -p build/$(CORNER)
+	signoff sim signoff/ldo.toml $(1) --corner $(CORNER) -j 2 --out build/$(CORNER)/$(1) > build/$(CORNER)/$(1).log || true
+	@grep -q "^Not a sign-off" build/$(CORNER)/$(1).log && ! grep -E "not measured|ERROR" build/$(CORNER)/$(1).log \
+	    || { tail -n 5 build/$(CORNER)/$(1).log >&2; exit 1; }
+endef
+
 # the benches run on the extracted core, so the layout is drawn first
 build/$(CORNER)/%/spec/table.md: benches/%.sp $(SOURCES) signoff/ldo.toml layout/ldo_core.tcl | setup layout
-	@mkdir -p build/$(CORNER)
-	signoff sim signoff/ldo.toml $* --corner $(CORNER) --out build/$(CORNER)/$* > build/$(CORNER)/$*.log
+	$(call bench_at_corner,$*)
 
 # the model bench is a command, not a deck
 build/$(CORNER)/model/spec/table.md: $(MODEL) $(SOURCES) benches/step.sp signoff/ldo.toml layout/ldo_core.tcl | setup layout
-	@mkdir -p build/$(CORNER)
-	signoff sim signoff/ldo.toml model --corner $(CORNER) --out build/$(CORNER)/model > build/$(CORNER)/model.log
+	$(call bench_at_corner,model)
 
 table: $(BENCHES:%=build/$(CORNER)/%/spec/table.md)
 	@head -n 2 $<

@@ -66,6 +66,14 @@ meas dc fb_high find v(fb) when i(vi)=0
 let vos_high = fb_high - 0.6
 print vos_high
 
+* node I at the edge of dropout, at 2 mA: FB 1% low, and node I down where the
+* output stage can sink no more
+alter vfb dc = 0.594
+dc vi 0 0.6 0.5m
+meas dc vi_dropout find v(in) when i(vi)=0
+print vi_dropout
+alter vfb dc = 0.6
+
 * Cc as seen from VOUT through the buffer, back at the 12 uA level
 alter vi dc = $level_low
 alter itb dc = $tap_low

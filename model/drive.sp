@@ -1,10 +1,10 @@
-* drive: pass current and gate voltage against node I, and the pass device's drop at full drive
+* drive: pass current and gate voltage against node I
 
 vin vin 0 {vdd}
 ven en 0 {vdd}
 xibias vin ibias ldo_ibias_source
 xbias vin 0 en ibias pb gate in enb ldo_bias
-xdrv vin 0 pb in gate ldo_drv
+xdrv vin 0 pb en in gate ldo_drv
 xpass vin vout gate gate tapb tapa 0 ldo_pass
 
 * node I forced; VOUT held at the set point, so i(vo) is the pass current
@@ -42,16 +42,5 @@ ac lin 1 100k 100k
 let cdrive = -imag(i(vi)) / (2 * pi * 100k)
 print cdrive
 
-* drop across the pass device with node I at ground, VIN swept up from VOUT
-alter vi dc = 0
-alter vi ac = 0
-dc vin 1.19 1.6 0.1m
-meas dc vin_drop_12u find v(vin) when i(vo)=12u
-meas dc vin_drop_200u find v(vin) when i(vo)=200u
-meas dc vin_drop_2m find v(vin) when i(vo)=2m
-let drop_12u = vin_drop_12u - 1.2
-let drop_200u = vin_drop_200u - 1.2
-let drop_2m = vin_drop_2m - 1.2
-print drop_12u drop_200u drop_2m
 .endc
 .end

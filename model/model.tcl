@@ -97,8 +97,13 @@ foreach {name value} $levels {
 }
 deck amp [file join $root model amp.sp] $extra
 simulate amp
+if {[catch {params::dropout_level amp.log} level]} {
+    fail $level
+}
+deck drop [file join $root model drop.sp] [list [format ".param vi_dropout=%.9g" $level]]
+simulate drop
 
-if {[catch {params::model drive.log amp.log div.log $vdd} parameters]} {
+if {[catch {params::model drive.log amp.log drop.log div.log $vdd} parameters]} {
     fail $parameters
 }
 params::write_header ldo_params.svh $parameters \

@@ -66,11 +66,11 @@ proc params::rising {figures names} {
     falling $figures [lreverse $names]
 }
 
-# model parameters from the drive, amp and div benches, at the supply vdd
-proc params::model {drive amp div vdd} {
-    set d [read_figures $drive {vi_12u vi_200u vi_2m vg_12u vg_200u vg_2m itail_2m
-        cout cdrive drop_12u drop_200u drop_2m}]
+# model parameters from the drive, amp, drop and div benches, at the supply vdd
+proc params::model {drive amp drop div vdd} {
+    set d [read_figures $drive {vi_12u vi_200u vi_2m vg_12u vg_200u vg_2m itail_2m cout cdrive}]
     set a [read_figures $amp {isink isource gm vos_low vos_mid vos_high ccouple cnode}]
+    set d [dict merge $d [read_figures $drop {drop_12u drop_200u drop_2m}]]
     set r [read_figures $div {beta rdiv}]
 
     falling $d {vi_12u vi_200u vi_2m}
@@ -114,6 +114,15 @@ proc params::amp_levels {drive} {
         vi_low [dict get $d vi_12u] vi_mid [dict get $d vi_200u] vi_high [dict get $d vi_2m] \
         tap_low [expr {$ratio * 12.0e-6}] tap_mid [expr {$ratio * 200.0e-6}] \
         tap_high [expr {$ratio * 2.0e-3}]]
+}
+
+# node I at the edge of dropout, for the drop bench
+proc params::dropout_level {amp} {
+    set level [dict get [read_figures $amp vi_dropout] vi_dropout]
+    if {$level < 0.0} {
+        fail "vi_dropout is $level V, below ground"
+    }
+    return $level
 }
 
 # parameter list for ldo_model, as a macro the benches put in its #( )

@@ -26,13 +26,18 @@ proc log {figures} {
 }
 
 set drive {vi_12u 1.2 vi_200u 1.0 vi_2m 0.8 vg_12u 1.3 vg_200u 1.1 vg_2m 0.95 itail_2m 8e-06
-    cout 1e-10 cdrive 2e-13 drop_12u 1e-04 drop_200u 3e-03 drop_2m 3e-02}
+    cout 1e-10 cdrive 2e-13}
+set drop {drop_12u 1e-04 drop_200u 3e-03 drop_2m 3e-02}
 set amp {isink -1.2e-06 isource 1.4e-06 gm 1.5e-05 vos_low 2e-03 vos_mid 1e-03 vos_high 5e-04
     ccouple 3e-12 cnode 3.5e-12}
 set div {beta 0.5 rdiv 3e+05}
 
-proc model {drive amp div} {
-    params::model [spill drive.log [log $drive]] [spill amp.log [log $amp]] [spill div.log [log $div]] 1.8
+proc model {drive amp div {drop {}}} {
+    if {$drop eq ""} {
+        set drop $::drop
+    }
+    params::model [spill drive.log [log $drive]] [spill amp.log [log $amp]] [spill drop.log [log $drop]] \
+        [spill div.log [log $div]] 1.8
 }
 
 proc outcome {script} {
@@ -64,8 +69,8 @@ test params-table-order {node I, gate and drop tables out of order, in either pl
     list [outcome {model [dict replace $drive vi_12u 0.9] $amp $div}] \
         [outcome {model [dict replace $drive vi_2m 1.1] $amp $div}] \
         [outcome {model [dict replace $drive vg_200u 1.4] $amp $div}] \
-        [outcome {model [dict replace $drive drop_12u 0.05] $amp $div}] \
-        [outcome {model [dict replace $drive drop_2m 1e-3] $amp $div}]
+        [outcome {model $drive $amp $div [dict replace $drop drop_12u 0.05]}] \
+        [outcome {model $drive $amp $div [dict replace $drop drop_2m 1e-3]}]
 } -result {refused refused refused refused refused}
 
 test params-signs {no sink, a negative capacitance, a zero transconductance} -body {
@@ -75,14 +80,20 @@ test params-signs {no sink, a negative capacitance, a zero transconductance} -bo
 } -result {refused refused refused}
 
 test params-garbled {missing, repeated or broken figures, and a missing log} -body {
-    list [outcome {model [dict remove $drive drop_2m] $amp $div}] \
+    list [outcome {model $drive $amp $div [dict remove $drop drop_2m]}] \
         [outcome {model $drive $amp [concat $div beta 0.5]}] \
         [outcome {model $drive [dict replace $amp gm 1.5e-05x] $div}] \
         [outcome {model $drive [dict replace $amp gm nan] $div}] \
         [outcome {model $drive [dict replace $amp gm 1e999] $div}] \
         [outcome {params::model [file join $::scratch absent.log] \
-            [spill amp.log [log $amp]] [spill div.log [log $div]] 1.8}]
+            [spill amp.log [log $amp]] [spill drop.log [log $drop]] [spill div.log [log $div]] 1.8}]
 } -result {refused refused refused refused refused refused}
+
+test params-dropout-level {node I for the drop bench, refused below ground or missing} -body {
+    list [params::dropout_level [spill amp.log [log {vi_dropout 0.07}]]] \
+        [outcome {params::dropout_level [spill amp.log [log {vi_dropout -0.07}]]}] \
+        [outcome {params::dropout_level [spill amp.log [log {vi_drop 0.07}]]}]
+} -result {0.07 refused refused}
 
 test params-header {the macro lists every parameter once, and the last without a comma} -body {
     set path [file join $::scratch ldo_params.svh]

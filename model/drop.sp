@@ -1,0 +1,30 @@
+* drop: the pass device's drop with node I at the edge of dropout
+
+vin vin 0 {vdd}
+ven en 0 {vdd}
+xibias vin ibias ldo_ibias_source
+xbias vin 0 en ibias pb gate in enb ldo_bias
+xdrv vin 0 pb en in gate ldo_drv
+xpass vin vout gate gate tapb tapa 0 ldo_pass
+
+* node I where the amplifier leaves it at the edge of dropout; VOUT held, so i(vo) is the pass current
+vi in 0 dc {vi_dropout}
+vo vout 0 dc 1.2
+* taps held near their operating levels: the buffer's diode and the amplifier's tail
+vtb tapb 0 0.45
+vta tapa 0 {vdd - 0.45}
+
+.control
+set num_threads=1
+
+* VIN swept up from VOUT
+dc vin 1.19 1.6 0.1m
+meas dc vin_drop_12u find v(vin) when i(vo)=12u
+meas dc vin_drop_200u find v(vin) when i(vo)=200u
+meas dc vin_drop_2m find v(vin) when i(vo)=2m
+let drop_12u = vin_drop_12u - 1.2
+let drop_200u = vin_drop_200u - 1.2
+let drop_2m = vin_drop_2m - 1.2
+print drop_12u drop_200u drop_2m
+.endc
+.end
