@@ -11,9 +11,9 @@ set sizes {
     XM8    32  4     4
     XMT     5  2     1
     XMB    10  0.5   1
-    XMF     2  2     1
+    XMF     1  2     1
     XMR1    2  1     1
-    XMR2    6  1     1
+    XMR2    5  1     1
     XMS     1  0.15  1
     XCC    21  21    4
 }

@@ -17,8 +17,8 @@ vta tapa 0 {vdd - 0.45}
 .control
 set num_threads=1
 
-* VIN swept up from VOUT
-dc vin 1.19 1.6 0.1m
+* VIN swept up from VOUT, past the supply range, so that a weak pass device still reads
+dc vin 1.19 2.4 0.1m
 meas dc vin_drop_12u find v(vin) when i(vo)=12u
 meas dc vin_drop_200u find v(vin) when i(vo)=200u
 meas dc vin_drop_2m find v(vin) when i(vo)=2m

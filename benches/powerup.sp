@@ -1,0 +1,28 @@
+* powerup: input ramped from ground with EN tied to it, at a load
+
+.include fixture.spice
+.param vdd=1.8 iload=10u ramp=10u
+
+vin vin 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
+ren vin en 1k
+xvref vref 0 ldo_vref_source
+xibias vin ibias ldo_ibias_source
+xload vout 0 ldo_load low={iload} high={iload}
+xdut vin 0 vout en vref ibias ldo
+
+.control
+set num_threads=1
+save v(vout) v(en)
+tran 10n 150u 0 20n
+meas tran peak_v max v(vout) from=0 to=150u
+meas tran final_v avg v(vout) from=140u to=150u
+meas tran final_min_v min v(vout) from=140u to=150u
+meas tran final_max_v max v(vout) from=140u to=150u
+let overshoot_mv = 1000 * (peak_v - final_v)
+let final_pp_mv = 1000 * (final_max_v - final_min_v)
+print overshoot_mv final_pp_mv final_v
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.dat vout en
+.endc
+.end
