@@ -1,13 +1,14 @@
-* step: load step from 10 uA to 2 mA in 1 us
+* step: load step to 2 mA in 1 us, from 10 uA unless ilow is set
 
 .include fixture.spice
 .param vdd=1.8
+.param ilow=10u
 
 vin vin 0 {vdd}
 xen en 0 ldo_en_source delay=0 level={vdd} start={vdd}
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
-xload vout 0 ldo_load low=10u high=2m start=20u edge=1u
+xload vout 0 ldo_load low={ilow} high=2m start=20u edge=1u
 xdut vin 0 vout en vref ibias ldo
 
 .control

@@ -8,17 +8,15 @@ XMB VIN VOUT X VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 
 * sink floor
 * 1/2 of the 1 uA bias diode: with the extracted core, 0.25 uA (L = 4 um) left 42.3 deg at fs_hot,
-* 1.95 V and 50 uA; 0.5 uA gives 50 deg there, and 37 to 40 deg instead of 42 at no load;
-* 1 uA cost 7 deg at ff_hot and 10 uA
+* 1.95 V and 50 uA; 0.5 uA gives 50 deg there, and 37 to 40 deg instead of 42 at no load
 XMF X NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load-tracking sink
-* TAP carries I_load/250 from the pass replica, mirrored 1:2.5 onto X; the sink must stay above the
-* amplifier's tail, which gets I_load/250 too, or X can't follow VOUT down while the amplifier
-* pushes node I up, and a fast supply step or power-up starts a relaxation oscillation (1:1 and
-* 1:2 did at fs_hot); 1:3 takes the ground current past 120 uA at ff_hot and 2 mA
+* TAP carries I_load/250 from the pass replica, mirrored 1:1 onto X; a larger ratio lets X follow
+* VOUT down after a fast supply step, but it also scales the path from the gate through the tap
+* to X, and 1:2.5 left 40 deg at ff_hot and 10 uA
 XMR1 TAP TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 X TAP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR2 X TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * shutdown clamp
 * holds X at VSS while disabled; left floating, X is kicked above VIN through Cc when node I is

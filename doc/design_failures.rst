@@ -119,3 +119,31 @@ With the driver of the phase margin work (pull-up 6 uA, replica source resistor 
 9. With the 400 um follower, the tail tap at 1:250, 1:286 and 1:200 instead of 1:333: psrr_100k 20.8, 20.0 and 22.1 dB at sf_cold, with 45.5, 46.8 and 41.9 deg at ss_cold, 1.95 V, 2 mA; with 1:250 and the replica source resistor at L = 1.0 um, 46.9 deg there.
 
 The cells hold attempt 9 with 1:250 and L = 1.0 um, and a 7 uA pull-up: the whole sign-off run of ldo.toml with the extracted core meets psrr_100k (20.4 dB at sf_cold) and reads 36.5 dB for psrr_1k there. psrr_1k stays unmet: every attempt that lifts node I further at sf_cold either raises the no-load output at fs_hot beyond its row or costs the phase margin. core_gain, the core alone with the 1:250 tail tap's 8 uA at 2 mA, reads 44.7 dB at fs_hot (signoff run signoff/ldo_core.toml).
+
+Relaxation oscillation after a fast supply step
+-----------------------------------------------
+
+A supply step from 1.6 V to 1.95 V in 100 ns at 2 mA (tt) leaves the output swinging from -0.12 V to 1.99 V for as long as the input stays high, and the same happens with 200 ns to 1 us edges at 200 uA to 1 mA at every corner, and on power-up with EN tied to VIN at 2 mA at ff_hot and fs_hot. The schematic core does the same, so the layout is not the cause. The step lifts VOUT, the buffer lifts X, Cc lifts node I and the pass device turns off. VOUT then falls at the load current over 120 pF, but X can only fall at what its sink pulls, 0.5 uA plus 1:250 of a pass current that is now zero, while the amplifier pushes node I up with its whole tail. X stays above VOUT, the path through Cc is gone, and when node I finally slews down the pass device turns on hard (10.8 mA was seen) and the cycle repeats.
+
+Attempts, each on the schematic with the supply step (200 uA to 2 mA, 100 ns to 1 us edges) and power-up (1 us ramp) benches:
+
+1. A diode-connected nfet from X to VOUT, which holds X within a threshold above VOUT: still oscillating at tt, 2 mA, 100 ns.
+2. Sink floor at 1.5 uA alone: still oscillating at tt, 2 mA, 100 ns.
+3. Mirror onto X at 1:2: settles at tt, 2 mA, 100 ns (0.32 us), fs_hot, 1 mA, 200 ns and ss_cold, 500 uA, 500 ns, but oscillates at fs_hot, 500 uA, 100 ns and never settles on power-up at fs_hot, 2 mA.
+4. Mirror at 1:3: settles in every case of attempt 3 and on power-up at ff_hot and fs_hot, but oscillates at ss_cold and sf_cold, 500 uA, 100 ns, and the ground current at ff_hot and 2 mA reads 122.3 uA against the project's 120 uA.
+5. Mirror at 1:3 with the floor at 1 uA: settles in every case, and recovers from the state with node I and the gate at ground and VOUT at VIN. The whole sign-off run with the extracted core then read 39.4 deg of phase margin at ff_hot and 10 uA (locked limit 45 deg) and 29.6 deg at no load.
+6. Mirror at 1:2.5 with the floor at 0.5 uA: settles at fs_hot, 500 uA, 100 ns and on power-up at fs_hot, 500 uA and 2 mA on the schematic, with 115.2 uA of ground current at ff_hot and 2 mA. With the extracted core the phase margin at ff_hot and 10 uA reads 40.0 deg (46.2 deg at 1:1, loop bench at ff_hot), because the ratio also scales the path from the pass gate through the tap to X, and power-up at fs_hot, 2 mA, 1 us still takes 43 us to settle.
+
+Every ratio or floor that holds the large-signal cases costs the locked phase margin at light load, so the cells keep the sink of 0.5 uA and 1:1. The rows supply_step, supply_step_return and power_up judge these cases with the extracted core and stand in signoff/pending with their figures.
+
+Shutdown leakage through the follower
+-------------------------------------
+
+With EN low the bias cell pulls the pass gate and node I to VIN, which leaves the lvt follower with no gate drive, but at fs and 85 C it still leaked 44 uA from the gate to ground. That sagged the gate to 1.88 V and lifted VOUT to 0.15 V, and the shutdown current read 45.8 uA, three times the running quiescent current. An nfet of 10/0.15 in the follower's drain, gated by EN, now breaks the path; it drops under 5 mV at the follower's 90 uA at 2 mA. The shutdown bench reads at most 1.4 uA with the extracted core, of which 1 uA is the bench's bias current flowing into the grounded IBIAS pin.
+
+Model undershoot and dropout
+----------------------------
+
+The first model coupled VOUT into node I by the ratio that an ac run of the buffer and Cc measures (0.80 at tt, since the buffer's small-signal gain is below one), and gave 271.5 mV of undershoot at tt against the transistors' 218.0 mV, 24.5%. In the transistor step node I falls as far as VOUT within the first 0.15 us, because the pair's tail node and the buffer move charge that the small-signal ratio does not count. With the unity coupling of the plan the model reads 221.1 mV (1.4%), and 1.3% to 4.4% at the other corners.
+
+Its dropout first came from the pass device's drop with node I at ground, 25.3 mV at tt against 41.4 mV from the transistors' input sweep, because the amplifier does not take node I to ground while VOUT is only 1% low. The drop bench now holds node I where the amplifier leaves it with FB 1% below VREF, and the model's dropout follows the transistors' at every corner.

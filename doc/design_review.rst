@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
+The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
    * - 6
      - A fixed second-order model cannot meet 20% on undershoot.
      - medium
-     - Not built yet. The model must tabulate pass current against gate voltage from block benches, couple VOUT to the gate at unity and limit the amplifier current by a tanh of its error.
-     - Row model_agreement, listed in signoff/pending.
+     - The model (model/ldo.sv) tabulates pass current against gate voltage and node I against gate voltage at 12 uA, 200 uA and 2 mA from block benches at the same corner, couples VOUT into node I at unity and limits the amplifier current by a tanh of its error, scaled with the adaptive tail. A first cut that used the buffer's small-signal coupling of 0.80 read 24.5% (design failure notes, Model undershoot and dropout).
+     - model bench, row model_agreement: 1.5% at tt (221.5 mV against 218.1 mV). At the other corners the rows model_undershoot and undershoot of the same run differ by 0.9% to 4.4%. make model-test checks the model against the transistor figures of the same run.
    * - 7
      - A settling figure read at one instant passes whenever a ringing output happens to cross its final value there.
      - low
@@ -120,8 +120,8 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
    * - 22
      - Review of the first circuits, finding 13. psrr_100k at 10 uA is 7.4 to 10 dB, since the adaptive tail leaves gm1 at its standing value there.
      - medium
-     - None required by a row. The datasheet is to plot PSRR against frequency at 10 uA, 200 uA and 2 mA; the datasheet is not written yet.
-     - psrr bench at 10 uA: not run for this table yet; the datasheet's plot will name its run.
+     - None required by a row. The datasheet plots PSRR against frequency at 10 uA, 200 uA and 2 mA.
+     - psrr bench at 10 uA, 200 uA and 2 mA at tt (make plots), in the datasheet's typical curves.
    * - 23
      - Review of the first circuits, finding 14. The follower's well sits on node I, forward-biased by 0.37 V at ss_cold and 2 mA.
      - low
@@ -132,3 +132,23 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - medium
      - The attempt 4 cells are not kept: the driver replica's source resistor is L = 1.0 um. The tail replica is now 1:250 (from 1:333), not the 1:250 of attempt 4 together with its other changes. The latch was not analysed further; the suspected loop is the tail replica, whose current rises as the gate falls.
      - dc and reenable benches at fs_hot with the cells in this revision (no latch: 1.2027 V at fs_hot, 2 mA and 1.6 V, row dropout; 1.2027 V 33 to 38 us after a restart at 2 mA, row restart_regulation; the same rows hold at the 24 crossings). No row searches for a second operating point.
+   * - 25
+     - Review of the drawn core. A supply step from 1.6 V to 1.95 V with 100 ns edges at 500 uA or 2 mA starts a relaxation oscillation that outlives the step at every corner, up to 2113 mV peak-to-peak (tt, 2 mA). X can't follow VOUT down while the amplifier pushes node I up, because its sink is 0.5 uA plus a share of a pass current that has gone to zero.
+     - high
+     - None kept. Six attempts (design failure notes, Relaxation oscillation after a fast supply step): a larger sink floor or tap ratio holds these cases but costs the locked phase margin at light load (40.0 deg at ff_hot, 10 uA, at 1:2.5). Steps with 1 us edges settle at every corner and load. Pending.
+     - supply bench, rows supply_step and supply_step_return at 10 uA, 500 uA and 2 mA with 100 ns and 1 us edges, and supply_step_overshoot (stretch), extracted core.
+   * - 26
+     - Review of the drawn core. Power-up with EN tied to VIN through 1 kOhm and a 1 us input ramp never settles at 2 mA at ff_hot and fs_hot (2082 mV peak-to-peak at the end of a 150 us run), and overshoots to 1.94 V at 10 uA.
+     - high
+     - The cause of case 25, and no fix kept. The startup row, with EN raised after VIN, meets 20 us at every corner; the datasheet asks for EN to rise after VIN is up. 10 us ramps settle within 10.4 us everywhere. Pending.
+     - powerup bench, row power_up (1 us and 10 us ramps, 10 uA and 2 mA) and power_up_overshoot (stretch), extracted core.
+   * - 27
+     - Review of the drawn core. The locked undershoot starts at 10 uA; from no load to 2 mA in 1 us it reads 271 to 335 mV (fs_hot, 1.95 V), since the gate starts higher and the three taps sit at their floors.
+     - medium
+     - None. Raising the light-load floors costs quiescent current against the 15 uA goal and the light-load phase margins (design failure notes, Phase margin on the extracted core). The datasheet gives the undershoot from no load beside the 10 uA figure, so the integrator can keep a standing load of 10 uA.
+     - step bench with ilow = 0, row undershoot_no_load (stretch), at both supplies, extracted core.
+   * - 28
+     - Review of the drawn core. With EN low the lvt follower leaks from the pulled-up gate to ground: 44.8 uA at fs_hot, three times the running quiescent current, and VOUT sits at 0.15 V.
+     - medium
+     - An nfet in the follower's drain, gated by EN (design failure notes, Shutdown leakage through the follower). The pass device's own leakage into the divider leaves 78.6 mV at ff_hot with no load.
+     - shutdown bench, row shutdown_current (at most 5 uA): worst 1.34 uA at ff_hot, of which 1 uA is the bench's bias current; shutdown_output (stretch).

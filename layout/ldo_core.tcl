@@ -13,7 +13,7 @@ set sizes {
     XMB    10  0.5   1
     XMF     1  2     1
     XMR1    2  1     1
-    XMR2    5  1     1
+    XMR2    2  1     1
     XMS     1  0.15  1
     XCC    21  21    4
 }

@@ -1,16 +1,17 @@
 `timescale 1ns / 1ps
 `include "ldo_tt.svh"
 
-// expected values: the transistor figures at tt from `signoff run signoff/ldo.toml` of
-// revision 9bd1b8a (extracted core), and the drive bench of the model bench at tt
+// expected values: the transistor figures at tt from the `signoff run signoff/ldo.toml` that
+// also wrote ldo_tt.svh, on the cells committed with these two files (extracted core), and
+// the drop bench of its model bench at tt
 module ldo_tb;
 
     localparam real VOUT_10U = 1.203717;       // regulation_typical, 10 uA
-    localparam real VOUT_2M = 1.200914;        // regulation_typical, 2 mA
-    localparam real VOUT_1V6_2M = 1.200807;    // dropout row, 1.6 V and 2 mA
-    localparam real DROP_2M = 25.349e-3;       // drive bench, pass device fully driven at 2 mA
-    localparam real UNDERSHOOT = 218.028e-3;   // undershoot row
-    localparam real STARTUP_10U = 5.92862e3;   // startup row, 10 uA, in ns
+    localparam real VOUT_2M = 1.200913;        // regulation_typical, 2 mA
+    localparam real VOUT_1V6_2M = 1.200806;    // dropout row, 1.6 V and 2 mA
+    localparam real DROP_2M = 47.965e-3;       // drop bench, node I at the edge of dropout, 2 mA
+    localparam real UNDERSHOOT = 218.123e-3;   // undershoot row
+    localparam real STARTUP_10U = 5.82608e3;   // startup row, 10 uA, in ns
 
     real vin = 1.8;
     real vref = 0.6;
