@@ -6,7 +6,7 @@ The run
 
 ``make crossings`` runs ``signoff run signoff/crossings.toml``. That configuration includes signoff/ldo.toml, so every locked and project row is judged at the five locked corners and at 24 crossing corners, with the extracted core (drawn by ``make layout``, extracted by Magic) beside the schematic driver, pass device, divider and bias. The crossing corners, typed out by signoff/crossings.tcl, are every combination of process (tt, ss, ff, sf, fs), supply (1.6 V, 1.95 V) and temperature (-20 C, 85 C) that the locked corners do not hold, with resistors and capacitors high for ss and sf, low for ff and fs and both ways for tt, and four corners with the passives set against the transistors: ss at -20 C and 85 C, 1.6 V, capacitors low and resistors high (``x_ss_cold_lo_rhigh_clow``, ``x_ss_hot_lo_rhigh_clow``), and ff at -20 C and 85 C, 1.95 V, capacitors high and resistors low. A name reads process, temperature, supply (``lo`` 1.6 V, ``hi`` 1.95 V) and passives.
 
-The figures below come from the run of 2026-12-25 on the cells of this revision (follower 400 um, driver pull-up 7 uA, tail tap 1:250, replica source resistor L = 1.0 um). Its last line was SIGNOFF FAIL, before the crossing rows were in signoff/pending; repeated with those rows in place, on the same cells, it gave the same figures and ended SIGNOFF OPEN. The model is not built, so model_agreement was not measured. Every figure is from simulation with the extracted core; none is from the model.
+The figures below come from the run of 2026-12-25 on the cells of revision 9bd1b8a (follower 400 um, driver pull-up 7 uA, tail tap 1:250, replica source resistor L = 1.0 um). The crossings have not been run since: the later cells add the follower's shutdown switch, which is open while enabled, and the later rows (the model bench, the datasheet benches, supply step and power-up) have no figures at the crossings. Its last line was SIGNOFF FAIL, before the crossing rows were in signoff/pending; repeated with those rows in place, on the same cells, it gave the same figures and ended SIGNOFF OPEN. The model is not built, so model_agreement was not measured. Every figure is from simulation with the extracted core; none is from the model.
 
 Worst figures
 -------------

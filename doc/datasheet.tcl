@@ -319,7 +319,7 @@ foreach {config path run} $configs {
         dict set row config $config
         dict set row source $source
         dict set row values [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
-        if {[dict get $row values] eq {} && [dict get $row Status] ne "not measured"} {
+        if {[dict get $row values] eq {} && ![string match "not measured*" [dict get $row Status]]} {
             fail "$run/spec/values.csv has no value of $name, which table.md reports as [dict get $row Status]"
         }
         dict set rows $config:$name $row

@@ -24,34 +24,47 @@ ldo_ea, ldo_cbuf and Cc make up ldo_core, the drawn block (layout/ldo_core.tcl, 
 
 ## Results
 
-Figures from the whole sign-off run of this revision (`make check`, which runs `signoff run signoff/ldo.toml`), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. No figure comes from the model, which is not built yet.
+Figures from the whole sign-off run of this revision (`signoff run signoff/ldo.toml`, which `make check` runs), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every transistor row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. The model column gives the real-number model's figure at tt, from the model bench of the same run, which takes its parameters from block benches at that corner, or for the output voltages from `make model-test` with the parameters that bench wrote.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Worst | Where | Model, tt |
 |---|---|---|---|---|
-| Quiescent current, no load | at most 30 uA (goal 15 uA) | 14.57 uA | tt | extracted core |
-| Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 46.16 deg | ff_hot, 10 uA | extracted core |
-| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1977 V | sf_cold | extracted core |
-| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 238.4 mV | fs_hot | extracted core |
-| Settling, 10 us after the step to the end | at most 12 mV | below 0.001 mV | every corner | extracted core |
-| PSRR at 1 kHz, 2 mA | at least 40 dB | **36.5 dB, unmet** | sf_cold | extracted core |
-| PSRR at 100 kHz, 2 mA | at least 20 dB | 20.4 dB | sf_cold | extracted core |
-| Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.1965 to 1.2072 V | tt | extracted core |
-| Start-up to within 2% | at most 20 us | 8.44 us | sf_cold, 10 uA | extracted core |
-| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2009 to 1.2037 V | tt | extracted core |
-| Output at 1 mA | 1.17 to 1.23 V | 1.1982 to 1.2032 V | every corner | extracted core |
-| Model undershoot against the transistors | at most 20% | not measured | | the model is not built yet |
-| Core area (stretch, no limit) | reported | 6938.2 um2 | bounding box of ldo_core | drawn layout |
-| Output at no load and 10 uA | 1.17 to 1.23 V | 1.2010 to 1.2192 V | fs_hot, no load | extracted core |
-| Overshoot after EN low for 2 us and high again | at most 60 mV | 35.9 mV | ff_hot, 10 uA | extracted core |
-| Output 33 to 38 us after that restart | 1.17 to 1.23 V | 1.1977 to 1.2078 V | every corner | extracted core |
-| Phase margin at 1.6 V and 1.95 V, 10 uA to 2 mA | at least 45 deg | 46.16 deg | ff_hot, 1.95 V, 10 uA | extracted core |
-| Phase margin at no load, both supplies | at least 45 deg | **36.8 deg, unmet** | sf_cold, 1.95 V | extracted core |
-| Undershoot at 1.6 V and 1.95 V | at most 250 mV | 245.7 mV | fs_hot, 1.6 V | extracted core |
-| Follower well current against follower current | at most 1% | 0.0002% | fs_hot, 1.95 V, no load | extracted core |
-| Output peak-to-peak over the dc bench's last 10 us | at most 2 mV | below 0.001 mV | every corner | extracted core |
-| Amplifier gain, FB to node I, node I at 0.3 V (ldo_core.toml) | at least 46 dB | **44.7 dB, unmet** | fs_hot | extracted core |
+| Quiescent current, no load | at most 30 uA (goal 15 uA) | 14.57 uA | tt | |
+| Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 46.16 deg | ff_hot, 10 uA | |
+| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1977 V | sf_cold | 1.1994 V |
+| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 238.5 mV | fs_hot | 221.5 mV (tt: 218.1 mV) |
+| Settling, 10 us after the step to the end | at most 12 mV | below 0.001 mV | every corner | |
+| PSRR at 1 kHz, 2 mA | at least 40 dB | **36.4 dB, unmet** | sf_cold | |
+| PSRR at 100 kHz, 2 mA | at least 20 dB | 20.4 dB | sf_cold | |
+| Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.1972 to 1.2071 V | tt | |
+| Start-up to within 2% | at most 20 us | 8.32 us | sf_cold, 10 uA | 4.52 us (tt: 5.83 us) |
+| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2009 to 1.2037 V | tt | 1.2037 and 1.2009 V |
+| Output at 1 mA | 1.17 to 1.23 V | 1.1982 to 1.2032 V | every corner | |
+| Model undershoot against the transistors | at most 20% | 1.55% | tt | |
+| Core area (stretch, no limit) | reported | 6938.2 um2 | bounding box of ldo_core | |
+| Output at no load and 10 uA | 1.17 to 1.23 V | 1.2010 to 1.2192 V | fs_hot, no load | |
+| Overshoot after EN low for 2 us and high again | at most 60 mV | 36.0 mV | ff_hot, 10 uA | |
+| Output 33 to 38 us after that restart | 1.17 to 1.23 V | 1.1977 to 1.2078 V | every corner | |
+| Phase margin at 1.6 V and 1.95 V, 10 uA to 2 mA | at least 45 deg | 46.16 deg | ff_hot, 1.95 V, 10 uA | |
+| Phase margin at no load, both supplies | at least 45 deg | **36.8 deg, unmet** | sf_cold, 1.95 V | |
+| Undershoot at 1.6 V and 1.95 V | at most 250 mV | 245.9 mV | fs_hot, 1.6 V | |
+| Follower well current against follower current | at most 1% | 0.0002% | fs_hot, 1.95 V, no load | |
+| Output peak-to-peak over the dc bench's last 10 us | at most 2 mV | below 0.001 mV | every corner | |
+| Dropout at 2 mA, VOUT 1% low | at most 400 mV | 311.5 mV | sf_cold | 48.0 mV (tt: 41.6 mV); model row at most 400 mV, worst 311.9 mV at sf_cold |
+| Load regulation, 10 uA to 2 mA | at most 5 mV/mA | 2.53 mV/mA | fs_hot | 1.41 ohm (tt: 1.41 mV/mA) |
+| Line regulation, 1.6 to 1.95 V at 2 mA | -6 to 6 mV/V | 3.57 mV/V | sf_cold | |
+| Shutdown current, EN low | at most 5 uA | 1.34 uA | ff_hot | |
+| Ground current, no load and 10 uA | at most 30 uA | 15.9 uA | ff_hot, 10 uA | |
+| Ground current, 200 uA to 2 mA | at most 120 uA | 96.5 uA | ff_hot, 2 mA | |
+| Overshoot, 2 mA to 10 uA in 1 us | at most 200 mV | 141.9 mV | ff_hot | |
+| Divider noise, 10 Hz to 100 kHz | 15 to 30 uV | 21.4 to 23.2 uV | every corner | |
+| Output after a 1.6 to 1.95 V input step, late peak-to-peak | at most 2 mV | **2113 mV, unmet** | tt, 2 mA, 100 ns edges | |
+| The same after the return to 1.6 V | at most 2 mV | **1349 mV, unmet** | tt, 500 uA, 100 ns edges | |
+| Power-up with EN tied to VIN, to within 2% | at most 20 us | **never settles, unmet** | ff_hot and fs_hot, 2 mA, 1 us ramp | |
+| Amplifier gain, FB to node I, node I at 0.3 V (ldo_core.toml) | at least 46 dB | **44.7 dB, unmet** | fs_hot | |
 
-The rows from "Model undershoot" up are the specification's; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The phase margin misses its 60 degree goal at every corner. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
+The rows from "Model undershoot" up are the specification's; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The datasheet (doc/datasheet.rst) lists every row with its minimum, typical and maximum, and the stretch rows (noise, undershoot from no load, the model's own figures). The phase margin misses its 60 degree goal at every corner. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
+
+A fast supply step (100 ns edges, 500 uA or more) and a power-up with EN tied to VIN and a 1 us ramp at 2 mA can throw the loop into a relaxation oscillation that outlives the disturbance. Supply steps with 1 us edges and power-up with a 10 us ramp settle at every corner, and so does an enable with the supply already up. Until this is mended, EN must rise after VIN is up.
 
 Phase margin and undershoot, schematic against extracted core, worst over the five corners:
 
@@ -65,9 +78,9 @@ Phase margin and undershoot, schematic against extracted core, worst over the fi
 
 The schematic column comes from `signoff sim signoff/ldo.toml loop --schematic` and `signoff sim signoff/ldo.toml step --schematic` at the five corners, with the same cells; the extracted column from the whole sign-off run above.
 
-At the 24 crossing corners (`make crossings`, recorded in doc/crossings.rst, extracted core) the undershoot reaches 254.8 mV at ss, 85 C, 1.6 V with capacitors low and resistors high, and the no-load phase margin 35.9 deg there; both are unmet and pending. Every other row holds at the crossings except psrr_1k, which misses only at the locked corner sf_cold.
+At the 24 crossing corners (`make crossings`, recorded in doc/crossings.rst, extracted core, run before the shutdown switch, the datasheet benches and the model were added) the undershoot reaches 254.8 mV at ss, 85 C, 1.6 V with capacitors low and resistors high, and the no-load phase margin 35.9 deg there; both are unmet and pending. Every other row holds at the crossings except psrr_1k, which misses only at the locked corner sf_cold.
 
-The drawn core passes Magic and KLayout DRC, netgen LVS and extraction (`signoff run signoff/ldo_core.toml`), and the planted layout fault mirror_drains_swapped is caught by LVS.
+The drawn core passes Magic and KLayout DRC, netgen LVS and extraction (`signoff run signoff/ldo_core.toml`), and the planted layout fault mirror_drains_swapped is caught by LVS. Of the two planted circuit faults in signoff/ldo.toml, cc_to_vout (Cc returned to VOUT in the schematic and the layout script) is caught by the phase margin row, and pass_quarter_fingers (the pass device at 40 of its 160 fingers) by the model's dropout row.
 
 ## Ports
 
@@ -86,13 +99,22 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 
 `make` draws the core and simulates every bench at tt except the load and line sweeps, then prints the results table. `make CORNER=ss_cold` does the same at another corner of signoff/ldo.limits.toml. On a fresh machine both `make` and `make check` first run `make setup`, which installs Tcl from Debian's packages when run as root, and otherwise stops with a message naming the missing package or tool.
 
-`make check` is the test command that CI runs. It runs the measurement tests (`tclsh tests/all.tcl`), draws the core, and then runs `signoff run` on signoff/ldo.toml and signoff/ldo_core.toml, and it fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff is the project's sign-off command, and the tool that the project needs for it. The last line of a sign-off run gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints.
+`make check` is the test command that CI runs. It runs the measurement and parameter tests (`tclsh tests/all.tcl`) and the model's testbench (`make model-test`), draws the core, and then runs `signoff run` on signoff/ldo.toml and signoff/ldo_core.toml, and it fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff is the project's sign-off command, and the tool that the project needs for it. The last line of a sign-off run gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints.
 
 `make layout` runs layout/ldo_core.tcl in Magic's batch mode and writes the core and its generated devices to build/layout/. `make plot` extracts the core with signoff, which writes build/extracted/ldo_core.gds, and draws doc/ldo_core.png from it.
 
 `make datasheet` writes doc/datasheet.rst from the tables of the last `make check` and from `make area`, which places the kit's generated pass device, output capacitor tiles and the other blocks beside the drawn core and prints their bounding boxes (layout/area.tcl). `make plots` simulates the datasheet's curves at tt with `signoff sim` and draws them with gnuplot into doc/.
 
 `make crossings` runs every row at 24 crossings of process, supply, temperature and passives outside CI (signoff/crossings.toml, typed out by signoff/crossings.tcl). Its last run is recorded in doc/crossings.rst.
+
+## Views
+
+| View | Where | Use |
+|---|---|---|
+| SPICE | cells/ | Subcircuit ldo (VIN VSS VOUT EN VREF IBIAS), with the kit's ngspice models; the benches in benches/ show the sources and loads that the figures assume |
+| Layout of the core | build/layout/ldo_core.mag from `make layout`; signoff writes its GDS and extraction | The drawn ldo_core, ports labelled on metal3; the other blocks are schematics, estimated in `make area` |
+| Real-number model | model/ldo.sv, module ldo_model | Real VIN, VREF, load current and VOUT, logic EN, for chip-level simulation in Icarus Verilog (`iverilog -g2012`); parameters at tt in model/ldo_tt.svh, written by the model bench (`make model-params`); its own testbench is model/ldo_tb.sv (`make model-test`) |
+| Datasheet | doc/datasheet.rst | Generated by doc/datasheet.tcl from the sign-off tables (`make datasheet`) |
 
 ## Repository
 
@@ -102,7 +124,8 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 | benches/ | The ngspice decks (iq, dc, loop, psrr, step, startup, reenable, the datasheet benches shutdown, ground, load, line, noise and loadstep, and core_gain for the core alone), their fixture of real sources and loads, and measure.tcl |
 | layout/ | ldo_core.tcl, the Magic script that draws the core from the kit's device generators, and area.tcl, the area estimate of the whole regulator |
 | signoff/ | ldo.toml, ldo_core.toml, crossings.toml with its generator, the copy of the locked limits, and the pending list |
-| tests/ | Tests of measure.tcl, with their inputs in tests/cases/; planted faults in tests/faults/ |
+| model/ | The real-number model, its testbench, the model bench (model.tcl), its block benches and parameter script, and the parameters at tt |
+| tests/ | Tests of measure.tcl and of the model's parameter script, with their inputs in tests/cases/; planted faults in tests/faults/ |
 | doc/ | The datasheet with its generator, the plots with their gnuplot scripts, the design review table, the design failure notes, the crossings record, and the plot of the layout with its generator |
 
 ## Tools
@@ -117,6 +140,8 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 | Tcl 8.6 with tcltest | measure.tcl, its tests and the crossings generator |
 | gnuplot (Debian package gnuplot-nox) | The datasheet's curves, for make plots only |
 | Tcl 8.6 with tcllib | The datasheet generator |
+| Icarus Verilog 13 | The model, in the model bench and make model-test |
+| gnuplot | The datasheet's curves, for make plots only |
 | GNU make | The commands above |
 
-.ci/run installs make and Tcl from Debian's packages and checks that ngspice 45, signoff, Magic, netgen, KLayout and the PDK are present before it runs `make check`.
+.ci/run installs make and Tcl from Debian's packages, and Icarus Verilog where the machine lacks it, and checks that ngspice 45, signoff, Magic, netgen, KLayout and the PDK are present before it runs `make check`.
