@@ -134,6 +134,9 @@ Attempts, each on the schematic with the supply step (200 uA to 2 mA, 100 ns to 
 5. Mirror at 1:3 with the floor at 1 uA: settles in every case, and recovers from the state with node I and the gate at ground and VOUT at VIN. The whole sign-off run with the extracted core then read 39.4 deg of phase margin at ff_hot and 10 uA (locked limit 45 deg) and 29.6 deg at no load.
 6. Mirror at 1:2.5 with the floor at 0.5 uA: settles at fs_hot, 500 uA, 100 ns and on power-up at fs_hot, 500 uA and 2 mA on the schematic, with 115.2 uA of ground current at ff_hot and 2 mA. With the extracted core the phase margin at ff_hot and 10 uA reads 40.0 deg (46.2 deg at 1:1, loop bench at ff_hot), because the ratio also scales the path from the pass gate through the tap to X, and power-up at fs_hot, 2 mA, 1 us still takes 43 us to settle.
 
+7. A MIM capacitor of 5 or 10 um a side from X to the sink mirror's gate, so that X rising lifts the sink for a moment: still oscillating at tt, 500 uA and 2 mA, 100 ns.
+8. The amplifier's standing tail at 0.4 uA or 0.6 uA instead of 1.25 uA, below or near the sink floor: still oscillating at tt and sf_cold, 500 uA and 2 mA, 100 ns; it lifts the margin at ff_hot, 10 uA to 52.4 deg but takes the undershoot at fs_hot, 1.6 V to 254.8 mV.
+
 Every ratio or floor that holds the large-signal cases costs the locked phase margin at light load, so the cells keep the sink of 0.5 uA and 1:1. The rows supply_step, supply_step_return and power_up judge these cases with the extracted core and stand in signoff/pending with their figures.
 
 Shutdown leakage through the follower

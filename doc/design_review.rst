@@ -135,7 +135,7 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
    * - 25
      - Review of the drawn core. A supply step from 1.6 V to 1.95 V with 100 ns edges at 500 uA or 2 mA starts a relaxation oscillation that outlives the step at every corner, up to 2113 mV peak-to-peak (tt, 2 mA). X can't follow VOUT down while the amplifier pushes node I up, because its sink is 0.5 uA plus a share of a pass current that has gone to zero.
      - high
-     - None kept. Six attempts (design failure notes, Relaxation oscillation after a fast supply step): a larger sink floor or tap ratio holds these cases but costs the locked phase margin at light load (40.0 deg at ff_hot, 10 uA, at 1:2.5). Steps with 1 us edges settle at every corner and load. Pending.
+     - None kept. Eight attempts (design failure notes, Relaxation oscillation after a fast supply step): a larger sink floor or tap ratio holds these cases but costs the locked phase margin at light load (40.0 deg at ff_hot, 10 uA, at 1:2.5). Steps with 1 us edges settle at every corner and load. Pending.
      - supply bench, rows supply_step and supply_step_return at 10 uA, 500 uA and 2 mA with 100 ns and 1 us edges, and supply_step_overshoot (stretch), extracted core.
    * - 26
      - Review of the drawn core. Power-up with EN tied to VIN through 1 kOhm and a 1 us input ramp never settles at 2 mA at ff_hot and fs_hot (2082 mV peak-to-peak at the end of a 150 us run), and overshoots to 1.94 V at 10 uA.
