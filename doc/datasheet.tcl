@@ -481,11 +481,11 @@ foreach {parameter minimum typical maximum unit note} {
     Parameter Min Typ Max Unit Notes
     "Input voltage, VIN" 1.6 1.8 1.95 V ""
     "Junction temperature" -20 27 85 C ""
-    "Load current" 0 "" 2 mA "No minimum load is needed"
+    "Load current" 0 "" 2 mA "The undershoot limit holds for steps from 10 uA; from no load it is larger"
     "Load capacitance beside the on-chip 100 pF" "" 20 "" pF "Characterised with 20 pF"
     "Reference, VREF" "" 0.6 "" V "Characterised behind 20 kOhm with 1 pF at the pin"
     "Bias current into IBIAS" "" 1 "" uA "Characterised with 50 MOhm and 0.5 pF across the source"
-    "EN high level" "" VIN "" V "Characterised with 10 ns edges through 1 kOhm"
+    "EN high level" "" VIN "" V "Characterised with 10 ns edges through 1 kOhm; raise EN after VIN is up"
 } {
     put "   * - " $parameter
     put "     - " $minimum
@@ -496,6 +496,8 @@ foreach {parameter minimum typical maximum unit note} {
 }
 put ""
 put "VREF and IBIAS are not generated inside the regulator. The output accuracy below is untrimmed and includes the amplifier's offset but not the error of VREF, which appears at VOUT doubled."
+put ""
+put "EN must rise after VIN has settled. With EN tied to VIN and a 1 us input ramp the loop can fall into a relaxation oscillation at 2 mA (ff_hot and fs_hot), and input steps of 0.35 V with 100 ns edges at 500 uA or more do the same at every corner (rows power_up, supply_step and supply_step_return, unmet). Input steps with 1 us edges and ramps of 10 us settle at every corner and load."
 put ""
 
 # characteristics
@@ -757,7 +759,7 @@ foreach {view where use} {
     put "     - " $use
 }
 if {[file isdirectory model]} {
-    set model_use "A SystemVerilog model of enable, dropout, load regulation and the load step for chip simulation. The model bench takes its parameters from block benches at the same corner, and its figures are the rows whose source is the model."
+    set model_use "Module ldo_model in model/ldo.sv, with real inputs vin, vref and iload (A), logic en and a real output vout, for chip simulation in Icarus Verilog 13 (iverilog -g2012). Its parameters at tt are the macro LDO_PARAMETERS in model/ldo_tt.svh, written by the model bench (make model-params), and C_LOAD adds load capacitance beside the on-chip 100 pF. VOUT is held at ground while EN is low; after EN rises the model waits while node I slews down, then ramps VOUT at the amplifier's slew limit. In regulation it steps VOUT and node I every 1 ns from the pass current and gate tabulated against node I, unity coupling through the buffer and Cc, and an amplifier current limited by a tanh of its error, and VOUT never exceeds VIN less the tabulated drop. model/ldo_tb.sv is its self-checking testbench (make model-test). The model bench takes the parameters from block benches at each corner, and its figures are the rows whose source is the model."
 } else {
     set model_use "A SystemVerilog model of enable, dropout, load regulation and the load step for chip simulation, with a bench that takes its parameters from block benches at the same corner. It is not in this revision, so its rows and the Model column read not measured."
 }

@@ -78,11 +78,17 @@ module ldo_model #(
         return I_HIGH + slope * (vsg - VSG_HIGH);
     endfunction
 
+    // a figure tabulated at node I's three levels, linear between them
+    function automatic real over_node(input real v, input real at_low, input real at_mid,
+                                      input real at_high);
+        if (v > VI_MID)
+            return segment(v, VI_MID, VI_LOW, at_mid, at_low);
+        return segment(v, VI_HIGH, VI_MID, at_high, at_mid);
+    endfunction
+
     // follower: gate against node I
     function automatic real gate(input real v);
-        if (v > VI_MID)
-            return segment(v, VI_MID, VI_LOW, VG_MID, VG_LOW);
-        return segment(v, VI_HIGH, VI_MID, VG_HIGH, VG_MID);
+        return over_node(v, VG_LOW, VG_MID, VG_HIGH);
     endfunction
 
     function automatic real node_for_current(input real i);
@@ -105,9 +111,7 @@ module ldo_model #(
 
     // input offset against node I
     function automatic real offset(input real v);
-        if (v > VI_MID)
-            return segment(v, VI_MID, VI_LOW, VOS_MID, VOS_LOW);
-        return segment(v, VI_HIGH, VI_MID, VOS_HIGH, VOS_MID);
+        return over_node(v, VOS_LOW, VOS_MID, VOS_HIGH);
     endfunction
 
     function automatic real tail(input real i);
@@ -162,6 +166,9 @@ module ldo_model #(
 
                 RAMP: begin
                     target = set_point(iload + vout / R_DIV);
+                    ceiling = vin - drop(iload);
+                    if (target > ceiling)
+                        target = ceiling;
                     vout = vout + slew() * dt;
                     if (vout >= target) begin
                         vout = target;

@@ -9,22 +9,9 @@ file mkdir $scratch
 configure {*}$argv
 set pi [expr {acos(-1)}]
 
+source [file join $here helpers.tcl]
+
 # running measure.tcl
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 proc run {kind path} {
     set out [file join $::scratch stdout.txt]
     set err [file join $::scratch stderr.txt]

@@ -7,13 +7,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 configure {*}$argv
 
-proc spill {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+source [file join $here helpers.tcl]
 
 # bench logs as ngspice prints them, with meas lines and noise around the figures
 proc log {figures} {
