@@ -1,42 +1,44 @@
 `timescale 1ns / 1ps
 
 module ldo_model #(
+    // defaults: the tt parameters of ldo_tt.svh, to four digits
+
     // divider
     parameter real BETA = 0.5,
-    parameter real R_DIV = 300.0e3,
+    parameter real R_DIV = 3.002e5,
 
     // pass device: source-gate voltage at 12 uA, 200 uA and 2 mA
-    parameter real VSG_LOW = 0.507,
-    parameter real VSG_MID = 0.689,
+    parameter real VSG_LOW = 0.5071,
+    parameter real VSG_MID = 0.6893,
     parameter real VSG_HIGH = 0.837,
 
     // driver: node I and gate voltage at the same three currents
     parameter real VI_LOW = 1.198,
-    parameter real VI_MID = 0.984,
+    parameter real VI_MID = 0.9844,
     parameter real VI_HIGH = 0.779,
     parameter real VG_LOW = 1.293,
     parameter real VG_MID = 1.111,
     parameter real VG_HIGH = 0.963,
 
-    // drop across the pass device at full drive, same three currents
-    parameter real DROP_LOW = 0.16e-3,
-    parameter real DROP_MID = 2.7e-3,
-    parameter real DROP_HIGH = 25.3e-3,
+    // drop across the pass device with node I at the edge of dropout, same three currents
+    parameter real DROP_LOW = 0.000325,
+    parameter real DROP_MID = 0.005355,
+    parameter real DROP_HIGH = 0.04797,
 
     // error amplifier: transconductance at its standing tail, the input offset that holds
     // node I at each of the three levels, and the pass device's tap into the tail
-    parameter real GM = 14.1e-6,
-    parameter real VOS_LOW = 1.9e-3,
-    parameter real VOS_MID = 1.0e-3,
-    parameter real VOS_HIGH = 0.0,
-    parameter real I_TAIL = 1.27e-6,
-    parameter real TAIL_RATIO = 3.66e-3,
+    parameter real GM = 1.403e-5,
+    parameter real VOS_LOW = 0.001905,
+    parameter real VOS_MID = 0.001006,
+    parameter real VOS_HIGH = 0.0004441,
+    parameter real I_TAIL = 1.261e-6,
+    parameter real TAIL_RATIO = 0.003657,
 
     // capacitance at VOUT (on chip and load), node I, and Cc seen through the buffer
-    parameter real C_OUT = 99.9e-12,
+    parameter real C_OUT = 9.99e-11,
     parameter real C_LOAD = 0.0,
-    parameter real C_NODE = 3.79e-12,
-    parameter real C_COUPLE = 3.02e-12,
+    parameter real C_NODE = 3.783e-12,
+    parameter real C_COUPLE = 3.022e-12,
 
     parameter real STEP_NS = 1.0
 ) (
@@ -66,52 +68,45 @@ module ldo_model #(
         return y0 + (x - x0) * (y1 - y0) / (x1 - x0);
     endfunction
 
+    // a table of three points, linear between them and on past the ends; the middle point
+    // splits the segments whichever way x runs
+    function automatic real table3(input real x, input real x0, input real x1, input real x2,
+                                   input real y0, input real y1, input real y2);
+        if ((x - x1) * (x0 - x1) > 0.0)
+            return segment(x, x1, x0, y1, y0);
+        return segment(x, x2, x1, y2, y1);
+    endfunction
+
     // pass current against source-gate voltage, exponential between the table's points;
     // above 2 mA it goes on at the slope it has there, since the exponential would run away
     function automatic real pass_current(input real vsg);
         real slope;
-        if (vsg < VSG_MID)
-            return $exp(segment(vsg, VSG_LOW, VSG_MID, $ln(I_LOW), $ln(I_MID)));
         if (vsg < VSG_HIGH)
-            return $exp(segment(vsg, VSG_MID, VSG_HIGH, $ln(I_MID), $ln(I_HIGH)));
+            return $exp(table3(vsg, VSG_LOW, VSG_MID, VSG_HIGH, $ln(I_LOW), $ln(I_MID), $ln(I_HIGH)));
         slope = I_HIGH * ($ln(I_HIGH) - $ln(I_MID)) / (VSG_HIGH - VSG_MID);
         return I_HIGH + slope * (vsg - VSG_HIGH);
     endfunction
 
-    // a figure tabulated at node I's three levels, linear between them
-    function automatic real over_node(input real v, input real at_low, input real at_mid,
-                                      input real at_high);
-        if (v > VI_MID)
-            return segment(v, VI_MID, VI_LOW, at_mid, at_low);
-        return segment(v, VI_HIGH, VI_MID, at_high, at_mid);
-    endfunction
-
     // follower: gate against node I
     function automatic real gate(input real v);
-        return over_node(v, VG_LOW, VG_MID, VG_HIGH);
+        return table3(v, VI_LOW, VI_MID, VI_HIGH, VG_LOW, VG_MID, VG_HIGH);
     endfunction
 
     function automatic real node_for_current(input real i);
         real vsg;
-        if (i < I_MID)
-            vsg = segment($ln(i > 1.0e-9 ? i : 1.0e-9), $ln(I_LOW), $ln(I_MID), VSG_LOW, VSG_MID);
-        else
-            vsg = segment($ln(i), $ln(I_MID), $ln(I_HIGH), VSG_MID, VSG_HIGH);
-        if (vin - vsg > VG_MID)
-            return segment(vin - vsg, VG_MID, VG_LOW, VI_MID, VI_LOW);
-        return segment(vin - vsg, VG_HIGH, VG_MID, VI_HIGH, VI_MID);
+        vsg = table3($ln(i > 1.0e-9 ? i : 1.0e-9), $ln(I_LOW), $ln(I_MID), $ln(I_HIGH),
+                     VSG_LOW, VSG_MID, VSG_HIGH);
+        return table3(vin - vsg, VG_LOW, VG_MID, VG_HIGH, VI_LOW, VI_MID, VI_HIGH);
     endfunction
 
-    // drop across the fully driven pass device, linear between the table's points
+    // drop across the pass device at the edge of dropout
     function automatic real drop(input real i);
-        if (i < I_MID)
-            return segment(i, I_LOW, I_MID, DROP_LOW, DROP_MID);
-        return segment(i, I_MID, I_HIGH, DROP_MID, DROP_HIGH);
+        return table3(i, I_LOW, I_MID, I_HIGH, DROP_LOW, DROP_MID, DROP_HIGH);
     endfunction
 
     // input offset against node I
     function automatic real offset(input real v);
-        return over_node(v, VOS_LOW, VOS_MID, VOS_HIGH);
+        return table3(v, VI_LOW, VI_MID, VI_HIGH, VOS_LOW, VOS_MID, VOS_HIGH);
     endfunction
 
     function automatic real tail(input real i);
