@@ -25,22 +25,24 @@ setup:
 	@ngspice --version 2>&1 | grep -q "ngspice-45" || { echo "make: ngspice 45 is required" >&2; exit 1; }
 	@test -n "$${PDK_ROOT:-}" && test -d "$$PDK_ROOT/sky130A" || { echo "make: PDK_ROOT does not hold sky130A" >&2; exit 1; }
 
-# signoff sim exits 1 when a row misses its limit, as the pending rows do, so its log
-# decides: a run that gave no value, or a crash, stops the table
-define bench_at_corner
-	@mkdir -p build/$(CORNER)
-	signoff sim signoff/ldo.toml $(1) --corner $(CORNER) -j 2 --out build/$(CORNER)/$(1) > build/$(CORNER)/$(1).log || true
-	@grep -q "^Not a sign-off" build/$(CORNER)/$(1).log && ! grep -E "not measured|ERROR" build/$(CORNER)/$(1).log \
-	    || { tail -n 5 build/$(CORNER)/$(1).log >&2; exit 1; }
+# signoff sim into the folder $(1), with the arguments $(2); it exits 1 when a row misses its
+# limit, as the pending rows and the light-load supply rejection do, so its log decides:
+# a run that gave no value, or a crash, stops here
+define signoff_sim
+	signoff sim signoff/ldo.toml $(2) -j 2 --out $(1) > $(1).log || true
+	@grep -q "^Not a sign-off" $(1).log && ! grep -E "not measured|ERROR" $(1).log \
+	    || { tail -n 5 $(1).log >&2; exit 1; }
 endef
 
 # the benches run on the extracted core, so the layout is drawn first
 build/$(CORNER)/%/spec/table.md: benches/%.sp $(SOURCES) signoff/ldo.toml layout/ldo_core.tcl | setup layout
-	$(call bench_at_corner,$*)
+	@mkdir -p build/$(CORNER)
+	$(call signoff_sim,build/$(CORNER)/$*,$* --corner $(CORNER))
 
 # the model bench is a command, not a deck
 build/$(CORNER)/model/spec/table.md: $(MODEL) $(SOURCES) benches/step.sp signoff/ldo.toml layout/ldo_core.tcl | setup layout
-	$(call bench_at_corner,model)
+	@mkdir -p build/$(CORNER)
+	$(call signoff_sim,build/$(CORNER)/model,model --corner $(CORNER))
 
 table: $(BENCHES:%=build/$(CORNER)/%/spec/table.md)
 	@head -n 2 $<
@@ -110,8 +112,7 @@ area: layout
 
 # curves for the datasheet, at tt with the extracted core
 # The load step uses the loadstep bench, 10 uA to 2 mA and back, once signoff/ldo.toml has it,
-# and the step bench until then. signoff sim exits 1 when a row misses its limit, which the
-# light-load supply rejection does by design, so the log decides: a run that gave no value stops here.
+# and the step bench until then.
 LOADSTEP := $(if $(shell grep -s 'benches/loadstep.sp' signoff/ldo.toml),loadstep,step)
 PLOT_RUN = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain cells benches layout signoff),+local)
 PLOTS := loadstep loop psrr startup load
@@ -121,9 +122,7 @@ STARTUP_AT := --at vdd=1.8 --at iload=10u,2m
 LOAD_AT := --at vdd=1.6,1.8,1.95 --at iload=0,10u,50u,100u,200u,500u,1m,1.5m,2m
 
 define simulate
-	signoff sim signoff/ldo.toml $(2) --corner tt --samples 0 -j 2 --out build/plots/$(1) > build/plots/$(1).log || true
-	@grep -q "^Not a sign-off" build/plots/$(1).log && ! grep -E "not measured|ERROR" build/plots/$(1).log \
-	    || { tail -n 5 build/plots/$(1).log >&2; exit 1; }
+	$(call signoff_sim,build/plots/$(1),$(2) --corner tt --samples 0)
 endef
 
 plots: setup layout
