@@ -24,43 +24,43 @@ ldo_ea, ldo_cbuf and Cc make up ldo_core, the drawn block (layout/ldo_core.tcl, 
 
 ## Results
 
-Figures from the whole sign-off run of this revision (`signoff run signoff/ldo.toml`, which `make check` runs), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every transistor row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. The model column gives the real-number model's figure at tt, from the model bench of the same run, which takes its parameters from block benches at that corner, or for the output voltages from `make model-test` with the parameters that bench wrote.
+Figures from the whole sign-off run of this revision's cells (`signoff run signoff/ldo.toml`, which `make check` runs; the run of 2026-12-25 14:13 UTC that the datasheet names), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every transistor row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. The model column gives the real-number model's figure at tt, from the model bench of the same run, which takes its parameters from block benches at that corner, or for the output voltages from `make model-test` with the parameters that bench wrote.
 
-| Row | Limit | Worst | Where | Model, tt |
-|---|---|---|---|---|
-| Quiescent current, no load | at most 30 uA (goal 15 uA) | 14.57 uA | tt | |
-| Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 46.16 deg | ff_hot, 10 uA | |
-| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1977 V | sf_cold | 1.1994 V |
-| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 238.5 mV | fs_hot | 221.5 mV (tt: 218.1 mV) |
-| Settling, 10 us after the step to the end | at most 12 mV | below 0.001 mV | every corner | |
-| PSRR at 1 kHz, 2 mA | at least 40 dB | **36.4 dB, unmet** | sf_cold | |
-| PSRR at 100 kHz, 2 mA | at least 20 dB | 20.4 dB | sf_cold | |
-| Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.1972 to 1.2071 V | tt | |
-| Start-up to within 2% | at most 20 us | 8.32 us | sf_cold, 10 uA | 4.52 us (tt: 5.83 us) |
-| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2009 to 1.2037 V | tt | 1.2037 and 1.2009 V |
-| Output at 1 mA | 1.17 to 1.23 V | 1.1982 to 1.2032 V | every corner | |
-| Model undershoot against the transistors | at most 20% | 1.55% | tt | |
-| Core area (stretch, no limit) | reported | 6938.2 um2 | bounding box of ldo_core | |
-| Output at no load and 10 uA | 1.17 to 1.23 V | 1.2010 to 1.2192 V | fs_hot, no load | |
-| Overshoot after EN low for 2 us and high again | at most 60 mV | 36.0 mV | ff_hot, 10 uA | |
-| Output 33 to 38 us after that restart | 1.17 to 1.23 V | 1.1977 to 1.2078 V | every corner | |
-| Phase margin at 1.6 V and 1.95 V, 10 uA to 2 mA | at least 45 deg | 46.16 deg | ff_hot, 1.95 V, 10 uA | |
-| Phase margin at no load, both supplies | at least 45 deg | **36.8 deg, unmet** | sf_cold, 1.95 V | |
-| Undershoot at 1.6 V and 1.95 V | at most 250 mV | 245.9 mV | fs_hot, 1.6 V | |
-| Follower well current against follower current | at most 1% | 0.0002% | fs_hot, 1.95 V, no load | |
-| Output peak-to-peak over the dc bench's last 10 us | at most 2 mV | below 0.001 mV | every corner | |
-| Dropout at 2 mA, VOUT 1% low | at most 400 mV | 311.5 mV | sf_cold | 48.0 mV (tt: 41.6 mV); model row at most 400 mV, worst 311.9 mV at sf_cold |
-| Load regulation, 10 uA to 2 mA | at most 5 mV/mA | 2.53 mV/mA | fs_hot | 1.41 ohm (tt: 1.41 mV/mA) |
-| Line regulation, 1.6 to 1.95 V at 2 mA | -6 to 6 mV/V | 3.57 mV/V | sf_cold | |
-| Shutdown current, EN low | at most 5 uA | 1.34 uA | ff_hot | |
-| Ground current, no load and 10 uA | at most 30 uA | 15.9 uA | ff_hot, 10 uA | |
-| Ground current, 200 uA to 2 mA | at most 120 uA | 96.5 uA | ff_hot, 2 mA | |
-| Overshoot, 2 mA to 10 uA in 1 us | at most 200 mV | 141.9 mV | ff_hot | |
-| Divider noise, 10 Hz to 100 kHz | 15 to 30 uV | 21.4 to 23.2 uV | every corner | |
-| Output after a 1.6 to 1.95 V input step, late peak-to-peak | at most 2 mV | **2113 mV, unmet** | tt, 2 mA, 100 ns edges | |
-| The same after the return to 1.6 V | at most 2 mV | **1349 mV, unmet** | tt, 500 uA, 100 ns edges | |
-| Power-up with EN tied to VIN, to within 2% | at most 20 us | **never settles, unmet** | ff_hot and fs_hot, 2 mA, 1 us ramp | |
-| Amplifier gain, FB to node I, node I at 0.3 V (ldo_core.toml) | at least 46 dB | **44.7 dB, unmet** | fs_hot | |
+| Row | Limit | Worst | Where | Model, tt | Source |
+|---|---|---|---|---|---|
+| Quiescent current, no load | at most 30 uA (goal 15 uA) | 14.57 uA | tt | | extracted core |
+| Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 46.16 deg | ff_hot, 10 uA | | extracted core |
+| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1977 V | sf_cold | 1.1994 V | extracted core |
+| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 238.5 mV | fs_hot | 221.5 mV (tt: 218.1 mV) | extracted core |
+| Settling, 10 us after the step to the end | at most 12 mV | below 0.001 mV | every corner | | extracted core |
+| PSRR at 1 kHz, 2 mA | at least 40 dB | **36.4 dB, unmet** | sf_cold | | extracted core |
+| PSRR at 100 kHz, 2 mA | at least 20 dB | 20.4 dB | sf_cold | | extracted core |
+| Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.1972 to 1.2071 V | tt | | extracted core |
+| Start-up to within 2% | at most 20 us | 8.32 us | sf_cold, 10 uA | 4.52 us (tt: 5.83 us) | extracted core |
+| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2009 to 1.2037 V | tt | 1.2037 and 1.2009 V | extracted core |
+| Output at 1 mA | 1.17 to 1.23 V | 1.1982 to 1.2032 V | every corner | | extracted core |
+| Model undershoot against the transistors | at most 20% | 1.55% | tt | | model against extracted core |
+| Core area (stretch, no limit) | reported | 6938.2 um2 | bounding box of ldo_core | | drawn layout |
+| Output at no load and 10 uA | 1.17 to 1.23 V | 1.2010 to 1.2192 V | fs_hot, no load | | extracted core |
+| Overshoot after EN low for 2 us and high again | at most 60 mV | 36.0 mV | ff_hot, 10 uA | | extracted core |
+| Output 33 to 38 us after that restart | 1.17 to 1.23 V | 1.1977 to 1.2078 V | every corner | | extracted core |
+| Phase margin at 1.6 V and 1.95 V, 10 uA to 2 mA | at least 45 deg | 46.16 deg | ff_hot, 1.95 V, 10 uA | | extracted core |
+| Phase margin at no load, both supplies | at least 45 deg | **36.8 deg, unmet** | sf_cold, 1.95 V | | extracted core |
+| Undershoot at 1.6 V and 1.95 V | at most 250 mV | 245.9 mV | fs_hot, 1.6 V | | extracted core |
+| Follower well current against follower current | at most 1% | 0.0002% | fs_hot, 1.95 V, no load | | extracted core |
+| Output peak-to-peak over the dc bench's last 10 us | at most 2 mV | below 0.001 mV | every corner | | extracted core |
+| Dropout at 2 mA, VOUT 1% low | at most 400 mV | 311.5 mV | sf_cold | 48.0 mV (tt: 41.6 mV); model row at most 400 mV, worst 311.9 mV at sf_cold | extracted core |
+| Load regulation, 10 uA to 2 mA | at most 5 mV/mA | 2.53 mV/mA | fs_hot | 1.41 ohm (tt: 1.41 mV/mA) | extracted core |
+| Line regulation, 1.6 to 1.95 V at 2 mA | -6 to 6 mV/V | 3.57 mV/V | sf_cold | | extracted core |
+| Shutdown current, EN low | at most 5 uA | 1.34 uA | ff_hot | | extracted core |
+| Ground current, no load and 10 uA | at most 30 uA | 15.9 uA | ff_hot, 10 uA | | extracted core |
+| Ground current, 200 uA to 2 mA | at most 120 uA | 96.5 uA | ff_hot, 2 mA | | extracted core |
+| Overshoot, 2 mA to 10 uA in 1 us | at most 200 mV | 141.9 mV | ff_hot | | extracted core |
+| Divider noise, 10 Hz to 100 kHz | 15 to 30 uV | 21.4 to 23.2 uV | every corner | | extracted core |
+| Output after a 1.6 to 1.95 V input step, late peak-to-peak | at most 2 mV | **2113 mV, unmet** | tt, 2 mA, 100 ns edges | | extracted core |
+| The same after the return to 1.6 V | at most 2 mV | **1349 mV, unmet** | tt, 500 uA, 100 ns edges | | extracted core |
+| Power-up with EN tied to VIN, to within 2% | at most 20 us | **never settles, unmet** | ff_hot and fs_hot, 2 mA, 1 us ramp | | extracted core |
+| Amplifier gain, FB to node I, node I at 0.3 V (ldo_core.toml) | at least 46 dB | **44.7 dB, unmet** | fs_hot | | extracted core |
 
 The rows from "Model undershoot" up are the specification's; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The datasheet (doc/datasheet.rst) lists every row with its minimum, typical and maximum, and the stretch rows (noise, undershoot from no load, the model's own figures). The phase margin misses its 60 degree goal at every corner. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
 
