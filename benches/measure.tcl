@@ -248,20 +248,20 @@ proc measure_step {path} {
     figure settle_mv [expr {1000.0 * $worst}]
 }
 
-# enable start-up
-proc measure_startup {path} {
-    lassign [read_columns $path {time vout en}] times vout en
+# enable start-up, counted from the rise of en or of another reference column
+proc measure_startup {path {reference en}} {
+    lassign [read_columns $path [list time vout $reference]] times vout en
     check_scale $path time $times 0
     set start [lindex $times 0]
     set end [lindex $times end]
 
     set asserted [lindex $en end]
     if {$asserted <= 0.0} {
-        fail "$path: en ends at [format %.4g $asserted] V, never asserted"
+        fail "$path: $reference ends at [format %.4g $asserted] V, never asserted"
     }
     set t_en [rising_edge $times $en [expr {0.5 * $asserted}]]
     if {$t_en eq ""} {
-        fail "$path: en never rises through half of its final value"
+        fail "$path: $reference never rises through half of its final value"
     }
     if {$end - 2e-6 < $start - 1e-12} {
         fail "$path: record is shorter than 2 us"
@@ -340,14 +340,19 @@ proc measure_regulation {path} {
     figure rout_ohm [expr {($before - $after) / ($high - $low)}]
 }
 
-if {[llength $argv] != 2} {
-    fail "usage: tclsh measure.tcl loop|step|startup|dropout|regulation FILE"
+# only startup takes a third argument, the column whose rise starts the count
+set usage "usage: tclsh measure.tcl loop|step|dropout|regulation FILE, or startup FILE ?COLUMN?"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    fail $usage
 }
-lassign $argv kind path
+lassign $argv kind path reference
+if {[llength $argv] == 3 && $kind ne "startup"} {
+    fail $usage
+}
 switch -- $kind {
     loop    { measure_loop $path }
     step    { measure_step $path }
-    startup { measure_startup $path }
+    startup { measure_startup $path {*}[lrange $argv 2 end] }
     dropout { measure_dropout $path }
     regulation { measure_regulation $path }
     default { fail "unknown measurement '$kind', expected loop, step, startup, dropout or regulation" }

@@ -2,6 +2,7 @@
 
 .include fixture.spice
 .param vdd=1.8 iload=10u ramp=10u
+.param from_end={ramp > 20u ? 1 : 0}
 
 vin vin 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
 ren vin en 1k
@@ -10,9 +11,14 @@ xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load low={iload} high={iload}
 xdut vin 0 vout en vref ibias ldo
 
+* start of the settling count: EN's rise for ramps up to 10 us, the end of the ramp for longer
+* ones, since a 100 us ramp reaches 1.6 V only 74 us after EN crosses half its level
+vramp ramp_end 0 pwl(0 0 {1u+ramp} 0 {1.01u+ramp} {vdd})
+bstart start 0 v = from_end * v(ramp_end) + (1 - from_end) * v(en)
+
 .control
 set num_threads=1
-save v(vout) v(en)
+save v(vout) v(en) v(start)
 tran 10n 150u 0 20n
 meas tran peak_v max v(vout) from=0 to=150u
 meas tran final_v avg v(vout) from=140u to=150u
@@ -23,6 +29,6 @@ let final_pp_mv = 1000 * (final_max_v - final_min_v)
 print overshoot_mv final_pp_mv final_v
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.dat vout en
+wrdata powerup.dat vout start
 .endc
 .end

@@ -22,14 +22,15 @@ XMR1 TAP TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 XMR2 X TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * recovery sink
-* the sense half's current, mirrored 1:5 against a 0.4 uA pull-down, holds the sink's gate high
+* the sense half's current, mirrored 1:5 against a 0.6 uA pull-down, holds the sink's gate high
 * while the follower conducts. Once X sits about 40 mV above its rest level the follower starves,
 * the gate falls and the sink pulls X down with VOUT, so the path through Cc acts both ways.
 * L = 0.5 um keeps the diode node small enough to trip within a 100 ns supply edge at fs_hot
-* (1 um did not); the minimum length passed fifteen times the diode current at 0.9 V across it
+* (1 um did not); the minimum length passed fifteen times the diode current at 0.9 V across it.
+* 0.4 uA of pull-down left the sink late at fs_hot, where a 1 us power-up at 2 mA rang for 30 us
 XMD sense sense VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMM pull sense VIN VIN sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT pull NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT pull NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * lvt in its own well on X, so it still pulls X down to about 0.4 V at ss, -20 C
 XMK VSS pull X X sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -12,11 +12,11 @@ set pi [expr {acos(-1)}]
 source [file join $here helpers.tcl]
 
 # running measure.tcl
-proc run {kind path} {
+proc run {kind path args} {
     set out [file join $::scratch stdout.txt]
     set err [file join $::scratch stderr.txt]
     set status 0
-    if {[catch {exec [info nameofexecutable] $::measure $kind $path >$out 2>$err} message options]} {
+    if {[catch {exec [info nameofexecutable] $::measure $kind $path {*}$args >$out 2>$err} message options]} {
         lassign [dict get $options -errorcode] class - status
         if {$class ne "CHILDSTATUS"} {
             return -options $options $message
@@ -285,6 +285,31 @@ test startup-refused {still ringing at the end, en never asserted, en high throu
 test startup-garbled {missing or broken input} -body {
     garbled startup [file join $cases startup_ring_late.dat] en
 } -result {absent refused misspelt refused missing refused word refused infinite refused short refused few refused empty refused}
+
+# a power-up record whose count starts at the end of the input ramp, 20 us after en
+proc write_ramp_end {name} {
+    set lines [list "time vout en start"]
+    for {set n 0} {$n <= 1000} {incr n} {
+        set t [expr {$n * 0.1}]
+        set vout [expr {$t <= 30.5 ? 0.0 : 1.2 * (1.0 - exp(-($t - 30.5) / 5.0))}]
+        set en [expr {min(1.8, max(0.0, 1.8 * ($t - 10.0)))}]
+        set start [expr {min(1.8, max(0.0, 1.8 * ($t - 30.0)))}]
+        lappend lines [format "%.10e %.10e %.10e %.10e" [expr {$t * 1e-6}] $vout $en $start]
+    }
+    spill $name [join $lines \n]\n
+}
+
+test startup-reference {the same record counted from start and from en, 20 us apart} -body {
+    set path [write_ramp_end ramp-end.dat]
+    list [string trim [lindex [run startup $path start] 1]] [string trim [lindex [run startup $path] 1]]
+} -result {{settle_us = 19.5601} {settle_us = 39.5601}}
+
+test startup-reference-refused {absent reference column, a column given to another measurement} -body {
+    set path [write_ramp_end ramp-end.dat]
+    lassign [run startup $path finish] status out err
+    lassign [run step [file join $cases step_ring_first.dat] start] status2 out2 err2
+    list $status [expr {$out eq ""}] $status2 [expr {$out2 eq ""}]
+} -result {1 1 1 1}
 
 # dropout
 proc write_dropout {name shape {start 1.6} {stop 1.1}} {
