@@ -137,7 +137,21 @@ Attempts, each on the schematic with the supply step (200 uA to 2 mA, 100 ns to 
 7. A MIM capacitor of 5 or 10 um a side from X to the sink mirror's gate, so that X rising lifts the sink for a moment: still oscillating at tt, 500 uA and 2 mA, 100 ns.
 8. The amplifier's standing tail at 0.4 uA or 0.6 uA instead of 1.25 uA, below or near the sink floor: still oscillating at tt and sf_cold, 500 uA and 2 mA, 100 ns; it lifts the margin at ff_hot, 10 uA to 52.4 deg but takes the undershoot at fs_hot, 1.6 V to 254.8 mV.
 
-Every ratio or floor that holds the large-signal cases costs the locked phase margin at light load, so the cells keep the sink of 0.5 uA and 1:1. The rows supply_step, supply_step_return and power_up judge these cases with the extracted core and stand in signoff/pending with their figures.
+Every ratio or floor that holds the large-signal cases costs the locked phase margin at light load, so the sink of 0.5 uA and 1:1 stays. What is needed is a sink that is off at rest and strong once X sits above its rest level. The transistor forms below were each run on the schematic with the supply bench (10 uA, 500 uA and 2 mA, 100 ns and 1 us edges), the powerup bench (1 us and 10 us ramps) and the loop bench at the five corners:
+
+9. A copy of the follower (10/0.5) whose drain current is held against a 0.25 uA PMOS reference, a PMOS inverter (1/0.5) and an lvt sink on X: it ends the oscillation at tt, but the copy's current comes out of the follower's own bias and leaves it at its threshold. The locked phase margin reads 31.3 deg at fs_hot and 200 uA, and 19.0 deg at no load.
+10. The reference at 0.075 uA (pfet_01v8 1/12; a 0.42 um wide device ran 0.35 uA, three times its ratio) with an lvt inverter: the margins hold (46.6 deg), but the lvt inverter's threshold lies within 0.15 V of VIN at ff_hot and fs_hot, so the sink never fires there (2062 and 2096 mV at 100 ns and 2 mA).
+11. The inverter as pfet_01v8 4/0.5: fs_hot still oscillates, and at sf_cold, where that device's threshold is near 1.0 V, the sink's gate sits at 0.19 V and the sink draws 47 nA at rest.
+12. Positive feedback from the inverter back to the sense node, to speed the trip: the operating point lands with the sink latched on at ss_cold, sf_cold and ff_hot (1.5 to 24 uA).
+13. The inverter at L = 0.15 um: fs_hot and ff_hot still ring at 100 ns and 2 mA (2078 and 2029 mV). The sense node charges at 0.075 uA, so the sink fires about 150 ns late, after VOUT has reached ground, and then pulls X to ground, which turns the pass device fully on. A late, strong sink only moves the relaxation.
+14. A class-AB follower: an lvt PMOS on X whose gate sits a replica level shift (NMOS follower and lvt diode) below VOUT. The lvt threshold is near zero at ff_hot and fs_hot, so the replica diode leaves saturation and the sink draws 0.13 to 0.43 uA at rest.
+15. The same sink with its gate coupled to VOUT by a 200 fF MIM and biased at 20 nA from X: at ss_cold the gate node floats near ground and the operating point fails, and power-up never settles at seven points.
+16. Current mode: the follower in two halves (5/0.5 each), the sense half's drain on a PMOS diode, a 1:5 mirror against 0.4 uA, and the lvt sink driven from the mirror's node. At L = 0.15 um the mirror passes fifteen times the diode's current at 0.9 V across it, so the sink's gate stalls near 1 V; ff_hot and fs_hot ring at 100 ns and 2 mA.
+17. Diode and mirror as pfet_01v8_lvt at L = 1 um: every supply step and power-up settles at every corner, but phase_margin_supply falls from 46.8 to 45.3 deg at ss_cold, 1.95 V and 2 mA. The sense half's output conductance against the diode's 54 kOhm degenerates about a quarter of its gm. The sense half at L = 1 um (10/1) recovers 1.4 deg there, but at sf_cold, 1.6 V and 2 mA the diode drops 1.07 V at 6 uA and leaves 67 mV across the sense half, with 44.5 deg. A diode and mirror twice or four times as wide lower that drop but load the diode node, so the sink fires late again at fs_hot (1938 mV at 100 ns and 2 mA; power-up at 2 mA ringing for 46 us).
+18. Diode and mirror at L = 0.5 um (1/0.5 and 5/0.5), a quarter of the capacitance at the same W/L: every row holds on the schematic, but a power-up at fs_hot, 2 mA and 1 us rang for 30.9 us in one run, so the trip was marginal there. A 50 fF MIM from VOUT to the sink's gate, to pull it down with a falling VOUT, made it worse (four supply points and two power-ups failed).
+19. The pull-down raised from 0.4 uA to 0.6 uA (XMPD at W = 1.5 um). Every supply step and power-up settles at every corner, and the locked phase margin, the undershoot and the supply rejection move by less than 0.3 deg, 2 mV and 0.1 dB on the schematic. A 1:3 mirror with the 0.4 uA pull-down passed the same runs.
+
+The cells hold attempt 19. At rest the sink's gate sits at least 0.33 V above X (ss_cold, no load), and the sink draws below 1 pA; the recovery path adds 0.6 uA to the quiescent current (14.9 uA at tt on the schematic). The rows supply_step, supply_step_return and power_up are judged with the extracted core in the whole sign-off run.
 
 Shutdown leakage through the follower
 -------------------------------------
