@@ -115,11 +115,12 @@ area: layout
 # and the step bench until then.
 LOADSTEP := $(if $(shell grep -s 'benches/loadstep.sp' signoff/ldo.toml),loadstep,step)
 PLOT_RUN = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain cells benches layout signoff),+local)
-PLOTS := loadstep loop psrr startup load
+PLOTS := loadstep loop psrr startup load supply
 LOOP_AT := --at vdd=1.8 --at iload=10u,2m
 PSRR_AT := --at vdd=1.8 --at iload=10u,200u,2m
 STARTUP_AT := --at vdd=1.8 --at iload=10u,2m
 LOAD_AT := --at vdd=1.6,1.8,1.95 --at iload=0,10u,50u,100u,200u,500u,1m,1.5m,2m
+SUPPLY_AT := --at iload=2m --at edge=100n
 
 define simulate
 	$(call signoff_sim,build/plots/$(1),$(2) --corner tt --samples 0)
@@ -133,6 +134,7 @@ plots: setup layout
 	$(call simulate,psrr,psrr $(PSRR_AT))
 	$(call simulate,startup,startup $(STARTUP_AT))
 	$(call simulate,load,dc $(LOAD_AT))
+	$(call simulate,supply,supply $(SUPPLY_AT))
 	for plot in $(PLOTS); do \
 	    gnuplot -e "data = 'build/plots'; run = '$(PLOT_RUN)'; bench = '$(LOADSTEP)'" doc/plot_$$plot.gp; done
 

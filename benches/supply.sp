@@ -12,7 +12,7 @@ xdut vin 0 vout en vref ibias ldo
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(vin)
 tran 10n 120u 0 20n
 meas tran base_v avg v(vout) from=15u to=20u
 meas tran rise_peak_v max v(vout) from=20u to=70u
@@ -27,5 +27,8 @@ let undershoot_mv = 1000 * (base_v - min(rise_min_v, fall_min_v))
 let high_pp_mv = 1000 * (high_max_v - high_min_v)
 let low_pp_mv = 1000 * (low_max_v - low_min_v)
 print overshoot_mv undershoot_mv high_pp_mv low_pp_mv
+set wr_singlescale
+set wr_vecnames
+wrdata supply.dat vout vin
 .endc
 .end
