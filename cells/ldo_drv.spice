@@ -11,10 +11,11 @@ XMU G PB VIN VIN sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56
 * follower
 * lvt, its own well tied to the gate: the well forward-biases at ss, -20 C and 2 mA and
 * reverse-biases at ff, 85 C and no load, which narrows the level shift by about 0.1 V at each end;
-* W = 400 um lowers its level shift at 45 uA, so node I sits 50 mV higher at sf, -20 C and 2 mA
-* (5 dB of psrr_1k); wider leaks more at fs, 85 C with no load, where the gate then stops lower
-* and the output reaches 1.235 V at 600 um; L = 0.35 um is the lvt minimum, and 0.5 um lowers node I
-XMD fd IN G IN sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=16 ad=58 as=65.25 pd=433.2 ps=487.44
+* W = 500 um lowers its level shift at 60 uA, so node I sits 9 mV higher than with 400 um at
+* sf, -20 C and 2 mA (2 dB of psrr_1k). Wider leaks more at fs, 85 C with no load, where the gate
+* then stops lower: the output reads 1.220 V there, and 1.226 V at 600 um. L = 0.35 um is the lvt
+* minimum, and 0.5 um lowers node I
+XMD fd IN G IN sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=20 ad=72.5 as=81.56 pd=541.5 ps=609.3
 
 * shutdown switch
 * with G and IN both pulled to VIN the lvt follower still leaks about 44 uA at fs, 85 C, which

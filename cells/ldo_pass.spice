@@ -11,10 +11,11 @@ XMP VOUT G VIN VIN sky130_fd_pr__pfet_01v8 w=2400 l=0.18 nf=160 ad=348 as=350.2 
 * 1:25 for the driver's adaptive current, drain on G
 * lower ratios leave the follower pole on the crossover from 10 uA to 200 uA; the source
 * resistor caps the follower current at 2 mA, which would otherwise lift its level shift and
-* pin node I at ss, -20 C and 1.6 V; l = 1.0 um lets enough through for the follower pole to
-* hold the phase margin at ss, -20 C, 1.95 V and 2 mA with the stronger tail tap below
+* pin node I at ss, -20 C and 1.6 V; w = 1.41 um, l = 1.5 um (about 620 Ohm) lets enough through
+* for the follower pole to hold the phase margin at ss, -20 C, 1.95 V and 2 mA with the stronger
+* tail tap below and the amplifier's smaller pmos mirror; 1.0 kOhm left 42.3 deg there
 XMRD TAPD G sd VIN sky130_fd_pr__pfet_01v8 w=96 l=0.18 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XRD VIN sd VSS sky130_fd_pr__res_high_po w=0.69 l=1.0
+XRD VIN sd VSS sky130_fd_pr__res_high_po w=1.41 l=1.5
 * 1:250 for the buffer's load-tracking sink
 XMRB TAPB G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
 * 1:250 into the amplifier's tail: gm1 at 2 mA sets the loop gain at 100 kHz, and 1:333 left
