@@ -1,6 +1,6 @@
 * core_gain: amplifier gain from FB to node I at DC, with the core's own bias and replica currents
 
-.param vdd=1.8 node_i=0.3
+.param vdd=1.8 node_i=0.188
 .csparam node_i={node_i}
 
 vin vin 0 {vdd}
