@@ -46,7 +46,7 @@ The first step measurement started the step where the load current passes the mi
 Output at no load, fs_hot
 -------------------------
 
-At fs, 85 C and 1.95 V with no load the output read 1.2467 V on the schematic (regulation_light, limit 1.23 V). The gate stopped at VIN less 0.19 V, where the pass device at 85 C carries more than the divider's 2 uA. The divider now draws 4 uA (twelve 52 um res_high_po segments), which the pass device reaches with the gate at VIN less 0.22 V: 1.2165 V with the extracted core then, and 1.2192 V with the wider follower of this revision. The same change lifted the no-load phase margin from 34 to 42 degrees on the schematic, for 2 uA more quiescent current (12.26 uA at tt, before the driver pull-up was raised from 4 uA to 7 uA).
+At fs, 85 C and 1.95 V with no load the output read 1.2467 V on the schematic (regulation_light, limit 1.23 V). The gate stopped at VIN less 0.19 V, where the pass device at 85 C carries more than the divider's 2 uA. The divider now draws 4 uA (twelve 52 um res_high_po segments), which the pass device reaches with the gate at VIN less 0.22 V: 1.2165 V with the extracted core then, and 1.2192 V with the 400 um follower. The same change lifted the no-load phase margin from 34 to 42 degrees on the schematic, for 2 uA more quiescent current (12.26 uA at tt, before the driver pull-up was raised from 4 uA to 7 uA).
 
 Ideal wire capacitors in the drawn core
 ---------------------------------------
@@ -118,7 +118,15 @@ With the driver of the phase margin work (pull-up 6 uA, replica source resistor 
 8. The follower (pfet_01v8_lvt, L = 0.35 um) widened from 200 um, which lowers its level shift at 45 uA: 400 um, 37.6 dB with 1.222 V at fs_hot and no load; 500 um, 38.9 dB with 1.228 V; 600 um, 39.9 dB with 1.2345 V, a miss of regulation_light; 800 um, 41.3 dB with 1.248 V, 45.1 deg at ss_cold, 1.95 V, 2 mA and 257 mV of undershoot; 600 um with an 8 uA pull-up, 39.8 dB with 1.225 V and 15.3 uA quiescent current, past its goal; 800 um at L = 0.5 um, 29.0 dB. A wider follower leaks more at fs, 85 C with node I above its gate, so the gate stops lower and the output rises at no load. psrr_100k did not move (19.1 to 19.2 dB).
 9. With the 400 um follower, the tail tap at 1:250, 1:286 and 1:200 instead of 1:333: psrr_100k 20.8, 20.0 and 22.1 dB at sf_cold, with 45.5, 46.8 and 41.9 deg at ss_cold, 1.95 V, 2 mA; with 1:250 and the replica source resistor at L = 1.0 um, 46.9 deg there.
 
-The cells hold attempt 9 with 1:250 and L = 1.0 um, and a 7 uA pull-up: the whole sign-off run of ldo.toml with the extracted core meets psrr_100k (20.4 dB at sf_cold) and reads 36.5 dB for psrr_1k there. psrr_1k stays unmet: every attempt that lifts node I further at sf_cold either raises the no-load output at fs_hot beyond its row or costs the phase margin. core_gain, the core alone with the 1:250 tail tap's 8 uA at 2 mA, reads 44.7 dB at fs_hot (signoff run signoff/ldo_core.toml).
+Attempt 9 with 1:250 and L = 1.0 um, and a 7 uA pull-up, went into the cells: the whole sign-off run of ldo.toml with the extracted core met psrr_100k (20.4 dB at sf_cold) and read 36.5 dB for psrr_1k there, and core_gain, then held at node I of 0.3 V, read 44.7 dB at fs_hot. On the schematic those cells give 36.3 dB at sf_cold, 46.9 deg at ff_hot, 1.95 V and 10 uA, 46.8 deg at ss_cold, 1.95 V and 2 mA, and 231.5 mV of undershoot at 1.6 V. The next attempts start from the output sink's conductance at low drain voltage. Each was run on the schematic with the psrr, loop and step benches at the five corners and the dc bench at sf_cold (2 mA) and fs_hot (no load); the figures are psrr_1k at sf_cold, the phase margin at ff_hot, 1.95 V, 10 uA and at ss_cold, 1.95 V, 2 mA, and the worst undershoot at 1.6 V, which sits at fs_hot unless named:
+
+10. Self-cascode loads and sinks, the same on both sides: each of XM3 to XM6 split into a wide upper device over a lower one on one gate, with the PMOS mirror at 32/4. 64/1 over 16/4: 43.4 dB, 42.9 and 51.9 deg, 256.7 mV. 64/1 over 8/2: 44.0 dB, 45.9 and 48.2 deg, 243.1 mV. 64/0.5 over 8/2: 41.9 dB, 47.4 and 43.8 deg, 234.4 mV. 32/1 over 8/2: 41.5 dB, 47.6 and 44.3 deg, 230.2 mV at ff_hot. psrr_100k stays at 21.0 dB. The upper device's gate area slows the mirrors, which buys margin at full load and costs it at light load and in the undershoot. The core alone (core_gain bench) with 64/1 over 8/2 gives 47.1 dB at sf_cold but 37.8 dB at ff_hot with node I at 0.19 V, and 49.6 dB at ff_hot with node I at 0.25 V, since 0.19 V is only six thermal voltages at 85 C.
+11. Node I lifted with 64/1 over 8/2: the follower at 500 um and 600 um puts node I at 0.197 V and 0.204 V at sf_cold (46.1 dB and 47.5 dB) with 1.218 V and 1.223 V at fs_hot and no load, where the loads' higher gain near the top of node I's range had already brought the 400 um follower down to 1.213 V. The operating point of the psrr bench gives 7 mV and 13 mV more node I with the replica source resistor at L = 2 um and 3 um, and 0.215 V to 0.227 V with an 800 um follower, but 1.235 V at fs_hot. With 32/1 over 8/2 the 600 um follower costs 42.7 deg at ss_cold, 1.95 V, 2 mA and gives 237.6 mV, and the resistor at L = 2 um leaves 37.7 deg there. Node I stays below the 0.24 V that 48 dB of core_gain needs at 85 C wherever the output at fs_hot and no load holds.
+12. A cross-coupled NMOS pair across d1 and d2, which lifts the pair's transconductance by 1/(1 - a) and lowers the output branches' current: a = 0.5 (8/4 beside the 16/4 diodes) gives 46.4 dB and 26.4 dB for psrr_100k, but 23.5 deg at ff_hot, 10 uA and 239.2 mV; a = 1/3 with the standing tail at 0.84 uA, to hold the light-load transconductance, gives 42.7 dB, 35.2 deg and 246.4 mV. The negative conductance slows the mirror pole at light load in both.
+13. The PMOS mirror (XM7, XM8) made smaller with 48/1 over 8/2, which speeds up dp: 16/4 gives 48.7 and 44.7 deg, 232.9 mV and 43.5 dB; 16/2 gives 50.3 and 39.9 deg, 229.8 mV; 8/2 gives 51.0 and 39.1 deg, 227.9 mV. 16/4, half the W/L of 32/4, also latches at fs_hot, 1.95 V and 2 mA (psrr bench 0 dB, dc bench VOUT at VIN): the pass gate sits at 0.42 V, the tail replica carries 0.49 mA, and XM8 cannot source the 90 uA that XM6 sinks. This is the positive loop suspected in attempt 4. An operating point started from that state returns to regulation with 32/4 and 24/3 at fs_hot, ff_hot and tt (2 mA) and at fs_hot (10 uA and no load).
+14. Room for the undershoot, with 32/1 over 8/2, the 500 um follower and the replica source resistor at L = 0.5 um: an 8 uA driver pull-up gives 42.2 dB, 47.5 and 46.8 deg and 230.4 mV at ff_hot, but 15.28 uA of quiescent current at tt, past the 15 uA goal. The standing tail at 1.5 uA instead of 1.25 uA gives 42.2 dB, 46.5 and 46.5 deg and 228.5 mV at ff_hot for 0.27 uA. With 48/1 over 8/2, the PMOS mirror at 24/3 and the replica source resistor at w = 1.41 um, l = 1.5 um (about 620 Ohm instead of 1.0 kOhm) this gives 42.9 dB, 47.7 and 48.2 deg and 231.7 mV.
+
+The cells hold attempt 14. The amplifier's loads and sinks XM3 to XM6 are each 48/1 over 8/2, the PMOS mirror is 24/3 and the standing tail 1.5 uA; the driver's follower is 500 um and the replica source resistor w = 1.41 um, l = 1.5 um. On the schematic at the five corners psrr_1k reads at least 42.9 dB (sf_cold) and psrr_100k at least 21.0 dB, the phase margin at least 47.7 deg from 10 uA to 2 mA at both supplies (ff_hot, 1.95 V, 10 uA), the undershoot at most 231.7 mV (fs_hot, 1.6 V), the no-load output at fs_hot 1.2201 V and the quiescent current 14.83 uA at tt. Node I at sf_cold and 2 mA sits at 0.188 V, as before, and the lower devices of 16 um2 widen the mismatch spread at 1 mA and tt from 1.1929 to 1.2044 V to 1.1938 to 1.2090 V and raise the output noise at 1 kHz and 10 uA from 544 to 836 nV/sqrt(Hz) (tt). core_gain now holds node I at 0.188 V and asks 48 dB: it reads 45.4 dB at ss_cold and sf_cold, 42.0 dB at tt and 36.9 dB at ff_hot and fs_hot, so it stays unmet. The extracted core has not been run with these cells, since the drawn core still carries the former devices.
 
 Relaxation oscillation after a fast supply step
 -----------------------------------------------
