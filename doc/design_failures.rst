@@ -78,6 +78,15 @@ The full-load pole is the driver's follower, whose current at 2 mA is set by the
 
 Variant 10 went into the cells. The whole sign-off run of ldo.toml with it met phase_margin_supply (worst 46.6 deg at ff_hot, 1.95 V, 10 uA) and undershoot_supply (worst 244.7 mV at fs_hot, 1.6 V) at the five corners, with the quiescent current under its goal, but cost 2.1 dB of psrr_1k at sf_cold. The supply rejection work (next section, attempts 8 and 9) then moved the driver again: follower 400 um, pull-up 7 uA, replica source resistor L = 1.0 um, tail tap 1:250. The whole sign-off run with those cells gives 46.2 deg at ff_hot, 1.95 V, 10 uA for both phase margin rows and 245.7 mV for undershoot_supply at fs_hot, 1.6 V. no_load_margin stays unmet, 36.8 degrees at sf_cold, 1.95 V, against 42.1 degrees with the buffer floor of 0.25 uA, which misses the locked row; no variant moved it past 42.3 degrees while holding the locked row.
 
+With the recovery sink and the self-cascode amplifier, the no-load margin reads 36.2 degrees at sf_cold, 1.95 V on the schematic. At no load the output pole is set by the divider current through the pass device, so these attempts were run with the loop bench at no load and both supplies, on the schematic:
+
+13. The amplifier's standing tail at 1.0 uA instead of 1.5 uA: 37.3 deg.
+14. The divider at 6 uA (segments of 35 um): 41.2 deg.
+15. The divider at 8 uA (26 um): 44.5 deg at ff_hot, 1.6 V.
+16. The divider at 10 uA (21 um): 46.3 deg, with 6 uA more quiescent current (about 21 uA at tt against the 15 uA goal), and a divider of 120 kOhm whose noise falls below the 15 uV bound of divider_noise.
+
+The divider stays at 4 uA. Meeting no_load_margin costs about 6 uA of standing current in a regulator that idles at no load, which is a choice for the integrator rather than a fix, and no_load_margin stays in signoff/pending.
+
 Undershoot at 1.6 V
 -------------------
 
