@@ -10,11 +10,16 @@ set sizes {
     XM7    32  4     4
     XM8    32  4     4
     XMT     5  2     1
-    XMB    10  0.5   1
+    XMB     5  0.5   1
+    XMSEN  10  1     2
     XMF     1  2     1
+    XMPD  1.5  2     1
     XMR1    2  1     1
     XMR2    2  1     1
     XMS     1  0.15  1
+    XMD     1  0.5   2
+    XMM     5  0.5  10
+    XMK     2  0.35  1
     XCC    21  21    4
 }
 foreach {name w l n} $sizes {
@@ -139,12 +144,18 @@ proc tap {id x} {
     lappend ::row_x($id) $x
 }
 
+# rows below the diffusion are reached down the strip, away from the gate contacts
 proc strip {name i id} {
+    set x [strip_x $name $i]
+    set y [row_y $id]
+    set bottom [expr {[field $name y] - [field $name w] / 2.0}]
     set reach [expr {[field $name w] / 2.0 - 0.16}]
-    if {abs([row_y $id] - [field $name y]) > $reach} {
+    if {$y < $bottom} {
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$bottom + 0.1}]
+    } elseif {abs($y - [field $name y]) > $reach} {
         error "row $id misses the diffusion of $name"
     }
-    tap $id [strip_x $name $i]
+    tap $id $x
 }
 
 proc gate {name j id} {
@@ -153,7 +164,7 @@ proc gate {name j id} {
     tap $id $x
 }
 
-# a dummy's gate is tied to its outer strip, which carries the source net
+# a dummy's gate is tied to its outer strip, so that all of its terminals share one net
 proc dummy {name j i} {
     set side [pad_side $name $j]
     set edge [expr {[field $name y] + $side * ([field $name w] / 2.0 - 0.2)}]
@@ -211,6 +222,37 @@ proc matched {group model a b x y source drain_a drain_b gate_a gate_b} {
         foreach j [list $i [expr {$i + 1}]] {
             gate $name $j [gate_row $name $j [expr {$first ? $gate_a : $gate_b}]]
         }
+    }
+    dummy $name 1 0
+    dummy $name $nf $nf
+    return $name
+}
+
+# a 1:k mirror in one generated row: the reference's fingers in the middle, the output's
+# split evenly to both sides, sources shared, and a dummy finger at each end
+# Where the end strips are output drains, the dummies sit on the drain net, and LVS drops
+# them as shorted devices.
+proc ratioed {group model a b x y source drain_a drain_b gate} {
+    lassign $::size($a) w l n
+    lassign $::size($b) wb lb nb
+    if {$lb != $l || double($wb) / $nb != double($w) / $n} {
+        error "$a and $b must have equal fingers"
+    }
+    if {$n % 4 != 2 || $nb % 2} {
+        error "$a needs an odd number of finger pairs and $b an even number of fingers"
+    }
+    set nf [expr {$n + $nb + 2}]
+    set name $a$b
+    device $name $model [expr {double($w) / $n}] $l $nf $x $y
+    enclose $group $name
+
+    set centre [expr {$nf / 2}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set d [expr {min(abs($i - $centre), $centre - 1)}]
+        strip $name $i [expr {$d % 2 ? $source : $d < $n / 2 ? $drain_a : $drain_b}]
+    }
+    for {set j 2} {$j < $nf} {incr j} {
+        gate $name $j $gate
     }
     dummy $name 1 0
     dummy $name $nf $nf
@@ -320,13 +362,16 @@ ring pmos nsd
 ring_tap pmos XM7XM8.s
 well pmos
 
-# compensation buffer: follower, sink floor, load-tracking mirror and shutdown clamp
+# compensation buffer: follower halves side by side, sink floor, recovery pull-down,
+# load-tracking mirror and shutdown clamp
 set buffer {
-    XMB  VIN   X    VOUT
-    XMF  X     VSS  NB
-    XMR1 TAPB  VSS  TAPB
-    XMR2 X     VSS  TAPB
-    XMS  X     VSS  ENB
+    XMR1  TAPB   VSS  TAPB
+    XMR2  X      VSS  TAPB
+    XMS   X      VSS  ENB
+    XMF   X      VSS  NB
+    XMPD  pull   VSS  NB
+    XMB   VIN    X    VOUT
+    XMSEN sense  X    VOUT
 }
 set gates {VOUT NB TAPB ENB}
 set pad 0
@@ -340,8 +385,10 @@ set y [expr {[ring_edge nmos bottom] - $group_gap - $ring_width - $margin \
 # the rows cross the 1 um strips of XMF and XMS, so X and VSS sit close to the centre
 row buffer X X [expr {$y + 0.27}]
 row buffer VSS VSS [expr {$y - 0.27}]
+row buffer pull pull [expr {$y - 0.87}]
 row buffer TAPB TAPB [expr {$y + 0.8}]
 row buffer VIN VIN [expr {$y + 1.6}]
+row buffer sense sense [expr {$y - 2.07}]
 set k 0
 foreach net $gates {
     row buffer gate.$net $net [expr {$y + $pad + 0.55 + $k * $row_pitch}]
@@ -356,6 +403,38 @@ foreach {name drain source gate} $buffer {
 }
 ring buffer psd
 ring_tap buffer VSS
+
+# recovery mirror, right of the follower, in its own well on VIN
+# Its 0.5 um fingers hold no row, so its drains and sources run down to rows below the device.
+lassign $size(XMD) w l n
+set nf [expr {$n + [lindex $size(XMM) 2] + 2}]
+set x [expr {[ring_edge buffer right] + $group_gap + 0.18 + $ring_width + $margin \
+    + [half_width $nf $l]}]
+row mirror mirror.pull pull [row_y pull]
+row mirror mirror.VIN VIN [expr {$y - 1.47}]
+row mirror mirror.sense sense [row_y sense]
+row mirror mirror.gate sense [expr {$y + 2.2}]
+ratioed mirror pfet_01v8_lvt XMD XMM $x $y mirror.VIN mirror.sense mirror.pull mirror.gate
+ring mirror nsd
+ring_tap mirror mirror.VIN
+well mirror
+
+# recovery sink, in a well of its own on X
+lassign $size(XMK) w l n
+set x [expr {[ring_edge mirror right] + 0.18 + $group_gap + 0.18 + $ring_width + $margin \
+    + [half_width $n $l]}]
+row sink sink.X X [row_y X]
+row sink sink.VSS VSS [row_y VSS]
+row sink sink.gate pull [expr {$y + 2.8}]
+single sink pfet_01v8_lvt XMK $x $y sink.VSS sink.X sink.gate
+ring sink nsd
+ring_tap sink sink.X
+well sink
+
+# sense and pull join their rows on short trunks over the mirror and the sink, not in
+# channel B. Their wiring capacitance delays the sink's trip after a supply edge.
+set trunk(sense) [field XMDXMM x]
+set trunk(pull) [field XMK x]
 
 # channel B, right of the middle column
 set x [expr {max([ring_edge pmos right] + 0.18, [ring_edge nmos right]) + 1.0}]
