@@ -17,8 +17,8 @@ set sizes {
     XMR1    2  1     1
     XMR2    2  1     1
     XMS     1  0.15  1
-    XMD     1  0.5   2
-    XMM     5  0.5  10
+    XMD     1  0.5   1
+    XMM     5  0.5   1
     XMK     2  0.35  1
     XCC    21  21    4
 }
@@ -139,6 +139,12 @@ proc row_y {id} {
     lindex $::row($id) 1
 }
 
+# a row that taps devices of another group is enclosed by that group's ring as well
+proc share {group id} {
+    set y [row_y $id]
+    extent $group 1e9 [expr {$y - 0.16}] -1e9 [expr {$y + 0.16}]
+}
+
 proc tap {id x} {
     via 1 $x [row_y $id]
     lappend ::row_x($id) $x
@@ -164,8 +170,8 @@ proc gate {name j id} {
     tap $id $x
 }
 
-# a dummy's gate is tied to its outer strip, so that all of its terminals share one net
-proc dummy {name j i} {
+# a finger's gate tied to a strip beside it, for dummies and diodes
+proc tie {name j i} {
     set side [pad_side $name $j]
     set edge [expr {[field $name y] + $side * ([field $name w] / 2.0 - 0.2)}]
     set top [expr {[pad_y $name $j] + $side * 0.115}]
@@ -223,39 +229,8 @@ proc matched {group model a b x y source drain_a drain_b gate_a gate_b} {
             gate $name $j [gate_row $name $j [expr {$first ? $gate_a : $gate_b}]]
         }
     }
-    dummy $name 1 0
-    dummy $name $nf $nf
-    return $name
-}
-
-# a 1:k mirror in one generated row: the reference's fingers in the middle, the output's
-# split evenly to both sides, sources shared, and a dummy finger at each end
-# Where the end strips are output drains, the dummies sit on the drain net, and LVS drops
-# them as shorted devices.
-proc ratioed {group model a b x y source drain_a drain_b gate} {
-    lassign $::size($a) w l n
-    lassign $::size($b) wb lb nb
-    if {$lb != $l || double($wb) / $nb != double($w) / $n} {
-        error "$a and $b must have equal fingers"
-    }
-    if {$n % 4 != 2 || $nb % 2} {
-        error "$a needs an odd number of finger pairs and $b an even number of fingers"
-    }
-    set nf [expr {$n + $nb + 2}]
-    set name $a$b
-    device $name $model [expr {double($w) / $n}] $l $nf $x $y
-    enclose $group $name
-
-    set centre [expr {$nf / 2}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set d [expr {min(abs($i - $centre), $centre - 1)}]
-        strip $name $i [expr {$d % 2 ? $source : $d < $n / 2 ? $drain_a : $drain_b}]
-    }
-    for {set j 2} {$j < $nf} {incr j} {
-        gate $name $j $gate
-    }
-    dummy $name 1 0
-    dummy $name $nf $nf
+    tie $name 1 0
+    tie $name $nf $nf
     return $name
 }
 
@@ -369,9 +344,9 @@ set buffer {
     XMR2  X      VSS  TAPB
     XMS   X      VSS  ENB
     XMF   X      VSS  NB
-    XMPD  pull   VSS  NB
     XMB   VIN    X    VOUT
     XMSEN sense  X    VOUT
+    XMPD  pull   VSS  NB
 }
 set gates {VOUT NB TAPB ENB}
 set pad 0
@@ -385,10 +360,10 @@ set y [expr {[ring_edge nmos bottom] - $group_gap - $ring_width - $margin \
 # the rows cross the 1 um strips of XMF and XMS, so X and VSS sit close to the centre
 row buffer X X [expr {$y + 0.27}]
 row buffer VSS VSS [expr {$y - 0.27}]
-row buffer pull pull [expr {$y - 0.87}]
 row buffer TAPB TAPB [expr {$y + 0.8}]
-row buffer VIN VIN [expr {$y + 1.6}]
-row buffer sense sense [expr {$y - 2.07}]
+row buffer sense sense [expr {$y + 1.4}]
+row buffer pull pull [expr {$y - 0.97}]
+row buffer VIN VIN [expr {$y - 2.07}]
 set k 0
 foreach net $gates {
     row buffer gate.$net $net [expr {$y + $pad + 0.55 + $k * $row_pitch}]
@@ -404,36 +379,50 @@ foreach {name drain source gate} $buffer {
 ring buffer psd
 ring_tap buffer VSS
 
-# recovery mirror, right of the follower, in its own well on VIN
-# Its 0.5 um fingers hold no row, so its drains and sources run down to rows below the device.
-lassign $size(XMD) w l n
-set nf [expr {$n + [lindex $size(XMM) 2] + 2}]
-set x [expr {[ring_edge buffer right] + $group_gap + 0.18 + $ring_width + $margin \
-    + [half_width $nf $l]}]
-row mirror mirror.pull pull [row_y pull]
-row mirror mirror.VIN VIN [expr {$y - 1.47}]
-row mirror mirror.sense sense [row_y sense]
-row mirror mirror.gate sense [expr {$y + 2.2}]
-ratioed mirror pfet_01v8_lvt XMD XMM $x $y mirror.VIN mirror.sense mirror.pull mirror.gate
+# recovery mirror, right of the pull-down, side by side in one well on VIN
+# Each device is one finger, as in the schematic. In unit fingers of 0.5 or 1 um, XMM falls in
+# another model bin, and the sink then misses a 100 ns supply edge at fs_hot and 2 mA.
+# The diode's drain is tied to its gate over the contact, and a strap above the output's
+# diffusion joins the two gates.
+set half_diode [half_width [lindex $size(XMD) 2] [lindex $size(XMD) 1]]
+set half_output [half_width [lindex $size(XMM) 2] [lindex $size(XMM) 1]]
+set x [expr {[ring_edge buffer right] + $group_gap + 0.18 + $ring_width + $margin + $half_diode}]
+set x_output [expr {$x + $half_diode + $device_gap + $half_output}]
+foreach {name x} [list XMD $x XMM $x_output] {
+    lassign $size($name) w l n
+    device $name pfet_01v8_lvt $w $l $n $x $y
+    enclose mirror $name
+}
+foreach id {VIN pull sense} {
+    share mirror $id
+}
+strip XMD 0 VIN
+tie XMD 1 1
+gate XMD 1 sense
+strip XMM 0 pull
+strip XMM 1 VIN
+set top [pad_y XMM 1]
+set x [finger_x XMD 1]
+rect m1 [expr {$x - 0.13}] [pad_y XMD 1] [expr {$x + 0.13}] [expr {$top + 0.13}]
+rect m1 [expr {$x - 0.13}] [expr {$top - 0.13}] [finger_x XMM 1] [expr {$top + 0.13}]
 ring mirror nsd
-ring_tap mirror mirror.VIN
+ring_tap mirror VIN
 well mirror
 
 # recovery sink, in a well of its own on X
 lassign $size(XMK) w l n
 set x [expr {[ring_edge mirror right] + 0.18 + $group_gap + 0.18 + $ring_width + $margin \
     + [half_width $n $l]}]
-row sink sink.X X [row_y X]
-row sink sink.VSS VSS [row_y VSS]
-row sink sink.gate pull [expr {$y + 2.8}]
-single sink pfet_01v8_lvt XMK $x $y sink.VSS sink.X sink.gate
+share sink X
+share sink VSS
+row sink sink.gate pull [expr {$y + 2.0}]
+single sink pfet_01v8_lvt XMK $x $y VSS X sink.gate
 ring sink nsd
-ring_tap sink sink.X
+ring_tap sink X
 well sink
 
-# sense and pull join their rows on short trunks over the mirror and the sink, not in
-# channel B. Their wiring capacitance delays the sink's trip after a supply edge.
-set trunk(sense) [field XMDXMM x]
+# sense and pull stay out of channel B: a few femtofarads on either delay the sink's trip
+# after a supply edge. sense is one row, and pull joins its two rows over the sink.
 set trunk(pull) [field XMK x]
 
 # channel B, right of the middle column
@@ -493,13 +482,16 @@ rect m4 $trunk(OUT) [expr {$strap - 0.5}] [expr {$middle + 0.5}] [expr {$strap +
 via 3 $trunk(OUT) $strap
 set reach(OUT) $strap
 
-# rows to their trunks
+# rows to their trunks, where the net has one
 foreach id [array names row] {
     lassign $row($id) net y
-    set xs [concat $row_x($id) $trunk($net)]
+    set xs $row_x($id)
+    if {[info exists trunk($net)]} {
+        lappend xs $trunk($net)
+        via 2 $trunk($net) $y
+        lappend reach($net) $y
+    }
     rect m2 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.16}] [tcl::mathfunc::max {*}$xs] [expr {$y + 0.16}]
-    via 2 $trunk($net) $y
-    lappend reach($net) $y
 }
 
 # trunks, with the ports run down to pins along the bottom edge
