@@ -13,8 +13,8 @@ xload vout 0 ldo_load low={iload} high={iload}
 * the leaf cells of ldo, with the probe between the driver and the pass device
 xbias vin 0 en ibias pb gd ea_out enb ldo_bias
 xcore vin 0 pb ibias enb vref fb vout tapb tapa ea_out ldo_core
-xdrv vin 0 pb en ea_out gd ldo_drv
-xpass vin vout gp gd tapb tapa 0 ldo_pass
+xdrv vin 0 pb en ea_out gd tapl ibias enb ldo_drv
+xpass vin vout gp gd tapb tapa 0 tapl fb ldo_pass
 xdiv vout fb 0 ldo_div
 
 * probe: series voltage from the driver side gd to the pass side gp, shunt current into gp

@@ -37,3 +37,11 @@ vsense VOUT sink 0
 vlevel level VSS pwl(0 {low} {start} {low} {start+edge} {high} {start+edge+width} {high} {start+2*edge+width} {low})
 bsink sink VSS i = v(level) * tanh(max(v(sink), 0) / 20m)
 .ends ldo_load_pulse
+
+* fault on the output: a conductance of 1/{r} to VSS, switched on at {start} and off {width} later,
+* each edge in {edge}; the fault is outside the regulator, so a behavioural element stands for it
+.subckt ldo_fault VOUT VSS params: r=1 start=20u width=20u edge=10n
+vsense VOUT f 0
+vctl ctl VSS pwl(0 0 {start} 0 {start+edge} 1 {start+edge+width} 1 {start+2*edge+width} 0)
+bfault f VSS i = v(ctl) * v(f) / {r}
+.ends ldo_fault

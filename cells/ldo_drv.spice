@@ -1,6 +1,6 @@
 * ldo_drv: gate driver, pmos source follower from the amplifier output
 
-.subckt ldo_drv VIN VSS PB EN IN G
+.subckt ldo_drv VIN VSS PB EN IN G TAPL NB ENB
 
 * standing pull-up
 * 7 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
@@ -20,6 +20,29 @@ XMD fd IN G IN sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=16 ad=58 as=65.25 pd=
 * with G and IN both pulled to VIN the lvt follower still leaks about 44 uA at fs, 85 C, which
 * sags the gate and lifts VOUT to 0.15 V; 10/0.15 drops under 5 mV at the 90 uA of 2 mA
 XMSW fd EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* current limit
+* the replica's current (ldo_pass, TAPL) is mirrored 1:2 against 5 uA from PB: a threshold of about
+* 11 uA of replica current, 1.4 times its 7.6 uA at 2 mA (ff, 85 C); below it lp sits within 0.1 V
+* of VIN and the limit draws only the replica's current and half of it in XML2
+XML1 TAPL TAPL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML2 lp TAPL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML3 lp PB VIN VIN sky130_fd_pr__pfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* the excess through the diode lp is mirrored 2:1 onto vl, which 0.25 uA from NB holds at VSS; vl
+* integrates the excess on 1 pF, the dominant pole of the limit's loop, and ENB clears it in shutdown
+XML4 lp lp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML5 vl lp VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML6 vl NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLR vl ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLC vl VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* follower from vl onto node I: it sources only once vl has risen a threshold above node I, so the
+* limit does nothing until the excess has lasted, and it then holds node I at low impedance against
+* the railed amplifier; a current into node I instead made node I an integrator of its own, which
+* rang, since X floats in a short and Cc no longer loads node I. lvt in an isolated p-well on G,
+* which follows node I: on VSS its threshold left no headroom at fs, 85 C, and on node I its gate
+* capacitance cost 5.5 mV of undershoot; W = 20 um leaves vl 70 mV below VIN at fs, 85 C, 1.95 V
+XMLF VIN vl IN G sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* end of current limit
 
 * wire loads
 cw_g G VSS 50f

@@ -1,6 +1,6 @@
 * ldo_pass: pass device, replica taps and output capacitor
 
-.subckt ldo_pass VIN VOUT G TAPD TAPB TAPA VSS
+.subckt ldo_pass VIN VOUT G TAPD TAPB TAPA VSS TAPL FB
 
 * pass device
 * L = 0.18 um: at L = 0.15 um it leaks more than the divider current at ff, 85 C with the gate at VIN;
@@ -20,6 +20,18 @@ XMRB TAPB G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.7
 * 1:250 into the amplifier's tail: gm1 at 2 mA sets the loop gain at 100 kHz, and 1:333 left
 * psrr_100k at 19.2 dB at sf, -20 C; 1:200 costs 5 deg of phase margin at ss, -20 C, 2 mA
 XMRA TAPA G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
+
+* current limit: the replica that ldo_drv's limit senses
+* 1:320, half a finger of the pass device at its length; a 4.8 um replica fell in another width bin
+* and read a quarter less than its width at ff, 85 C
+* the cascode from FB holds the replica's drain at FB plus its source-gate voltage, 1.05 to 1.37 V
+* over the corners at 2 mA, near VOUT, so in regulation the replica sees about the pass device's own
+* drain voltage (5.3 to 7.6 uA at 2 mA); with its drain on the limit's diode (0.64 V) it read 1.8
+* to 3 times more per mA in regulation than in a short, which left no room between 2 mA and 10 mA.
+* In a short FB falls to VSS and the drain to about 0.9 V
+XMRL dr G VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XMLK TAPL FB dr dr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* end of current limit
 
 * output capacitor, 100 pF
 * four schematic blocks; the kit's generator draws at most 30 um a side, so a layout tiles them

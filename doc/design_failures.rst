@@ -150,3 +150,22 @@ Model undershoot and dropout
 The first model coupled VOUT into node I by the ratio that an ac run of the buffer and Cc measures (0.80 at tt, since the buffer's small-signal gain is below one), and gave 271.5 mV of undershoot at tt against the transistors' 218.0 mV, 24.5%. In the transistor step node I falls as far as VOUT within the first 0.15 us, because the pair's tail node and the buffer move charge that the small-signal ratio does not count. With the unity coupling of the plan the model reads 221.1 mV (1.4%), and 1.3% to 4.4% at the other corners.
 
 Its dropout first came from the pass device's drop with node I at ground, 25.3 mV at tt against 41.4 mV from the transistors' input sweep, because the amplifier does not take node I to ground while VOUT is only 1% low. The drop bench now holds node I where the amplifier leaves it with FB 1% below VREF, and the model's dropout follows the transistors' at every corner.
+
+Current limit
+-------------
+
+With VOUT shorted to VSS through 1 Ohm at 10 uA the regulator drew 25 mA (sf_cold) to 283 mA (ff_hot) from VIN, and on release the output rose to VIN (design review, finding 16). The limit senses a replica of the pass device and, once the replica's current passes a threshold, lifts node I and with it the gate. The short bench (benches/short.sp) closes a fault of 1 Ohm or 100 Ohm for 20 us at 10 uA; short_loop breaks the loop at the pass gate with the fault closed, where the amplifier is railed and the limit is the loop that holds the gate. Two things shape every attempt. In a short the buffer is off, so X floats and Cc stops loading node I above a few MHz; node I alone carries about 1 pF. And the railed amplifier sinks its whole tail from node I, 1.25 uA plus the tail tap's share of the pass current (1:356 in a short), so anything that lifts node I must first out-pull a sink that grows with the current it limits. Attempts, each run with `signoff sim signoff/ldo.toml BENCH --schematic` at the five corners (short, short_loop, and the loop, step and dc benches):
+
+1. A 1:500 replica (w = 4.8 um) into an nmos diode, mirrored 1:8 against 1 uA from PB, the excess mirrored 1:50 by a pmos onto node I: at tt, ff_hot and fs_hot the current from VIN swung between 0 and 111 to 171 mA for the whole fault, and ss_cold and sf_cold settled at 17.1 and 14.3 mA. The loop crossed at 20 MHz with 33 deg, its second pole the pmos diode's node at about 15 MHz, and the tail tap set the operating point at 22 mA at tt.
+2. A 1:320 replica (w = 7.5 um, half a finger; the 4.8 um replica falls in another width bin and read a quarter less than its width at ff_hot), 1:1 against 9.5 uA, 1:6 onto node I: 5.3 to 7.1 mA at 1 Ohm, but the gain needed against the tail tap put the crossover near 100 MHz, 17 to 30 deg at both faults.
+3. A 0.3 pF capacitor from node I to the pmos diode's node, which the 1:6 mirror multiplies in a short: 67 to 73 deg, but 279 mV of undershoot at fs_hot (locked limit 250 mV), as the capacitor loads node I in regulation too; 50 to 170 fF still cost 7 to 28 mV at fs_hot, 1.6 V. The same run showed the limit acting at 2 mA (dropout 1.075 V at ff_hot, 1.6 V; 1.129 V at tt, 2 mA): with its drain on the nmos diode (0.64 V) the replica read 1:174 to 1:226 of the pass current at 2 mA, where the pass device has only 0.4 to 0.75 V across it, against 1:407 to 1:523 in a short, so a threshold clear of 2 mA at ff_hot lay near 10 mA in a short.
+4. A cascode from FB on the replica's drain, so that the drain follows VOUT: with pfet_01v8_lvt 4/0.35 the drain sat at 0.90 V at ff_hot and fs_hot and the limit still acted at 2 mA (1.144 and 1.168 V); with pfet_01v8 4/0.5 it sat at 1.5 to 1.6 V, the replica was in triode at 1.6 V, and a 100 Ohm overload went unlimited at ss_cold and sf_cold (11.9 and 11.2 mA). The cells keep pfet_01v8_lvt 1/0.35: 1.05 to 1.37 V at 2 mA.
+5. The multiplied capacitor moved to the gate, from G to the pmos diode's node (0.1 to 0.4 pF): 58 to 88 deg and under 1 mV of undershoot, but phase_margin_supply at ss_cold, 1.95 V, 2 mA fell from 46.8 to 45.2 to 46.2 deg; 0.17 pF on G alone cost 1.2 deg there, where the follower's pole sets the margin.
+6. 1.8 pF from the pmos diode's node to VIN, as the limit's dominant pole: -37 to 32 deg at the two faults. The node's resistance is a few tens of kOhm and node I stays an integrator, so two poles sit below a crossover of about 10 MHz.
+7. The excess integrated on a node vl of its own (1 pF, held at VSS by 0.25 uA), which drives an nmos follower onto node I, so that node I is held at low impedance and the threshold no longer hangs on the tail tap: with nfet_01v8_lvt 2/0.5 in the substrate the body effect left no headroom at ff_hot and fs_hot, where node I must sit at 1.3 V in a short (vl at VIN, 94 and 87 mA at 1 Ohm). With the follower's p-well on node I the headroom held from W = 10 um up, with 49 to 87 deg, but its gate capacitance on node I cost 2.9 mV (10 um) to 5.5 mV (20 um) of undershoot at fs_hot, 1.6 V, against 230.7 mV without it.
+8. A native nfet_03v3_nvt (10/0.5) as that follower: headroom at every corner, but it conducts with node I near 0.16 V at sf_cold and holds node I up in the load step: 557 mV of undershoot at sf_cold, 1.6 V.
+9. A 1:250 copy of the tail tap switched onto node I in a short, to take most of the follower's current: switched by the pmos diode's node, the undershoot at fs_hot, 1.6 V rose to 248.3 mV, as that node dips in the load step and the switch conducts; switched by an inverter from vl, the loop read -15 deg at sf_cold with a half-on nfet inverter, and 51 to 65 deg with an lvt inverter and a 1:400 copy, for 25 mV more headroom at fs_hot.
+
+The cells hold attempt 7 with the follower (nfet_01v8_lvt 20/0.15) in an isolated p-well tied to G, which follows node I: its gate capacitance then loads G, where 20 fF costs nothing measurable, and its source junction is forward-biased by at most 0.42 V at sf_cold, where it passes 29 pA. vl is 1 pF (22 um MIM); 2 pF gained 2 to 4 deg. On the schematic at the five corners the current from VIN reads 5.2 to 6.7 mA at 1 Ohm and 4.4 to 5.6 mA at 100 Ohm, the limit's loop 58.8 deg (ss_cold, 1 Ohm) to 70.5 deg, the peak-to-peak over the fault's last 10 us below 0.00002 mA, and the output after release peaks at 1.308 V (fs_hot, 1 Ohm) and is within 2% 1.54 us after release (sf_cold). At fs_hot, 1.95 V vl sits 70 mV below VIN; a follower of 2 um, which needs about 60 mV more, lost hold there (17.1 mA). The limit draws 0.03 uA of the quiescent current at tt (14.56 to 14.60 uA) and 11.7 uA of ground current at ff_hot and 2 mA (96.5 to 108.2 uA, limit 120 uA); the undershoot rises by 1.6 mV at fs_hot and by 1.2 to 1.5 mV at 1.6 V, and the phase margin falls by 0.1 deg.
+
+The peak after release is the buffer's and the amplifier's, not the limit's. VOUT rises at the limit's current over 120 pF (40 to 55 V/us) to about 0.95 V, where X, following VOUT, has lifted node I through Cc by about 0.2 V; at fs_hot node I must then rise another 0.3 V to bring the pass current down to the load's, and past the set point only the amplifier moves it, at about 0.3 V/us on its 1.25 uA tail, so the output overshoots by 0.1 V. vl holds node I no lower than the limit's level while it discharges (about 8 us), which does not hinder that rise.

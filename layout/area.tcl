@@ -7,10 +7,21 @@ set blocks {
         XMRB sky130_fd_pr__pfet_01v8        {w 9.6 l 0.18 nf 1 guard 1}
         XMRA sky130_fd_pr__pfet_01v8        {w 9.6 l 0.18 nf 1 guard 1}
         XRD  sky130_fd_pr__res_high_po_0p69 {w 0.69 l 1.0 guard 1}
+        XMRL sky130_fd_pr__pfet_01v8        {w 7.5 l 0.18 nf 1 guard 1}
+        XMLK sky130_fd_pr__pfet_01v8_lvt    {w 1 l 0.35 guard 1}
     }
     driver {
         XMD  sky130_fd_pr__pfet_01v8_lvt    {w 25 l 0.35 nf 16 guard 1}
         XMU  sky130_fd_pr__pfet_01v8        {w 14 l 2 nf 2 guard 1}
+        XML1 sky130_fd_pr__nfet_01v8        {w 4 l 1 guard 1}
+        XML2 sky130_fd_pr__nfet_01v8        {w 2 l 1 guard 1}
+        XML3 sky130_fd_pr__pfet_01v8        {w 25 l 2 guard 1}
+        XML4 sky130_fd_pr__pfet_01v8        {w 2 l 0.5 guard 1}
+        XML5 sky130_fd_pr__pfet_01v8        {w 1 l 0.5 guard 1}
+        XML6 sky130_fd_pr__nfet_01v8        {w 1 l 4 guard 1}
+        XMLR sky130_fd_pr__nfet_01v8        {w 0.5 l 0.15 guard 1}
+        XMLF sky130_fd_pr__nfet_01v8_lvt    {w 20 l 0.15 guard 1}
+        XMLC sky130_fd_pr__cap_mim_m3_1     {w 22 l 22}
     }
     divider {
         XRU  sky130_fd_pr__res_high_po_0p69 {w 0.69 l 52 nx 12 guard 1}

@@ -4,8 +4,8 @@ vin vin 0 {vdd}
 ven en 0 {vdd}
 xibias vin ibias ldo_ibias_source
 xbias vin 0 en ibias pb gate in enb ldo_bias
-xdrv vin 0 pb en in gate ldo_drv
-xpass vin vout gate gate tapb tapa 0 ldo_pass
+xdrv vin 0 pb en in gate tapl ibias enb ldo_drv
+xpass vin vout gate gate tapb tapa 0 tapl fb ldo_pass
 
 * node I where the amplifier leaves it at the edge of dropout; VOUT held, so i(vo) is the pass current
 vi in 0 dc {vi_dropout}
@@ -13,6 +13,8 @@ vo vout 0 dc 1.2
 * taps held near their operating levels: the buffer's diode and the amplifier's tail
 vtb tapb 0 0.45
 vta tapa 0 {vdd - 0.45}
+* FB where the divider holds it at the set point, on the gate of the limit replica's cascode
+vfb fb 0 0.6
 
 .control
 set num_threads=1
