@@ -22,17 +22,19 @@ XMR1 TAP TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 XMR2 X TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * recovery sink
-* the sense half's current, mirrored 1:5 against a 0.6 uA pull-down, holds the sink's gate high
-* while the follower conducts. Once X sits about 40 mV above its rest level the follower starves,
-* the gate falls and the sink pulls X down with VOUT, so the path through Cc acts both ways.
+* the sense half's current, mirrored 1:8 against a 1 uA pull-down, holds the sink's gate high
+* while the follower conducts. Once X sits above its rest level the follower starves, the gate
+* falls and the sink pulls X down with VOUT, so the path through Cc acts both ways.
 * L = 0.5 um keeps the diode node small enough to trip within a 100 ns supply edge at fs_hot
 * (1 um did not); the minimum length passed fifteen times the diode current at 0.9 V across it.
-* 0.4 uA of pull-down left the sink late at fs_hot, where a 1 us power-up at 2 mA rang for 30 us
+* 1:5 against 0.6 uA with a 2 um sink settled every supply step but failed with 20 to 40 fF more
+* on pull; this sizing holds with 40 fF
 XMD sense sense VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMM pull sense VIN VIN sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPD pull NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* lvt in its own well on X, so it still pulls X down to about 0.4 V at ss, -20 C
-XMK VSS pull X X sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMM pull sense VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPD pull NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* lvt in its own well on X, so it still pulls X down to about 0.4 V at ss, -20 C; at rest its
+* threshold holds it off where the pull-down meets the mirror (ss_cold, no load)
+XMK VSS pull X X sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * shutdown clamp
 * holds X at VSS while disabled; left floating, X is kicked above VIN through Cc when node I is
