@@ -43,7 +43,6 @@ XMLC vl VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * which follows node I: on VSS its threshold left no headroom at fs, 85 C, and on node I its gate
 * capacitance cost 5.5 mV of undershoot; W = 20 um leaves vl 70 mV below VIN at fs, 85 C, 1.95 V
 XMLF VIN vl IN G sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* end of current limit
 
 * wire loads
 cw_g G VSS 50f

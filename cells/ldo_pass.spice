@@ -22,7 +22,7 @@ XMRB TAPB G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.7
 * psrr_100k at 19.2 dB at sf, -20 C; 1:200 costs 5 deg of phase margin at ss, -20 C, 2 mA
 XMRA TAPA G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
 
-* current limit: the replica that ldo_drv's limit senses
+* current-limit replica
 * 1:320, half a finger of the pass device at its length; a 4.8 um replica fell in another width bin
 * and read a quarter less than its width at ff, 85 C
 * the cascode from FB holds the replica's drain at FB plus its source-gate voltage, 1.05 to 1.37 V
@@ -32,7 +32,6 @@ XMRA TAPA G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.7
 * In a short FB falls to VSS and the drain to about 0.9 V
 XMRL dr G VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 ps=15.58
 XMLK TAPL FB dr dr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* end of current limit
 
 * output capacitor, 100 pF
 * four schematic blocks; the kit's generator draws at most 30 um a side, so a layout tiles them
