@@ -3,23 +3,27 @@
 set sizes {
     XM1   400  0.25  8
     XM2   400  0.25  8
-    XM3    16  4     4
-    XM4    16  4     4
-    XM5    16  4     4
-    XM6    16  4     4
-    XM7    32  4     4
-    XM8    32  4     4
-    XMT     5  2     1
+    XM3A   48  1     4
+    XM4A   48  1     4
+    XM3B    8  2     4
+    XM4B    8  2     4
+    XM5A   48  1     4
+    XM6A   48  1     4
+    XM5B    8  2     4
+    XM6B    8  2     4
+    XM7    24  3     4
+    XM8    24  3     4
+    XMT     6  2     1
     XMB     5  0.5   1
     XMSEN  10  1     2
     XMF     1  2     1
-    XMPD  1.5  2     1
+    XMPD  2.5  2     1
     XMR1    2  1     1
     XMR2    2  1     1
     XMS     1  0.15  1
     XMD     1  0.5   1
-    XMM     5  0.5   1
-    XMK     2  0.35  1
+    XMM     8  0.5   1
+    XMK     4  0.35  1
     XCC    21  21    4
 }
 foreach {name w l n} $sizes {
@@ -33,6 +37,7 @@ set row_pitch 0.6
 set trunk_pitch 0.8
 set group_gap 1.5
 set device_gap 1.0
+set run_gap 0.4
 
 # painting
 proc um {value} {
@@ -234,6 +239,57 @@ proc matched {group model a b x y source drain_a drain_b gate_a gate_b} {
     return $name
 }
 
+# two matched devices that share no net, in the order and with the dummies of matched
+# Each run of one device's fingers is a generated cell of its own, so the diffusion breaks where
+# the device changes. The sources tap the rows given, and the row is drawn rightwards from x.
+# Both end runs belong to a, so both dummies sit on a's source.
+proc matched_runs {group model a b x y source_a source_b drain_a drain_b gate_a gate_b} {
+    lassign $::size($a) w l n
+    if {$::size($b) ne $::size($a)} {
+        error "$a and $b must be drawn alike"
+    }
+    if {$n % 4} {
+        error "$a needs a multiple of 4 fingers"
+    }
+    set name $a$b
+    row $group $name.a $drain_a [expr {$y - 2 * $::row_pitch}]
+    row $group $name.b $drain_b [expr {$y - 3 * $::row_pitch}]
+
+    set runs [regexp -all -inline {a+|b+} [string repeat abba [expr {$n / 4}]]]
+    set k 0
+    foreach run $runs {
+        incr k
+        set side [string index $run 0]
+        set fingers [expr {2 * [string length $run]}]
+        set lead [expr {$k == 1}]
+        set nf [expr {$fingers + $lead + ($k == [llength $runs])}]
+        set cell $name$k
+        set half [half_width $nf $l]
+        device $cell $model [expr {double($w) / $n}] $l $nf [expr {$x + $half}] $y
+        enclose $group $cell
+        if {$k == 1} {
+            gate_rows $group $cell [lsort -unique [list $gate_a $gate_b]]
+            set first $cell
+        }
+
+        for {set i 0} {$i <= $nf} {incr i} {
+            set j [expr {$i - $lead}]
+            set source [expr {$j < 0 || $j > $fingers || $j % 2 == 0}]
+            strip $cell $i [expr {$source ? [set source_$side] : "$name.$side"}]
+        }
+        for {set j 1} {$j <= $fingers} {incr j} {
+            gate $cell [expr {$j + $lead}] $first.top.[set gate_$side]
+        }
+        if {$lead} {
+            tie $cell 1 0
+        }
+        if {$k == [llength $runs]} {
+            tie $cell $nf $nf
+        }
+        set x [expr {$x + 2 * $half + $::run_gap}]
+    }
+}
+
 # a single device: even strips drain, odd strips source
 proc single {group model name x y drain source gate} {
     lassign $::size($name) w l n
@@ -310,17 +366,26 @@ foreach net {VREF FB TAPA PB d1 d2} {
 }
 set left [expr {$x + 0.7}]
 
-# nmos mirrors: loads in line with the pair's drains, output mirrors below them
-lassign $size(XM3) w l n
-set x [expr {$left + $ring_width + $margin + [half_width [expr {2 * $n + 2}] $l]}]
-matched nmos nfet_01v8 XM3 XM4 $x 0 VSS d1 d2 d1 d2
-lassign $size(XM5) w5 l5 n5
-set y [expr {-(double($w) / $n / 2.0 + 0.13 + 0.5 + double($w5) / $n5 / 2.0 + 0.275 \
+# nmos mirrors: loads above the pair's centre, output mirrors below them
+# Each self-cascode is a lower pair on VSS with its upper pair to the right, whose sources tap
+# the lower pair's drain rows. The loads are raised 6.5 um, so that the column of mirrors and
+# buffer fits within the pair's height.
+lassign $size(XM3B) w l n
+set half [half_width [expr {2 * $n + 2}] $l]
+set x [expr {$left + $ring_width + $margin + $half}]
+set x_upper [expr {$x + $half + $device_gap}]
+set y 6.5
+matched nmos nfet_01v8 XM3B XM4B $x $y VSS s3 s4 d1 d2
+matched_runs nmos nfet_01v8 XM3A XM4A $x_upper $y XM3BXM4B.a XM3BXM4B.b d1 d2 d1 d2
+lassign $size(XM3A) w l n
+lassign $size(XM5A) w5 l5 n5
+set y [expr {$y - (double($w) / $n / 2.0 + 0.13 + 0.5 + double($w5) / $n5 / 2.0 + 0.275 \
     + 0.55 + $row_pitch + 0.16)}]
-matched nmos nfet_01v8 XM5 XM6 $x $y VSS dp OUT d1 d2
+matched nmos nfet_01v8 XM5B XM6B $x $y VSS s5 s6 d1 d2
+matched_runs nmos nfet_01v8 XM5A XM6A $x_upper $y XM5BXM6B.a XM5BXM6B.b dp OUT d1 d2
 ring nmos psd
-ring_tap nmos XM3XM4.s
-ring_tap nmos XM5XM6.s
+ring_tap nmos XM3BXM4B.s
+ring_tap nmos XM5BXM6B.s
 
 # pmos output mirror and tail, in one well on VIN
 lassign $size(XM7) w l n
@@ -415,7 +480,8 @@ set x [expr {[ring_edge mirror right] + 0.18 + $group_gap + 0.18 + $ring_width +
     + [half_width $n $l]}]
 share sink X
 share sink VSS
-row sink sink.gate pull [expr {$y + 2.0}]
+# its gate row is placed above the buffer's gate rows, which cross the sink to channel B
+row sink sink.gate pull [expr {$y + $pad + 0.55 + [llength $gates] * $row_pitch}]
 single sink pfet_01v8_lvt XMK $x $y VSS X sink.gate
 ring sink nsd
 ring_tap sink X
@@ -426,7 +492,8 @@ well sink
 set trunk(pull) [field XMK x]
 
 # channel B, right of the middle column
-set x [expr {max([ring_edge pmos right] + 0.18, [ring_edge nmos right]) + 1.0}]
+set x [expr {max([ring_edge pmos right] + 0.18, [ring_edge nmos right], \
+    [ring_edge sink right] + 0.18) + 1.0}]
 foreach net {dp OUT VIN VSS TAPB VOUT NB ENB} {
     set trunk($net) $x
     set x [expr {$x + $trunk_pitch}]
