@@ -3,10 +3,10 @@
 .subckt ldo_drv VIN VSS PB EN IN G TAPL NB ENB
 
 * standing pull-up
-* 7 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
-* too slowly for the load step at 1.6 V (254.7 mV at fs_hot with the extracted core);
-* 8 uA passes the quiescent goal of 15 uA
-XMU G PB VIN VIN sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* 8 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
+* too slowly for the load step at 1.6 V; each uA takes about 3 mV off the undershoot at fs_hot,
+* 1.6 V (246.2 mV at 7 uA with the extracted self-cascode amplifier)
+XMU G PB VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * follower
 * lvt, its own well tied to the gate: the well forward-biases at ss, -20 C and 2 mA and

@@ -17,19 +17,19 @@ XM2 d2 FB TAIL TAIL sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=8 ad=58 as=72.5 pd=2
 * nmos loads and output sinks, self-cascode
 * each is a wide upper device over an 8/2 lower one (16 um2, for matching) on one gate. The lower
 * device holds the joint near 75 mV, so the upper one stays saturated with node I at 0.19 V at
-* sf, -20 C and 2 mA: 0.30 uS there against 0.72 uS for the single 16/4. A wider upper device gains
-* supply rejection but slows the mirrors, which costs undershoot and light-load phase margin
-XM3A d1 d1 s3 VSS sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* sf, -20 C and 2 mA. The upper device is 32/1: 48/1 gave 1.5 dB more psrr_1k but its drawn
+* capacitance slowed the mirrors, and the extracted core read 253.7 mV of undershoot at fs, 85 C, 1.6 V
+XM3A d1 d1 s3 VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM3B s3 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4A d2 d2 s4 VSS sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM4A d2 d2 s4 VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM4B s4 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output mirrors
 * the FB side sinks from OUT directly, the VREF side sources through the pmos mirror,
 * so FB to OUT is non-inverting; XM5 is drawn as XM6 so the two branches match
-XM5A dp d1 s5 VSS sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM5A dp d1 s5 VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM5B s5 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM6A OUT d2 s6 VSS sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM6A OUT d2 s6 VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM6B s6 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos mirror

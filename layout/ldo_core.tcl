@@ -3,12 +3,12 @@
 set sizes {
     XM1   400  0.25  8
     XM2   400  0.25  8
-    XM3A   48  1     4
-    XM4A   48  1     4
+    XM3A   32  1     4
+    XM4A   32  1     4
     XM3B    8  2     4
     XM4B    8  2     4
-    XM5A   48  1     4
-    XM6A   48  1     4
+    XM5A   32  1     4
+    XM6A   32  1     4
     XM5B    8  2     4
     XM6B    8  2     4
     XM7    24  3     4
