@@ -98,6 +98,14 @@ The locked corners run fs_hot and ff_hot at 1.95 V, where the extracted core giv
 
 Each of these three variants that holds the undershoot at 1.6 V misses the locked phase margin. The driver's pull-up raised from 4 uA to 6 uA, with the shorter replica source resistor (Phase margin on the extracted core, variant 10), lets the gate follow the step faster without that cost: 244.7 mV at fs_hot, 1.6 V, and the row undershoot_supply is met. The 400 um follower and the stronger tail tap of the supply rejection work brought it back to 249.9 mV with the 6 uA pull-up (extracted core); at 7 uA it reads 245.7 mV.
 
+With the recovery sink, the current limit and the self-cascode amplifier of the supply rejection work (upper devices 48/1), the extracted core read 246.1 mV for the locked row at fs_hot and 253.7 mV for undershoot_supply at fs_hot, 1.6 V; the schematic gave 235.6 mV there, so the drawn self-cascode added 18 mV. Attempts, step bench at fs_hot and 1.6 V with the extracted core:
+
+4. Driver pull-up at 8 uA: 249.6 mV.
+5. Upper self-cascode devices at 32/1: 246.2 mV, psrr_1k 41.6 dB at sf_cold (43.1 dB with 48/1), phase_margin_supply 46.05 deg at ss_cold, 1.95 V, 2 mA.
+6. Both: 243.2 mV at 1.6 V and 236.1 mV for the locked row, with 16.6 uA of quiescent current at tt (past the 15 uA goal) and 117.0 uA of ground current at ff_hot and 2 mA.
+
+The cells hold attempt 6.
+
 Undershoot at the crossings
 ---------------------------
 
