@@ -16,6 +16,9 @@ set num_threads=1
 save v(vout) v(vin)
 
 * swept downward, so each point starts from the regulating one above it
+* 500 Newton iterations a point: with the 50 of the default, a few points of the extracted core
+* fell back to a transient operating point, which landed off the regulating solution
+option itl2=500
 dc vin 1.96 1.0 -4m
 meas dc vout_195 find v(vout) at=1.95
 meas dc vout_160 find v(vout) at=1.6

@@ -18,6 +18,9 @@ save v(vout) i(vsense_vin) i(vsense_ibias) i(v.xload.vsense)
 
 * the sink's level source sets the load; a load ramp in a transient is not static
 * at light load, where the loop is slow, so the sweep is a dc one
+* 500 Newton iterations a point: with the 50 of the default, a few points of the extracted core
+* fell back to a transient operating point, which landed off the regulating solution
+option itl2=500
 dc v.xload.vlevel 0 2.01m 10u
 let iload = i(v.xload.vsense)
 let ground = i(vsense_vin) + i(vsense_ibias) - iload
