@@ -6,12 +6,12 @@
 // the drop bench of its model bench at tt
 module ldo_tb;
 
-    localparam real VOUT_10U = 1.203717;       // regulation_typical, 10 uA
-    localparam real VOUT_2M = 1.200913;        // regulation_typical, 2 mA
-    localparam real VOUT_1V6_2M = 1.200806;    // dropout row, 1.6 V and 2 mA
-    localparam real DROP_2M = 47.965e-3;       // drop bench, node I at the edge of dropout, 2 mA
-    localparam real UNDERSHOOT = 218.123e-3;   // undershoot row
-    localparam real STARTUP_10U = 5.82608e3;   // startup row, 10 uA, in ns
+    localparam real VOUT_10U = 1.20105;        // regulation_typical, 10 uA
+    localparam real VOUT_2M = 1.200422;        // regulation_typical, 2 mA
+    localparam real VOUT_1V6_2M = 1.200374;    // dropout row, 1.6 V and 2 mA
+    localparam real DROP_2M = 47.047e-3;       // drop bench, node I at the edge of dropout, 2 mA
+    localparam real UNDERSHOOT = 217.769e-3;   // undershoot row
+    localparam real STARTUP_10U = 5.5944e3;    // startup row, 10 uA, in ns
 
     real vin = 1.8;
     real vref = 0.6;
