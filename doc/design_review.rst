@@ -133,15 +133,15 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - The attempt 4 cells are not kept: the driver replica's source resistor is L = 1.0 um. The tail replica is now 1:250 (from 1:333), not the 1:250 of attempt 4 together with its other changes. The latch was not analysed further; the suspected loop is the tail replica, whose current rises as the gate falls.
      - dc and reenable benches at fs_hot with the cells in this revision (no latch: 1.2027 V at fs_hot, 2 mA and 1.6 V, row dropout; 1.2027 V 33 to 38 us after a restart at 2 mA, row restart_regulation; the same rows hold at the 24 crossings). No row searches for a second operating point.
    * - 25
-     - Review of the drawn core. A supply step from 1.6 V to 1.95 V with 100 ns edges at 500 uA or 2 mA starts a relaxation oscillation that outlives the step at every corner, up to 2113 mV peak-to-peak (tt, 2 mA). X can't follow VOUT down while the amplifier pushes node I up, because its sink is 0.5 uA plus a share of a pass current that has gone to zero.
+     - Review of the drawn core, and finding 15 of the review of the finished specification. A supply step from 1.6 V to 1.95 V with 100 ns edges at 500 uA or 2 mA starts a relaxation oscillation that outlives the step at every corner, up to 2113 mV peak-to-peak (tt, 2 mA). X can't follow VOUT down while the amplifier pushes node I up, because its sink is 0.5 uA plus a share of a pass current that has gone to zero.
      - high
-     - None kept. Eight attempts (design failure notes, Relaxation oscillation after a fast supply step): a larger sink floor or tap ratio holds these cases but costs the locked phase margin at light load (40.0 deg at ff_hot, 10 uA, at 1:2.5). Steps with 1 us edges settle at every corner and load. Pending.
-     - supply bench, rows supply_step and supply_step_return at 10 uA, 500 uA and 2 mA with 100 ns and 1 us edges, and supply_step_overshoot (stretch), extracted core.
+     - The buffer's recovery sink: a sense half of the follower drives a diode and a 1:8 mirror against 1 uA, which holds the gate of an lvt sink on X high while the follower conducts and drops it once the follower starves, so X follows VOUT down. Nineteen attempts are in the design failure notes (Relaxation oscillation after a fast supply step). The sink draws below 1 pA at rest, and the sizing holds with 40 fF added on its gate node (schematic).
+     - supply bench, rows supply_step and supply_step_return at 10 uA, 500 uA and 2 mA with 100 ns and 1 us edges: 0 mV at every corner, extracted core (signoff run signoff/ldo.toml); supply_step_overshoot (stretch) up to 609 mV at fs_hot, 100 ns, 2 mA. doc/supply.png shows the step at tt and 2 mA.
    * - 26
      - Review of the drawn core. Power-up with EN tied to VIN through 1 kOhm and a 1 us input ramp never settles at 2 mA at ff_hot and fs_hot (2082 mV peak-to-peak at the end of a 150 us run), and overshoots to 1.94 V at 10 uA.
      - high
-     - The cause of case 25, and no fix kept. The startup row, with EN raised after VIN, meets 20 us at every corner; the datasheet asks for EN to rise after VIN is up. 10 us ramps settle within 10.4 us everywhere. Pending.
-     - powerup bench, row power_up (1 us and 10 us ramps, 10 uA and 2 mA) and power_up_overshoot (stretch), extracted core.
+     - The cause and fix of case 25.
+     - powerup bench, row power_up with 1 us, 10 us and 100 us ramps at 10 uA and 2 mA: worst 8.6 us (ss_cold, 10 uA, 10 us ramp), extracted core; power_up_overshoot (stretch) up to 674 mV at fs_hot, 10 uA, 1 us ramp.
    * - 27
      - Review of the drawn core. The locked undershoot starts at 10 uA; from no load to 2 mA in 1 us it reads 271 to 335 mV (fs_hot, 1.95 V), since the gate starts higher and the three taps sit at their floors.
      - medium
@@ -152,3 +152,48 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - medium
      - An nfet in the follower's drain, gated by EN (design failure notes, Shutdown leakage through the follower). The pass device's own leakage into the divider leaves 78.6 mV at ff_hot with no load.
      - shutdown bench, row shutdown_current (at most 5 uA): worst 1.34 uA at ff_hot, of which 1 uA is the bench's bias current; shutdown_output (stretch).
+   * - 29
+     - Review of the finished specification, finding 16. No current limit: a 1 Ohm short at 10 uA draws 25 mA (sf_cold) to 282 mA (ff_hot) from VIN, and on release the output overshoots to 1.40 to 2.23 V.
+     - high
+     - A limit on a 1:320 replica of the pass device whose drain a cascode from FB holds near VOUT. Its excess over a 5 uA reference charges a 1 pF node that drives a follower onto node I. Nine attempts are in the design failure notes (Current limit). The limit adds 0.03 uA to the quiescent current.
+     - short bench, 1 Ohm and 100 Ohm for 20 us at 10 uA, rows short_current_max and short_current_min (4.38 to 6.76 mA), short_release_peak (1.291 V at fs_hot), short_release_settle (1.43 us), short_ringing; short_loop bench, row short_limit_margin (62.8 deg at ss_cold, 1 Ohm), extracted core.
+   * - 30
+     - Review of the finished specification, finding 17. psrr_1k 36.4 dB at sf_cold, 2 mA: node I at 0.19 V leaves the amplifier's NMOS output sink out of saturation.
+     - high
+     - The amplifier's loads and output sinks are self-cascodes (32/1 over 8/2), the follower is 500 um and the driver replica's source resistor 620 Ohm (design failure notes, Supply rejection at sf_cold, attempts 10 to 14). A 48/1 upper device gave 1.5 dB more but 253.7 mV of undershoot at fs_hot, 1.6 V.
+     - psrr bench at 2 mA, rows psrr_1k (41.5 dB at sf_cold) and psrr_100k (20.7 dB at sf_cold), extracted core.
+   * - 31
+     - Review of the finished specification, finding 18. The dropout of 311 mV at sf_cold is set by the gate's floor, not the pass device.
+     - medium
+     - No change of its own. The self-cascode sink lets node I sit at the same 0.19 V with more gain; the dropout is 315.5 mV.
+     - line bench, row dropout_voltage (315.5 mV at sf_cold); dc bench, row dropout (1.1989 V at sf_cold), extracted core.
+   * - 32
+     - Review of the finished specification, finding 19. PSRR at 2 mA falls below 0 dB from about 1.5 MHz (tt).
+     - medium
+     - None required by a row. The datasheet's PSRR curve shows it at 10 uA, 200 uA and 2 mA.
+     - psrr bench in make plots (doc/psrr.png).
+   * - 33
+     - Review of the finished specification, finding 20. Operating points that converge only by ngspice's transient fallback.
+     - low
+     - With the new cells the psrr and noise benches converge directly. The load and line sweeps fell back at a few points at sf_cold and ss_cold with the extracted core and landed off the regulating solution (1.297 V at 1.12 mA). They now give each point 500 Newton iterations.
+     - signoff's note on the whole run, which names no bench, and the run logs of every bench (no transient operating point).
+   * - 34
+     - Review of the finished specification, finding 21. A load step of 10 uA to 2 mA in 100 ns undershoots by 371 to 724 mV.
+     - informative
+     - None required. The recovery is held, and the undershoot is printed.
+     - loadstep bench with 100 ns edges, row load_edge_settling (0.02 mV, both edges, every corner), load_edge_undershoot (stretch, 422 to 553 mV) and load_edge_overshoot (stretch, 193 to 232 mV), extracted core.
+   * - 35
+     - Review of the finished specification, finding 22. The planted patch pass_quarter_fingers said that the pass device is drawn, while it edits the schematic.
+     - low
+     - Its first lines now say that it edits the schematic of the pass device.
+     - Reading of tests/faults/pass_quarter_fingers.patch.
+   * - 36
+     - Review of the plan for recovery, finding 26. A 100 us power-up ramp can't settle in 20 us counted from EN.
+     - medium
+     - A 100 us ramp is counted from the end of the ramp, the shorter ones from EN's rise (powerup bench's start column).
+     - powerup bench, row power_up with ramp = 100u: 0 us at every corner and load, extracted core; test startup-reference in tests/test_measure.tcl.
+   * - 37
+     - Review of the plan for recovery, finding 27. core_gain held node I at 0.3 V against 46 dB, which does not guard psrr_1k at sf_cold's 0.19 V.
+     - medium
+     - The row now holds node I at 0.188 V, the lowest 2 mA level over the five corners, and asks 48 dB. It reads 44.3 dB at ss_cold and 36.2 dB at fs_hot: at 85 C, 0.188 V is six thermal voltages and no stacked sink stays saturated there, while in the regulator node I sits above 1 V at the hot corners. Pending.
+     - ldo_core.toml, row core_gain, extracted core (signoff run signoff/ldo_core.toml).
