@@ -421,6 +421,8 @@ put "The error amplifier (ldo_ea) and the pass device (ldo_pass) form a two-stag
 put ""
 put "Three replica taps of the pass device feed the driver, the buffer's sink and the amplifier's tail a share of the load current, so each stage is biased for the load that it sees. The feedback divider (ldo_div) is 2:1 in res_high_po and draws 4 uA. The bias block (ldo_bias) mirrors IBIAS and decodes EN."
 put ""
+put "Two circuits act only on large disturbances. The buffer carries a recovery sink: part of its follower is sensed through a diode and a mirror, and once the follower starves, because X sits above its rest level after VOUT has fallen fast, an lvt sink pulls X down with VOUT. The path through Cc then acts both ways, so a fast supply edge or a power-up with EN tied to VIN settles instead of throwing the loop into a relaxation oscillation. A current limit senses a 1:320 replica of the pass device whose drain a cascode holds near VOUT. Once the replica's current passes its threshold, the limit lifts node I, and with it the gate, through a follower, so a short or an overload on VOUT draws 4 to 7 mA from VIN."
+put ""
 put "Block diagram"
 put "-------------"
 put ""
@@ -485,7 +487,7 @@ foreach {parameter minimum typical maximum unit note} {
     "Load capacitance beside the on-chip 100 pF" "" 20 "" pF "Characterised with 20 pF"
     "Reference, VREF" "" 0.6 "" V "Characterised behind 20 kOhm with 1 pF at the pin"
     "Bias current into IBIAS" "" 1 "" uA "Characterised with 50 MOhm and 0.5 pF across the source"
-    "EN high level" "" VIN "" V "Characterised with 10 ns edges through 1 kOhm; raise EN after VIN is up"
+    "EN high level" "" VIN "" V "Characterised with 10 ns edges through 1 kOhm, and tied to VIN through 1 kOhm"
 } {
     put "   * - " $parameter
     put "     - " $minimum
@@ -497,7 +499,7 @@ foreach {parameter minimum typical maximum unit note} {
 put ""
 put "VREF and IBIAS are not generated inside the regulator. The output accuracy below is untrimmed and includes the amplifier's offset but not the error of VREF, which appears at VOUT doubled."
 put ""
-put "EN must rise after VIN has settled. With EN tied to VIN and a 1 us input ramp the loop can fall into a relaxation oscillation at 2 mA (ff_hot and fs_hot), and input steps of 0.35 V with 100 ns edges at 500 uA or more do the same at every corner (rows power_up, supply_step and supply_step_return, unmet). Input steps with 1 us edges and ramps of 10 us settle at every corner and load."
+put "EN may be tied to VIN. A power-up with input ramps from 1 us to 100 us, and input steps between 1.6 V and 1.95 V with edges of 100 ns or 1 us, settle at every corner and load up to 2 mA (rows power_up, supply_step and supply_step_return). A short or an overload on VOUT is held between 3 mA and 10 mA from VIN, and the output returns without overshoot past 1.32 V (short rows)."
 put ""
 
 # characteristics
@@ -654,6 +656,7 @@ foreach {image caption} {
     psrr.png "Supply rejection against frequency at tt, 1.8 V, extracted core (psrr bench at 10 uA, 200 uA and 2 mA). The specification's limits hold at 2 mA. At light load the amplifier's tail runs at its standing current, so the rejection at 100 kHz is lower."
     startup.png "Start-up from EN at tt, 1.8 V, extracted core (startup bench at 10 uA and 2 mA). EN rises at 5 us with the supply already up."
     load.png "Output against load at tt, extracted core, from the dc bench run at nine loads from no load to 2 mA at each of 1.6, 1.8 and 1.95 V (the output averaged over the last 10 us of a 40 us transient)."
+    supply.png "Input step from 1.6 V to 1.95 V and back with 100 ns edges at tt and 2 mA, extracted core (supply bench). The recovery sink settles the output within about 1 us of the rising edge; without it the loop fell into a 2 V relaxation oscillation that lasted as long as the input stayed high."
     ldo_core.png "Layout of ldo_core, drawn by layout/ldo_core.tcl and plotted by ``make plot`` from the GDS that signoff writes. The input pair is at the left, the PMOS output mirror with the tail, the NMOS mirrors and the buffer are stacked in the middle, and the four Cc tiles are at the right."
 } {
     if {![file isfile doc/$image]} {
