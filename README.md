@@ -22,6 +22,8 @@ The error amplifier and the pass device form a two-stage Miller loop. The compen
 
 ldo_ea, ldo_cbuf and Cc make up ldo_core, the drawn block (layout/ldo_core.tcl, plotted in doc/ldo_core.png). The pass device carries three replica taps. They give the follower, the buffer's sink and the amplifier's tail a share of the load current, so each of them is biased for the load it sees.
 
+Two circuits act only on large disturbances. Part of the buffer's follower is sensed through a diode and a 1:8 mirror, and once the follower starves (X above its rest level after VOUT has fallen fast) an lvt sink pulls X down with VOUT, so the path through Cc acts in both directions and a fast supply edge, or a power-up with EN tied to VIN, settles. A current limit senses a 1:320 replica of the pass device, whose drain a cascode from FB holds near VOUT, and lifts node I through a follower once the replica passes its threshold; a short or an overload on VOUT draws 4 to 7 mA.
+
 ## Results
 
 Figures from the whole sign-off run of this revision's cells (`signoff run signoff/ldo.toml`, which `make check` runs; the run of 2026-12-25 14:13 UTC that the datasheet names), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every transistor row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. The model column gives the real-number model's figure at tt, from the model bench of the same run, which takes its parameters from block benches at that corner, or for the output voltages from `make model-test` with the parameters that bench wrote.
@@ -64,7 +66,6 @@ Figures from the whole sign-off run of this revision's cells (`signoff run signo
 
 The rows from "Model undershoot" up are the specification's; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The datasheet (doc/datasheet.rst) lists every row with its minimum, typical and maximum, and the stretch rows (noise, undershoot from no load, the model's own figures). The phase margin misses its 60 degree goal at every corner. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
 
-A fast supply step (100 ns edges, 500 uA or more) and a power-up with EN tied to VIN and a 1 us ramp at 2 mA can throw the loop into a relaxation oscillation that outlives the disturbance. Supply steps with 1 us edges and power-up with a 10 us ramp settle at every corner, and so does an enable with the supply already up. Until this is mended, EN must rise after VIN is up.
 
 Phase margin and undershoot, schematic against extracted core, worst over the five corners:
 
@@ -121,7 +122,7 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, with the reason for each size beside the device |
-| benches/ | The ngspice decks (iq, dc, loop, psrr, step, startup, reenable, the datasheet benches shutdown, ground, load, line, noise and loadstep, and core_gain for the core alone), their fixture of real sources and loads, and measure.tcl |
+| benches/ | The ngspice decks (iq, dc, loop, psrr, step, startup, reenable, the large-signal benches supply, powerup, short and short_loop, the datasheet benches shutdown, ground, load, line, noise and loadstep, and core_gain for the core alone), their fixture of real sources and loads, and measure.tcl |
 | layout/ | ldo_core.tcl, the Magic script that draws the core from the kit's device generators, and area.tcl, the area estimate of the whole regulator |
 | signoff/ | ldo.toml, ldo_core.toml, crossings.toml with its generator, the copy of the locked limits, and the pending list |
 | model/ | The real-number model, its testbench, the model bench (model.tcl), its block benches and parameter script, and the parameters at tt |
@@ -141,7 +142,6 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 | gnuplot (Debian package gnuplot-nox) | The datasheet's curves, for make plots only |
 | Tcl 8.6 with tcllib | The datasheet generator |
 | Icarus Verilog 13 | The model, in the model bench and make model-test |
-| gnuplot | The datasheet's curves, for make plots only |
 | GNU make | The commands above |
 
 .ci/run installs make and Tcl from Debian's packages, and Icarus Verilog where the machine lacks it, and checks that ngspice 45, signoff, Magic, netgen, KLayout and the PDK are present before it runs `make check`.
