@@ -32,14 +32,14 @@ Figures from the whole sign-off run of revision 777985a (`signoff run signoff/ld
 |---|---|---|---|---|---|
 | Quiescent current, no load | at most 30 uA (goal 15 uA) | 16.58 uA, goal missed | tt | | extracted core |
 | Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 46.83 deg | ff_hot, 10 uA | | extracted core |
-| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1989 V | sf_cold | 1.2004 V | extracted core |
+| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1989 V | sf_cold | 1.2001 V | extracted core |
 | Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 236.1 mV | fs_hot | 218.5 mV (tt: 217.8 mV) | extracted core |
 | Settling, 10 us after the step to the end | at most 12 mV | below 0.001 mV | every corner | | extracted core |
 | PSRR at 1 kHz, 2 mA | at least 40 dB | 41.5 dB | sf_cold | | extracted core |
 | PSRR at 100 kHz, 2 mA | at least 20 dB | 20.7 dB | sf_cold | | extracted core |
 | Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.1908 to 1.2095 V | tt | | extracted core |
 | Start-up to within 2% | at most 20 us | 6.78 us | sf_cold, 10 uA | | extracted core |
-| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2004 to 1.2011 V | tt | | extracted core |
+| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2004 to 1.2011 V | tt | 1.2011 and 1.2004 V | extracted core |
 | Output at 1 mA | 1.17 to 1.23 V | 1.1993 to 1.2015 V | every corner | | extracted core |
 | Model undershoot against the transistors | at most 20% | 0.33% | tt | | model against extracted core |
 | Core area (stretch, no limit) | reported | 6475.5 um2 | bounding box of ldo_core | | drawn layout |
