@@ -345,7 +345,7 @@ set usage "usage: tclsh measure.tcl loop|step|dropout|regulation FILE, or startu
 if {[llength $argv] < 2 || [llength $argv] > 3} {
     fail $usage
 }
-lassign $argv kind path reference
+lassign $argv kind path
 if {[llength $argv] == 3 && $kind ne "startup"} {
     fail $usage
 }
