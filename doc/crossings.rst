@@ -100,7 +100,7 @@ Worst over all 29 corners. Rows marked unmet are in signoff/pending under ``cros
 Misses
 ------
 
-- phase_margin and phase_margin_supply: ss at 85 C and 1.95 V, 2 mA, 0.45 deg short. The full-load margin is set by the follower's and the buffer's poles; the locked ss_cold corner at 1.95 V reads 46.0 deg. No attempt has been made at this crossing yet.
+- phase_margin and phase_margin_supply: ss at 85 C and 1.95 V, 2 mA, 0.45 deg short. The full-load margin is set by the follower's and the buffer's poles; the locked ss_cold corner at 1.95 V reads 46.0 deg. Three attempts on the driver replica's source resistor are in the design failure notes (Full-load margin and ground current at the crossings).
 - no_load_margin: the cause of the miss at the locked corners (design failure notes, Phase margin on the extracted core); fs at -20 C reads lowest.
 - undershoot and undershoot_supply: ss at 85 C, 1.6 V, capacitors low and resistors high, 3.3 mV over; the attempts are in the design failure notes (Undershoot at 1.6 V, Undershoot at the crossings).
-- ground_loaded: ff at -20 C and 1.6 V, where the driver replica, with its source resistor of 620 Ohm, lets the follower draw more at full load. No attempt has been made at this crossing yet.
+- ground_loaded: ff at -20 C and 1.6 V, where the driver replica, with its source resistor of 620 Ohm, lets the follower draw more at full load. Three attempts on the driver replica's source resistor are in the design failure notes (Full-load margin and ground current at the crossings).

@@ -208,3 +208,14 @@ With VOUT shorted to VSS through 1 Ohm at 10 uA the regulator drew 25 mA (sf_col
 The cells hold attempt 7 with the follower (nfet_01v8_lvt 20/0.15) in an isolated p-well tied to G, which follows node I: its gate capacitance then loads G, where 20 fF costs nothing measurable, and its source junction is forward-biased by at most 0.42 V at sf_cold, where it passes 29 pA. vl is 1 pF (22 um MIM); 2 pF gained 2 to 4 deg. On the schematic at the five corners the current from VIN reads 5.2 to 6.7 mA at 1 Ohm and 4.4 to 5.6 mA at 100 Ohm, the limit's loop 58.8 deg (ss_cold, 1 Ohm) to 70.5 deg, the peak-to-peak over the fault's last 10 us below 0.00002 mA, and the output after release peaks at 1.308 V (fs_hot, 1 Ohm) and is within 2% 1.54 us after release (sf_cold). At fs_hot, 1.95 V vl sits 70 mV below VIN; a follower of 2 um, which needs about 60 mV more, lost hold there (17.1 mA). The limit draws 0.03 uA of the quiescent current at tt (14.56 to 14.60 uA) and 11.7 uA of ground current at ff_hot and 2 mA (96.5 to 108.2 uA, limit 120 uA); the undershoot rises by 1.6 mV at fs_hot and by 1.2 to 1.5 mV at 1.6 V, and the phase margin falls by 0.1 deg.
 
 The peak after release is the buffer's and the amplifier's, not the limit's. VOUT rises at the limit's current over 120 pF (40 to 55 V/us) to about 0.95 V, where X, following VOUT, has lifted node I through Cc by about 0.2 V; at fs_hot node I must then rise another 0.3 V to bring the pass current down to the load's, and past the set point only the amplifier moves it, at about 0.3 V/us on its 1.25 uA tail, so the output overshoots by 0.1 V. vl holds node I no lower than the limit's level while it discharges (about 8 us), which does not hinder that rise.
+
+Full-load margin and ground current at the crossings
+----------------------------------------------------
+
+The crossings run of the final cells read 44.6 deg of phase margin at ss, 85 C, 1.95 V and 2 mA (x_ss_hot_hi) and 134.9 uA of ground current at ff, -20 C, 1.6 V and 2 mA (x_ff_cold_lo, limit 120 uA). Both follow the driver follower's current at full load, which the source resistor of the driver replica (ldo_pass, XRD, 620 Ohm at L = 1.5 um) sets: more current lifts the follower's pole and the margin, and draws more ground current. Attempts, each with the loop bench at x_ss_hot_hi (and ss_cold, 1.95 V) and the ground bench at x_ff_cold_lo, at 2 mA with the extracted core:
+
+1. L = 2.0 um: 130.0 uA, 42.7 deg at x_ss_hot_hi and 43.9 deg at ss_cold, a miss of the locked row.
+2. L = 2.5 um: 125.9 uA, 41.2 deg and 42.1 deg.
+3. L = 1.2 um: 138.4 uA, 45.8 deg at x_ss_hot_hi.
+
+No resistor meets both rows at the two crossings, so the cells keep L = 1.5 um, which holds both at the five locked corners. Not tried: a follower current that tracks temperature (the ground current peaks cold, the margin is lowest hot), and a smaller current-limit replica, which takes about 12 uA of the ground current at ff_hot and 2 mA.
