@@ -19,7 +19,8 @@ bstart start 0 v = from_end * v(ramp_end) + (1 - from_end) * v(en)
 .control
 set num_threads=1
 save v(vout) v(en) v(start)
-tran 10n 150u 0 20n
+* 1 ns maximum step, as in the supply bench
+tran 1n 150u 0 1n
 meas tran peak_v max v(vout) from=0 to=150u
 meas tran final_v avg v(vout) from=140u to=150u
 meas tran final_min_v min v(vout) from=140u to=150u

@@ -13,7 +13,8 @@ xdut vin 0 vout en vref ibias ldo
 .control
 set num_threads=1
 save v(vout) v(vin)
-tran 10n 120u 0 20n
+* 1 ns maximum step: 20 ns can't resolve a cycle near 14 MHz, which an earlier sink showed at the cold corners
+tran 1n 120u 0 1n
 meas tran base_v avg v(vout) from=15u to=20u
 meas tran rise_peak_v max v(vout) from=20u to=70u
 meas tran rise_min_v min v(vout) from=20u to=70u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
+The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Cases 29 to 37 carry the findings of the reviews of the finished specification and of the plan for recovery, and cases 38 to 42 come from a review of the recovery sink and the current limit by simulation on the schematic. Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,28 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - medium
      - The row now holds node I at 0.188 V, the lowest 2 mA level over the five corners, and asks 48 dB. It reads 44.3 dB at ss_cold and 36.2 dB at fs_hot: at 85 C, 0.188 V is six thermal voltages and no stacked sink stays saturated there, while in the regulator node I sits above 1 V at the hot corners. Pending.
      - ldo_core.toml, row core_gain, extracted core (signoff run signoff/ldo_core.toml).
+   * - 38
+     - Review of the recovery. The supply bench's maximum time step of 20 ns can't resolve a 14 MHz cycle. With 1 ns, a 100 ns supply step at 2 mA kept the schematic of the cells before the self-cascode change at 32/1 and the 8 uA pull-up in a 745 mV oscillation at sf_cold and ss_cold: the pass device turns off, the sink drags X and node I down, the pass device conducts 24 mA, and the cycle repeats.
+     - high
+     - The supply and powerup benches now run with a 1 ns maximum step. With the final cells (amplifier at 32/1, 8 uA pull-up) and the extracted core every supply step and power-up settles at the five corners: supply_step and supply_step_return 0 mV at all 30 points, power_up at most 8.6 us. The final cells were not rerun on the schematic at the cold corners with the finer step.
+     - supply bench, rows supply_step and supply_step_return; powerup bench, row power_up, 1 ns maximum step, extracted core.
+   * - 39
+     - Review of the recovery. A hard short of 30 to 150 ns at 10 uA sends VOUT to VIN on release (1.94 to 1.95 V at every corner), since the pass device conducts up to 186 mA before the limit's node has charged, and the current from VIN peaks at 24 to 245 mA in the first 0.2 us of any short.
+     - medium
+     - Not mended. The limit's 1 pF node sets its delay; faults of 300 ns and longer release at or below 1.294 V.
+     - Not covered by a row; the short bench holds 20 us faults and reads from 2 us after the fault closes.
+   * - 40
+     - Review of the recovery. A rated load step 2 us after a 100 ns supply step leaves the output at 0.66 V (tt) to 0.91 V (fs_hot), because the supply step winds node I up and turns the pass device off.
+     - medium
+     - Not mended. The recovery sink acts on a fast fall of VOUT relative to X, not on node I wound up.
+     - Not covered by a row.
+   * - 41
+     - Review of the recovery. Release from a 300 Ohm overload at ss_cold and sf_cold peaks at 1.44 V, since 4.2 mA at 1.2 V does not reach the limit, and the release is an unregulated load dump.
+     - low
+     - Not mended. The release rows judge 1 Ohm and 100 Ohm.
+     - Not covered by a row.
+   * - 42
+     - Review of the recovery. Power-up at no load with a 10 us ramp settles in 20.6 us at sf_cold (19.1 us at ss_cold), after node I winds up on a 1.4 V overshoot.
+     - low
+     - Not mended. The row power_up covers 10 uA and 2 mA.
+     - Not covered by a row.
