@@ -84,6 +84,8 @@ Phase margin and undershoot, schematic against extracted core, worst over the fi
 
 The schematic column comes from `signoff sim signoff/ldo.toml loop --schematic` and `signoff sim signoff/ldo.toml step --schematic` at the five corners, with the same cells; the extracted column from the whole sign-off run above.
 
+The supply-step and power-up figures above come from benches with a 20 ns maximum time step. Both benches now run at 1 ns, which resolves a cycle near 14 MHz that an earlier form of the recovery sink showed at the cold corners; with these cells and the extracted core they read the same at every corner (`signoff sim signoff/ldo.toml supply` and `powerup`, 0 mV at all 30 supply points, power-up at most 8.6 us).
+
 At the 24 crossing corners (`make crossings` on the cells of revision 44047ff, recorded in doc/crossings.rst, extracted core), six rows miss, each in signoff/pending: the phase margin at 2 mA reads 44.6 deg at ss, 85 C, 1.95 V, the no-load margin 29.8 deg at fs, -20 C, 1.6 V, the undershoot 253.3 mV at ss, 85 C, 1.6 V with capacitors low, and the ground current at 2 mA 134.9 uA at ff, -20 C, 1.6 V. The supply steps, power-up, current limit and supply rejection hold at every crossing.
 
 The drawn core passes Magic and KLayout DRC, netgen LVS and extraction (`signoff run signoff/ldo_core.toml`), and the planted layout fault mirror_drains_swapped is caught by LVS. Of the two planted circuit faults in signoff/ldo.toml, cc_to_vout (Cc returned to VOUT in the schematic and the layout script) is caught by the phase margin row, and pass_quarter_fingers (the schematic pass device at 40 of its 160 fingers) by the model's dropout row.
