@@ -3,7 +3,6 @@
 .include fixture.spice
 .param vdd=1.8 edge=1u
 .csparam release={60u+edge}
-.csparam release_end={60u+2*edge}
 
 vin vin 0 {vdd}
 xen en 0 ldo_en_source delay=0 level={vdd} start={vdd}
