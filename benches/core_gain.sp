@@ -33,8 +33,9 @@ meas dc gain_v find gain when v(out)=$&node_i
 meas dc fb_v find v(fb) when v(out)=$&node_i
 meas dc vref_v find v(vref) when v(out)=$&node_i
 let gain_db = 20 * log10(gain_v)
+let node_i_v = $&node_i
 let fb_offset_mv = 1000 * (fb_v - vref_v)
-print gain_db fb_offset_mv
+print gain_db fb_offset_mv node_i_v
 .endc
 
 .end

@@ -3,6 +3,9 @@
 .include fixture.spice
 .param vdd=1.8 iload=10u ramp=10u
 .param from_end={ramp > 20u ? 1 : 0}
+* the record runs 50 us past the ramp's end, at least 60 us
+.param stop={max(60u, 51u + ramp)}
+.csparam stop={stop}
 
 vin vin 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
 ren vin en 1k
@@ -20,11 +23,12 @@ bstart start 0 v = from_end * v(ramp_end) + (1 - from_end) * v(en)
 set num_threads=1
 save v(vout) v(en) v(start)
 * 1 ns maximum step, as in the supply bench
-tran 1n 150u 0 1n
-meas tran peak_v max v(vout) from=0 to=150u
-meas tran final_v avg v(vout) from=140u to=150u
-meas tran final_min_v min v(vout) from=140u to=150u
-meas tran final_max_v max v(vout) from=140u to=150u
+tran 1n $&stop 0 1n
+let final_start = stop - 10u
+meas tran peak_v max v(vout) from=0 to=$&stop
+meas tran final_v avg v(vout) from=$&final_start to=$&stop
+meas tran final_min_v min v(vout) from=$&final_start to=$&stop
+meas tran final_max_v max v(vout) from=$&final_start to=$&stop
 let overshoot_mv = 1000 * (peak_v - final_v)
 let final_pp_mv = 1000 * (final_max_v - final_min_v)
 print overshoot_mv final_pp_mv final_v

@@ -219,3 +219,18 @@ The crossings run of the final cells read 44.6 deg of phase margin at ss, 85 C, 
 3. L = 1.2 um: 138.4 uA, 45.8 deg at x_ss_hot_hi.
 
 No resistor meets both rows at the two crossings, so the cells keep L = 1.5 um, which holds both at the five locked corners. Not tried: a follower current that tracks temperature (the ground current peaks cold, the margin is lowest hot), and a smaller current-limit replica, which takes about 12 uA of the ground current at ff_hot and 2 mA.
+
+Output through a fast supply edge
+---------------------------------
+
+The supply rows judge only what is left 40 us after each step, and there the output is quiet at every corner. During the step it is not. With 100 ns edges at 2 mA the lowest output after the rising edge reads 0.235 V (fs_hot), 0.253 V (ss_cold), 0.343 V (sf_cold) and 0.399 V (tt); only ff_hot holds (1.201 V). After the falling edge it reads 0.821 to 0.886 V at every corner (supply bench, `signoff sim signoff/ldo.toml supply --at iload=2m --at edge=100n`, schematic cells with the extracted core, revision 5554ffc).
+
+The rising edge does its harm through the pass device's output conductance. The gate follows VIN through the pass device's own gate capacitance, so its source-gate voltage holds within a few millivolts, but the extra 0.35 V across the device passes about 0.3 mA more, which charges the 120 pF at about 2.5 V/us. VOUT rises about 0.25 V during the edge. The buffer and Cc then lift node I at unity with VOUT, while the gate needs only a few tens of millivolts more, so node I is thrown about 0.4 V past its new level and the pass device turns fully off. VOUT then falls at the load current over 120 pF (16.7 V/us at 2 mA), and node I only comes back down with it, one to one through Cc, so the pass device turns on again only after VOUT has fallen by about the throw. On the falling edge the pass device loses current the same way, and node I must fall about 1.13 times the edge, 0.4 V, which the amplifier slews at about 1.3 V/us, so VOUT dips for the 0.3 us that this takes.
+
+Node I is referred to VSS, so every fast move of VIN has to be carried by error at FB. Three things would hold the output above 0.9 V through both edges. Node I could be referred to VIN at the edge's frequencies, which needs a coupling near 1.13 against node I's own 4 pF and would load the Miller node far more than the loop allows. The throw could be limited by a clamp that keeps the pass device at a share of the current it carried before the edge (the driver tap's current held for a few microseconds), so that it never turns fully off. Or a droop detector could pull node I down once VOUT falls faster than any rated load step makes it fall (about 1 V/us for 2 mA in 1 us, against 16.7 V/us with the pass device off). The last two act only on large signals and leave the loop's small-signal margins alone.
+
+Attempt:
+
+1. A feedforward from VIN to node I, cap_mim_m3_1 of 16 by 16 um (about 0.53 pF) in ldo_drv, run on the schematic cells with the extracted core. After the rising edge the lowest output read 1.194 to 1.201 V at tt, ff_hot, fs_hot and sf_cold, but 0.288 V at ss_cold. After the falling edge it read 0.816 to 0.881 V, no better. The capacitor loads node I, and the phase margin fell to 42.8 deg at ff_hot, 1.95 V and 10 uA and to 41.4 deg at ss_cold, 1.95 V and 2 mA, below the locked 45 deg. It was not kept.
+
+The extremes of every supply step are printed as stretch rows (supply_step_lowest, supply_step_highest, supply_return_lowest and supply_return_highest), and so is a rated load step 2 us after a 100 ns rising edge (supply_step_load_lowest). Not tried yet: the throw clamp and the droop detector.

@@ -206,19 +206,19 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - Review of the recovery. A hard short of 30 to 150 ns at 10 uA sends VOUT to VIN on release (1.94 to 1.95 V at every corner), since the pass device conducts up to 186 mA before the limit's node has charged, and the current from VIN peaks at 24 to 245 mA in the first 0.2 us of any short.
      - medium
      - Not mended. The limit's 1 pF node sets its delay; faults of 300 ns and longer release at or below 1.294 V.
-     - Not covered by a row; the short bench holds 20 us faults and reads from 2 us after the fault closes.
+     - short bench with a 100 ns fault through 1 Ohm, stretch row short_pulse_release_peak. Schematic cells with the extracted core, before any fix: 1.218 V (sf_cold) to 1.949 V (fs_hot).
    * - 40
      - Review of the recovery. A rated load step 2 us after a 100 ns supply step leaves the output at 0.66 V (tt) to 0.91 V (fs_hot), because the supply step winds node I up and turns the pass device off.
      - medium
-     - Not mended. The recovery sink acts on a fast fall of VOUT relative to X, not on node I wound up.
-     - Not covered by a row.
+     - Not mended. The recovery sink acts on a fast fall of VOUT relative to X, not on node I wound up. The analysis and one attempt are in the design failure notes (Output through a fast supply edge).
+     - supply bench with istep = 2 mA, stretch row supply_step_load_lowest; the extremes of every step in the stretch rows supply_step_lowest, supply_step_highest, supply_return_lowest and supply_return_highest.
    * - 41
      - Review of the recovery. Release from a 300 Ohm overload at ss_cold and sf_cold peaks at 1.44 V, since 4.2 mA at 1.2 V does not reach the limit, and the release is an unregulated load dump.
      - low
      - Not mended. The release rows judge 1 Ohm and 100 Ohm.
-     - Not covered by a row.
+     - short bench at 300 Ohm, stretch row overload_release_peak. Schematic cells with the extracted core: 1.382 V (ff_hot) to 1.435 V (ss_cold).
    * - 42
      - Review of the recovery. Power-up at no load with a 10 us ramp settles in 20.6 us at sf_cold (19.1 us at ss_cold), after node I winds up on a 1.4 V overshoot.
      - low
-     - Not mended. The row power_up covers 10 uA and 2 mA.
-     - Not covered by a row.
+     - None needed with a 1 ns time step: the same case reads 18.24 us at sf_cold.
+     - powerup bench, row power_up, which now includes no load at every corner and ramp.

@@ -1,6 +1,6 @@
 # natron-ldo
 
-natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 14.6 uA at no load (tt).
+natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 16.6 uA at no load (tt, sign-off run of revision 777985a).
 
 The error amplifier and the pass device form a two-stage Miller loop. The compensation capacitor Cc is driven by an NMOS follower that senses VOUT, so Cc carries the feedback current but no feedforward current. This removes the right-half-plane zero at gm/Cc and leaves a left-half-plane zero at 1/(Ro Cc) (Lecture X: RHP Zero, section Actual Implementation of Buffer-Based Zero Cancellation). A PMOS follower drives the wide pass gate, so the Miller node stays small.
 
