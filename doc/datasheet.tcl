@@ -35,6 +35,7 @@ set model_rows {
     model_dropout         line.dropout_mv
     model_load_regulation load.load_reg_mv_ma
     model_startup         startup.settle_us
+    model_release_overshoot loadstep.release_overshoot_mv
 }
 
 # toml, the subset that signoff's configurations use
@@ -762,7 +763,7 @@ foreach {view where use} {
     put "     - " $use
 }
 if {[file isdirectory model]} {
-    set model_use "Module ldo_model in model/ldo.sv, with real inputs vin, vref and iload (A), logic en and a real output vout, for chip simulation in Icarus Verilog 13 (iverilog -g2012). Its parameters at tt are the macro LDO_PARAMETERS in model/ldo_tt.svh, written by the model bench (make model-params), and C_LOAD adds load capacitance beside the on-chip 100 pF. VOUT is held at ground while EN is low; after EN rises the model waits while node I slews down, then ramps VOUT at the amplifier's slew limit. In regulation it steps VOUT and node I every 1 ns from the pass current and gate tabulated against node I, unity coupling through the buffer and Cc, and an amplifier current limited by a tanh of its error, and VOUT never exceeds VIN less the tabulated drop. model/ldo_tb.sv is its self-checking testbench (make model-test). The model bench takes the parameters from block benches at each corner, and its figures are the rows whose source is the model."
+    set model_use "Module ldo_model in model/ldo.sv, with real inputs vin, vref and iload (A), logic en and range and a real output vout, for chip simulation in Icarus Verilog 13 (iverilog -g2012). Its parameters at tt are the macro LDO_PARAMETERS in model/ldo_tt.svh, written by the model bench (make model-params), and C_LOAD adds load capacitance beside the on-chip 100 pF. VOUT is held at ground while EN is low; after EN rises the model waits while node I slews down, then ramps VOUT at the amplifier's slew limit. In regulation it steps VOUT and node I every 1 ns from the pass current and gate tabulated against node I, unity coupling through the buffer and Cc, a further lift of node I as the buffer's level shift shrinks with a falling pass current, and an amplifier current limited by a tanh of its error, and VOUT never exceeds VIN less the tabulated drop. Range high selects a second set of pass, driver and drop tables for the 5 mA range, which by default pass twice the current at every gate voltage. model/ldo_tb.sv is its self-checking testbench (make model-test). The model bench takes the parameters from block benches at each corner, and its figures are the rows whose source is the model."
 } else {
     set model_use "A SystemVerilog model of enable, dropout, load regulation and the load step for chip simulation, with a bench that takes its parameters from block benches at the same corner. It is not in this revision, so its rows and the Model column read not measured."
 }

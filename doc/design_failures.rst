@@ -190,6 +190,20 @@ The first model coupled VOUT into node I by the ratio that an ac run of the buff
 
 Its dropout first came from the pass device's drop with node I at ground, 25.3 mV at tt against 41.4 mV from the transistors' input sweep, because the amplifier does not take node I to ground while VOUT is only 1% low. The drop bench now holds node I where the amplifier leaves it with FB 1% below VREF, and the model's dropout follows the transistors' at every corner.
 
+Model off its home step
+-----------------------
+
+On the release of the loadstep bench (2 mA to 10 uA in 1 us) the model first read 180.2 mV at tt against the transistors' 151.4 mV, 19.0% high. In the transistor run (extracted core) node I rises 0.39 V by the peak while VOUT rises 0.15 V, and the gate stays within 20 mV of the follower's table. The buffer's sink is a tap of the pass current, so as the pass device turns off the buffer's level shift (VOUT less X) falls from 0.730 V to 0.595 V. Its follower sources hard, so it lifts X, and node I through Cc, by that much more than VOUT. The amp bench now prints the shift with the sink at the taps' share of 12 uA, 200 uA and 2 mA (0.605, 0.640 and 0.713 V at tt), and the model lifts node I by every fall of the shift as the pass current falls. A growing shift is left to the loop, because the buffer pulls X down only at its sink current. The model bench then reads 140.8 mV at tt (7.0%), 124.9 mV against 141.9 mV at ss_cold (12.0%) and 152.0 mV against 152.0 mV at fs_hot, and the undershoot from 10 uA is unchanged (218.5 mV at tt).
+
+From 200 uA to 2 mA in 1 us the model reads 63.5 mV against the transistors' 46.5 mV at tt (36.7%), 55.7 mV against 42.9 mV at ss_cold (29.9%) and 73.7 mV against 51.8 mV at fs_hot (42.4%), so the row model_step_200u_agreement is pending. In the transistors X falls 21 mV further than VOUT within the first 0.13 us, as far as the shift table asks at 400 uA, and the model leaves that out. From 10 uA the same growth is offset by X lagging VOUT, up to 44 mV behind its level, until the buffer's recovery sink trips, and the unity coupling hides both. Attempts, each a variant of the model run at tt with the parameters of the model bench at tt:
+
+1. The shift followed in both directions: 39.8 mV from 200 uA (14.5%), but 170.6 mV from 10 uA (21.6%, over the specification's 20%).
+2. X as a node of its own, followed at once upward and pulled down at the buffer's standing sink plus a recovery sink tabulated against X's excursion (the buffer alone, VOUT held, X swept: 19.8 uA at 25 mV, 44.9 uA at 100 mV): 39.6 mV and 172.3 mV.
+3. The same with the recovery sink held off for a fixed time after X first rises above its level: 172.0 mV from 10 uA for any time up to 100 ns and 203.2 mV at 150 ns, a cliff that no block bench figure places.
+4. The pass device's output conductance, its current raised by 0.5 to 1.2 per volt of VOUT below 1.2 V: 59.2 to 61.6 mV from 200 uA, while the step from 10 uA fell to 200.8 to 210.3 mV.
+
+Not tried: the recovery sink's trip taken from its pull node's slew at the 1.25 uA pull-down, from a transient bench of the buffer alone.
+
 Current limit
 -------------
 

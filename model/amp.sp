@@ -34,15 +34,17 @@ meas dc iout_above find i(vi) at=0.605
 let gm = (iout_above - iout_below) / 0.01
 print isink isource gm
 
-* offset at each level: FB where the output current is zero
+* offset at each level: FB where the output current is zero, and the buffer's level shift there
 let level = @vi[dc]
 let tap = @itb[dc]
 set level_low = "$&level"
 set tap_low = "$&tap"
 dc vfb 0.5 0.7 0.05m
 meas dc fb_low find v(fb) when i(vi)=0
+meas dc x_low find v(xcore.x) when i(vi)=0
 let vos_low = fb_low - 0.6
-print vos_low
+let shift_low = 1.2 - x_low
+print vos_low shift_low
 let level = @vmid[dc]
 let tap = @vtapmid[dc]
 set level = "$&level"
@@ -52,8 +54,10 @@ alter itb dc = $tap
 alter ita dc = $tap
 dc vfb 0.5 0.7 0.05m
 meas dc fb_mid find v(fb) when i(vi)=0
+meas dc x_mid find v(xcore.x) when i(vi)=0
 let vos_mid = fb_mid - 0.6
-print vos_mid
+let shift_mid = 1.2 - x_mid
+print vos_mid shift_mid
 let level = @vhigh[dc]
 let tap = @vtaphigh[dc]
 set level = "$&level"
@@ -63,8 +67,10 @@ alter itb dc = $tap
 alter ita dc = $tap
 dc vfb 0.5 0.7 0.05m
 meas dc fb_high find v(fb) when i(vi)=0
+meas dc x_high find v(xcore.x) when i(vi)=0
 let vos_high = fb_high - 0.6
-print vos_high
+let shift_high = 1.2 - x_high
+print vos_high shift_high
 
 * node I at the edge of dropout, at 2 mA: FB 1% low, and node I down where the
 * output stage can sink no more

@@ -15,6 +15,9 @@ vtb tapb 0 0.45
 vta tapa 0 {vdd - 0.45}
 * FB where the divider holds it at the set point, on the gate of the limit replica's cascode
 vfb fb 0 0.6
+* 1 reads the 5 mA range's points as well, for a run with the second pass segment on
+.param wide=0
+vwide wide 0 {wide}
 
 .control
 set num_threads=1
@@ -31,6 +34,14 @@ meas dc vg_200u find v(gate) when i(vo)=200u
 meas dc vg_2m find v(gate) when i(vo)=2m
 meas dc itail_2m find i(vta) when i(vo)=2m
 print vi_12u vi_200u vi_2m vg_12u vg_200u vg_2m itail_2m
+let wide = @vwide[dc]
+if wide > 0.5
+  meas dc vi_500u find v(in) when i(vo)=500u
+  meas dc vi_5m find v(in) when i(vo)=5m
+  meas dc vg_500u find v(gate) when i(vo)=500u
+  meas dc vg_5m find v(gate) when i(vo)=5m
+  print vi_500u vi_5m vg_500u vg_5m
+end
 
 * capacitance at VOUT and at node I, at the 12 uA point
 alter vi dc = vi_12u

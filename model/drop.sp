@@ -15,6 +15,9 @@ vtb tapb 0 0.45
 vta tapa 0 {vdd - 0.45}
 * FB where the divider holds it at the set point, on the gate of the limit replica's cascode
 vfb fb 0 0.6
+* 1 reads the 5 mA range's points as well, for a run with the second pass segment on
+.param wide=0
+vwide wide 0 {wide}
 
 .control
 set num_threads=1
@@ -28,5 +31,13 @@ let drop_12u = vin_drop_12u - 1.2
 let drop_200u = vin_drop_200u - 1.2
 let drop_2m = vin_drop_2m - 1.2
 print drop_12u drop_200u drop_2m
+let wide = @vwide[dc]
+if wide > 0.5
+  meas dc vin_drop_500u find v(vin) when i(vo)=500u
+  meas dc vin_drop_5m find v(vin) when i(vo)=5m
+  let drop_500u = vin_drop_500u - 1.2
+  let drop_5m = vin_drop_5m - 1.2
+  print drop_500u drop_5m
+end
 .endc
 .end

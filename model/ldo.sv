@@ -40,12 +40,37 @@ module ldo_model #(
     parameter real C_NODE = 3.783e-12,
     parameter real C_COUPLE = 3.022e-12,
 
+    // buffer: VOUT less X with its sink at the tap's share of 12 uA, 200 uA and 2 mA
+    parameter real SHIFT_LOW = 0.6054,
+    parameter real SHIFT_MID = 0.6398,
+    parameter real SHIFT_HIGH = 0.7133,
+
+    // 5 mA range: the pass device with its second segment and the driver with its second
+    // section, at three currents of their own; until these come from block benches the
+    // pass current doubles at every source-gate voltage and the driver is unchanged
+    parameter real WIDE_I_LOW = 2.0 * 12.0e-6,
+    parameter real WIDE_I_MID = 2.0 * 200.0e-6,
+    parameter real WIDE_I_HIGH = 2.0 * 2.0e-3,
+    parameter real WIDE_VSG_LOW = VSG_LOW,
+    parameter real WIDE_VSG_MID = VSG_MID,
+    parameter real WIDE_VSG_HIGH = VSG_HIGH,
+    parameter real WIDE_VI_LOW = VI_LOW,
+    parameter real WIDE_VI_MID = VI_MID,
+    parameter real WIDE_VI_HIGH = VI_HIGH,
+    parameter real WIDE_VG_LOW = VG_LOW,
+    parameter real WIDE_VG_MID = VG_MID,
+    parameter real WIDE_VG_HIGH = VG_HIGH,
+    parameter real WIDE_DROP_LOW = DROP_LOW,
+    parameter real WIDE_DROP_MID = DROP_MID,
+    parameter real WIDE_DROP_HIGH = DROP_HIGH,
+
     parameter real STEP_NS = 1.0
 ) (
     input real vin,
     input real vref,
     input real iload,
     input logic en,
+    input logic range,
     output real vout
 );
 
@@ -61,7 +86,14 @@ module ldo_model #(
     real ip = 0.0;
     real iamp = 0.0;
     real itail = 0.0;
+    real shift = 0.0;
+    real lift = 0.0;
     real t_enable = 0.0;
+
+    // the table of the selected range; anything but a high range input selects 2 mA
+    function automatic real pick(input real narrow, input real wide);
+        return range === 1'b1 ? wide : narrow;
+    endfunction
 
     function automatic real segment(input real x, input real x0, input real x1,
                                     input real y0, input real y1);
@@ -78,30 +110,40 @@ module ldo_model #(
     endfunction
 
     // pass current against source-gate voltage, exponential between the table's points;
-    // above 2 mA it goes on at the slope it has there, since the exponential would run away
+    // above the top point it goes on at the slope it has there, since the exponential would run away
     function automatic real pass_current(input real vsg);
-        real slope;
-        if (vsg < VSG_HIGH)
-            return $exp(table3(vsg, VSG_LOW, VSG_MID, VSG_HIGH, $ln(I_LOW), $ln(I_MID), $ln(I_HIGH)));
-        slope = I_HIGH * ($ln(I_HIGH) - $ln(I_MID)) / (VSG_HIGH - VSG_MID);
-        return I_HIGH + slope * (vsg - VSG_HIGH);
+        real i_mid, i_high, vsg_mid, vsg_high, slope;
+        i_mid = pick(I_MID, WIDE_I_MID);
+        i_high = pick(I_HIGH, WIDE_I_HIGH);
+        vsg_mid = pick(VSG_MID, WIDE_VSG_MID);
+        vsg_high = pick(VSG_HIGH, WIDE_VSG_HIGH);
+        if (vsg < vsg_high)
+            return $exp(table3(vsg, pick(VSG_LOW, WIDE_VSG_LOW), vsg_mid, vsg_high,
+                               $ln(pick(I_LOW, WIDE_I_LOW)), $ln(i_mid), $ln(i_high)));
+        slope = i_high * ($ln(i_high) - $ln(i_mid)) / (vsg_high - vsg_mid);
+        return i_high + slope * (vsg - vsg_high);
     endfunction
 
     // follower: gate against node I
     function automatic real gate(input real v);
-        return table3(v, VI_LOW, VI_MID, VI_HIGH, VG_LOW, VG_MID, VG_HIGH);
+        return table3(v, pick(VI_LOW, WIDE_VI_LOW), pick(VI_MID, WIDE_VI_MID), pick(VI_HIGH, WIDE_VI_HIGH),
+                      pick(VG_LOW, WIDE_VG_LOW), pick(VG_MID, WIDE_VG_MID), pick(VG_HIGH, WIDE_VG_HIGH));
     endfunction
 
     function automatic real node_for_current(input real i);
         real vsg;
-        vsg = table3($ln(i > 1.0e-9 ? i : 1.0e-9), $ln(I_LOW), $ln(I_MID), $ln(I_HIGH),
-                     VSG_LOW, VSG_MID, VSG_HIGH);
-        return table3(vin - vsg, VG_LOW, VG_MID, VG_HIGH, VI_LOW, VI_MID, VI_HIGH);
+        vsg = table3($ln(i > 1.0e-9 ? i : 1.0e-9),
+                     $ln(pick(I_LOW, WIDE_I_LOW)), $ln(pick(I_MID, WIDE_I_MID)), $ln(pick(I_HIGH, WIDE_I_HIGH)),
+                     pick(VSG_LOW, WIDE_VSG_LOW), pick(VSG_MID, WIDE_VSG_MID), pick(VSG_HIGH, WIDE_VSG_HIGH));
+        return table3(vin - vsg,
+                      pick(VG_LOW, WIDE_VG_LOW), pick(VG_MID, WIDE_VG_MID), pick(VG_HIGH, WIDE_VG_HIGH),
+                      pick(VI_LOW, WIDE_VI_LOW), pick(VI_MID, WIDE_VI_MID), pick(VI_HIGH, WIDE_VI_HIGH));
     endfunction
 
     // drop across the pass device at the edge of dropout
     function automatic real drop(input real i);
-        return table3(i, I_LOW, I_MID, I_HIGH, DROP_LOW, DROP_MID, DROP_HIGH);
+        return table3(i, pick(I_LOW, WIDE_I_LOW), pick(I_MID, WIDE_I_MID), pick(I_HIGH, WIDE_I_HIGH),
+                      pick(DROP_LOW, WIDE_DROP_LOW), pick(DROP_MID, WIDE_DROP_MID), pick(DROP_HIGH, WIDE_DROP_HIGH));
     endfunction
 
     // input offset against node I
@@ -109,8 +151,16 @@ module ldo_model #(
         return table3(v, VI_LOW, VI_MID, VI_HIGH, VOS_LOW, VOS_MID, VOS_HIGH);
     endfunction
 
+    // every tap takes the same share of the load in both ranges
     function automatic real tail(input real i);
         return I_TAIL + TAIL_RATIO * i;
+    endfunction
+
+    // buffer level shift against the pass current, linear in its logarithm (the follower
+    // runs in weak inversion)
+    function automatic real buffer_shift(input real i);
+        return table3($ln(i > 1.0e-9 ? i : 1.0e-9), $ln(I_LOW), $ln(I_MID), $ln(I_HIGH),
+                      SHIFT_LOW, SHIFT_MID, SHIFT_HIGH);
     endfunction
 
     function automatic real set_point(input real i);
@@ -168,6 +218,7 @@ module ldo_model #(
                     if (vout >= target) begin
                         vout = target;
                         vi = node_for_current(iload + vout / R_DIV);
+                        shift = buffer_shift(iload + vout / R_DIV);
                         mode = REGULATE;
                     end
                 end
@@ -178,11 +229,20 @@ module ldo_model #(
                     ip = pass_current(vin - vg);
                     dvout = (ip - iload - vout / R_DIV) * dt / (C_OUT + C_LOAD);
 
-                    // node I: VOUT couples at unity through the buffer and Cc, and the
-                    // amplifier adds its tanh-limited current, scaled with the adaptive tail
+                    // buffer: its sink is a tap of the pass current, so X sits closer to VOUT
+                    // as the pass device turns off. The follower pulls X up at once, and lifts
+                    // node I through Cc by that much more than VOUT rose; it pulls X down only
+                    // at its sink current, so a growing shift is left to the loop.
+                    lift = shift - buffer_shift(ip);
+                    if (lift < 0.0)
+                        lift = 0.0;
+                    shift = buffer_shift(ip);
+
+                    // node I: X couples at unity through Cc, and the amplifier adds its
+                    // tanh-limited current, scaled with the adaptive tail
                     itail = tail(ip);
                     iamp = itail * $tanh(GM / I_TAIL * (BETA * vout - vref - offset(vi)));
-                    vi = vi + dvout + iamp * dt / C_NODE;
+                    vi = vi + dvout + lift + iamp * dt / C_NODE;
                     vout = vout + dvout;
 
                     // dropout; node I is not held at ground here, because the gate tables

@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 `include "ldo_tt.svh"
 
-// expected values: the transistor figures at tt from the `signoff run signoff/ldo.toml` that
-// also wrote ldo_tt.svh, on the cells committed with these two files (extracted core), and
-// the drop bench of its model bench at tt
+// expected values: the transistor figures at tt from the `signoff run signoff/ldo.toml` of the
+// cells committed with these two files (extracted core), and the drop and loadstep benches of
+// the model bench at tt that wrote ldo_tt.svh
 module ldo_tb;
 
     localparam real VOUT_10U = 1.20105;        // regulation_typical, 10 uA
@@ -12,20 +12,29 @@ module ldo_tb;
     localparam real DROP_2M = 47.047e-3;       // drop bench, node I at the edge of dropout, 2 mA
     localparam real UNDERSHOOT = 217.769e-3;   // undershoot row
     localparam real STARTUP_10U = 5.5944e3;    // startup row, 10 uA, in ns
+    localparam real RELEASE = 151.44e-3;       // loadstep bench of the model bench, 2 mA to 10 uA in 1 us
 
     real vin = 1.8;
     real vref = 0.6;
     real iload = 10.0e-6;
     logic en;
+    logic range = 1'b0;
     real vout;
+    real vout_open;
 
     ldo_model #(`LDO_PARAMETERS, .C_LOAD(20.0e-12)) dut (
-        .vin(vin), .vref(vref), .iload(iload), .en(en), .vout(vout)
+        .vin(vin), .vref(vref), .iload(iload), .en(en), .range(range), .vout(vout)
+    );
+
+    // the same model with its range input left open, which must read as range low
+    ldo_model #(`LDO_PARAMETERS, .C_LOAD(20.0e-12)) open_range (
+        .vin(vin), .vref(vref), .iload(iload), .en(en), .vout(vout_open)
     );
 
     integer errors = 0;
     real start_level;
     real lowest;
+    real highest;
     real t_enable;
 
     task automatic check(input string what, input real value, input real expected, input real tolerance);
@@ -41,6 +50,17 @@ module ldo_tb;
     always #10 begin
         if (vout != vout) begin
             $display("FAIL vout is not a number at %t", $realtime);
+            errors = errors + 1;
+        end
+    end
+
+    // compared until range first rises
+    integer range_errors = 0;
+    bit range_compared = 1'b1;
+    always #10 begin
+        if (range_compared && vout_open != vout && range_errors == 0) begin
+            $display("FAIL range open reads %g, range low %g, at %t", vout_open, vout, $realtime);
+            range_errors = 1;
             errors = errors + 1;
         end
     end
@@ -82,6 +102,34 @@ module ldo_tb;
         check("undershoot", start_level - lowest, UNDERSHOOT, 0.2 * UNDERSHOOT);
         #30000;
         check("vout at 2 mA", vout, VOUT_2M, 2.0e-3);
+
+        // release 2 mA to 10 uA in 1 us, then back to 2 mA; within 20% as well
+        start_level = vout;
+        highest = vout;
+        for (int k = 0; k < 1000; k++) begin
+            iload = 2.0e-3 - (2.0e-3 - 10.0e-6) * k / 1000.0;
+            #1;
+            highest = vout > highest ? vout : highest;
+        end
+        iload = 10.0e-6;
+        repeat (20000) begin
+            #1;
+            highest = vout > highest ? vout : highest;
+        end
+        check("release overshoot", highest - start_level, RELEASE, 0.2 * RELEASE);
+        iload = 2.0e-3;
+        #30000;
+        check("vout at 2 mA after the release", vout, VOUT_2M, 2.0e-3);
+
+        // range high and back low at 2 mA; the default 5 mA tables double the pass current at
+        // every gate voltage, so the loop holds the output within the load regulation's reach
+        range_compared = 1'b0;
+        range = 1'b1;
+        #30000;
+        check("vout at 2 mA, range high", vout, VOUT_2M, 2.0e-3);
+        range = 1'b0;
+        #30000;
+        check("vout at 2 mA, range low again", vout, VOUT_2M, 2.0e-3);
 
         // 1.6 V at 2 mA, then VIN 10 mV above the drop
         vin = 1.6;

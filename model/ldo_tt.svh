@@ -22,4 +22,7 @@
     .TAIL_RATIO(0.00365745), \
     .C_OUT(9.98843e-11), \
     .C_NODE(3.81226e-12), \
-    .C_COUPLE(3.00684e-12)
+    .C_COUPLE(3.00684e-12), \
+    .SHIFT_LOW(0.605413), \
+    .SHIFT_MID(0.639833), \
+    .SHIFT_HIGH(0.713271)

@@ -30,8 +30,9 @@ puts $channel "set ngbehavior=hsa"
 close $channel
 
 # a deck made of the corner's header, the cells at this corner, and the body of a bench;
-# the body's own includes and supply parameter give way to the header's
-proc deck {name body {extra {}}} {
+# the body's own includes and supply parameter give way to the header's, and overrides
+# (name value ...) replace the values of the body's own parameters
+proc deck {name body {extra {}} {overrides {}}} {
     global env root
     set channel [open $body r]
     set lines [split [read $channel] \n]
@@ -43,10 +44,24 @@ proc deck {name body {extra {}}} {
         ".include [file join $root benches sources.spice]"]
     lappend text {*}$extra
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s} $line] || [regexp {^\.param\s+vdd\s*=} $line]} {
+        if {[regexp {^\.include\s} $line]} {
             continue
         }
+        if {[regexp {^\.param\s} $line]} {
+            regsub {\mvdd\s*=\s*\S+} $line {} line
+            foreach {parameter value} $overrides {
+                if {[regsub "\\m$parameter\\s*=\\s*\\S+" $line "$parameter=$value" line]} {
+                    dict unset overrides $parameter
+                }
+            }
+            if {[regexp {^\.param\s*$} $line]} {
+                continue
+            }
+        }
         lappend text $line
+    }
+    if {[dict size $overrides] > 0} {
+        fail "$name: [file tail $body] has no parameter [join [dict keys $overrides] {, }]"
     }
     set channel [open $name.sp w]
     puts $channel [join $text \n]
@@ -106,6 +121,21 @@ simulate drop
 if {[catch {params::model drive.log amp.log drop.log div.log $vdd} parameters]} {
     fail $parameters
 }
+
+# the 5 mA range's tables, only when asked (wide=1): the drive and drop benches again with
+# the second pass segment on
+set wide [expr {[info exists env(SIGNOFF_WIDE)] && $env(SIGNOFF_WIDE) ne "" && $env(SIGNOFF_WIDE) != 0}]
+if {$wide} {
+    deck drive_wide [file join $root model drive.sp] {} {wide 1}
+    simulate drive_wide
+    deck drop_wide [file join $root model drop.sp] [list [format ".param vi_dropout=%.9g" $level]] {wide 1}
+    simulate drop_wide
+    if {[catch {params::wide drive.log drive_wide.log drop_wide.log $vdd} tables]} {
+        fail $tables
+    }
+    set parameters [dict merge $parameters $tables]
+}
+
 params::write_header ldo_params.svh $parameters \
     "parameters of ldo_model at $env(SIGNOFF_CORNER), written by model/params.tcl from the block benches of the model bench"
 
@@ -118,21 +148,46 @@ if {[catch {exec vvp -n ldo_run +vdd=$vdd > ldo_run.log 2>@1} message]} {
     fail "vvp: $message (see ldo_run.log)"
 }
 
-# the transistor load step, the step bench's own deck
+# the transistor load steps: the step bench from 10 uA and from 200 uA, and the loadstep
+# bench's release at its 1 us edge
 deck step [file join $root benches step.sp]
 simulate step
+file rename -force step.dat step_low.dat
+deck step_200u [file join $root benches step.sp] {} {ilow 200u}
+simulate step_200u
+file rename -force step.dat step_200u.dat
+deck loadstep [file join $root benches loadstep.sp] {} {edge 1u}
+simulate loadstep
 
-set model [measure step model_step.dat]
-set transistors [measure step step.dat]
-set model_undershoot [dict get $model undershoot_mv]
-set transistor_undershoot [dict get $transistors undershoot_mv]
-if {$transistor_undershoot <= 0.0} {
-    fail "the transistor undershoot is $transistor_undershoot mV, no dip to compare with"
+proc error_pct {model transistors what} {
+    if {$transistors <= 0.0} {
+        fail "the transistors' $what is $transistors mV, nothing to compare with"
+    }
+    return [expr {100.0 * abs($model - $transistors) / $transistors}]
 }
 
-figure undershoot_error_pct [expr {100.0 * abs($model_undershoot - $transistor_undershoot) / $transistor_undershoot}]
+set model_undershoot [dict get [measure step model_step.dat] undershoot_mv]
+set transistor_undershoot [dict get [measure step step_low.dat] undershoot_mv]
+set model_step [dict get [measure step model_step_200u.dat] undershoot_mv]
+set transistor_step [dict get [measure step step_200u.dat] undershoot_mv]
+if {[catch {params::read_figures ldo_run.log release_overshoot_mv} figures]} {
+    fail $figures
+}
+set model_release [dict get $figures release_overshoot_mv]
+if {[catch {params::read_figures loadstep.log release_overshoot_mv} figures]} {
+    fail $figures
+}
+set transistor_release [dict get $figures release_overshoot_mv]
+
+figure undershoot_error_pct [error_pct $model_undershoot $transistor_undershoot undershoot]
 figure undershoot_mv $model_undershoot
 figure transistor_undershoot_mv $transistor_undershoot
+figure step_200u_error_pct [error_pct $model_step $transistor_step "undershoot from 200 uA"]
+figure step_200u_undershoot_mv $model_step
+figure transistor_step_200u_undershoot_mv $transistor_step
+figure release_error_pct [error_pct $model_release $transistor_release "release overshoot"]
+figure release_overshoot_mv $model_release
+figure transistor_release_overshoot_mv $transistor_release
 figure dropout_mv [dict get [measure dropout model_dropout.dat] dropout_mv]
 figure rout_ohm [dict get [measure regulation model_step.dat] rout_ohm]
 figure startup_us [dict get [measure startup model_startup.dat] settle_us]

@@ -69,14 +69,17 @@ proc params::rising {figures names} {
 # model parameters from the drive, amp, drop and div benches, at the supply vdd
 proc params::model {drive amp drop div vdd} {
     set d [read_figures $drive {vi_12u vi_200u vi_2m vg_12u vg_200u vg_2m itail_2m cout cdrive}]
-    set a [read_figures $amp {isink isource gm vos_low vos_mid vos_high ccouple cnode}]
+    set a [read_figures $amp {isink isource gm vos_low vos_mid vos_high shift_low shift_mid shift_high
+        ccouple cnode}]
     set d [dict merge $d [read_figures $drop {drop_12u drop_200u drop_2m}]]
     set r [read_figures $div {beta rdiv}]
 
     falling $d {vi_12u vi_200u vi_2m}
     falling $d {vg_12u vg_200u vg_2m}
     rising $d {drop_12u drop_200u drop_2m}
+    rising $a {shift_low shift_mid shift_high}
     positive $d {itail_2m cout cdrive drop_12u}
+    positive $a {shift_low}
     positive $a {isource gm ccouple cnode}
     positive $r {beta rdiv}
     if {[dict get $a isink] >= 0.0} {
@@ -103,6 +106,38 @@ proc params::model {drive amp drop div vdd} {
     dict set p C_OUT [dict get $d cout]
     dict set p C_NODE [expr {[dict get $a cnode] + [dict get $d cdrive]}]
     dict set p C_COUPLE [dict get $a ccouple]
+    foreach suffix {LOW MID HIGH} {
+        dict set p SHIFT_$suffix [dict get $a shift_[string tolower $suffix]]
+    }
+    return $p
+}
+
+# the 5 mA range's tables, from the drive and drop benches run with the second pass segment on,
+# beside the drive bench of the 2 mA range
+proc params::wide {drive wide_drive wide_drop vdd} {
+    set narrow [read_figures $drive {vg_12u}]
+    set d [read_figures $wide_drive {vi_12u vi_500u vi_5m vg_12u vg_500u vg_5m}]
+    set d [dict merge $d [read_figures $wide_drop {drop_12u drop_500u drop_5m}]]
+
+    falling $d {vi_12u vi_500u vi_5m}
+    falling $d {vg_12u vg_500u vg_5m}
+    rising $d {drop_12u drop_500u drop_5m}
+    positive $d {drop_12u}
+
+    # two segments pass 12 uA at a smaller source-gate voltage than one
+    if {[dict get $d vg_12u] <= [dict get $narrow vg_12u]} {
+        fail "the gate at 12 uA is [dict get $d vg_12u] V with the second segment and\
+            [dict get $narrow vg_12u] V without it; the second segment does not conduct"
+    }
+
+    set p [dict create]
+    foreach {suffix point current} {LOW 12u 12.0e-6 MID 500u 500.0e-6 HIGH 5m 5.0e-3} {
+        dict set p WIDE_I_$suffix $current
+        dict set p WIDE_VSG_$suffix [expr {$vdd - [dict get $d vg_$point]}]
+        dict set p WIDE_VI_$suffix [dict get $d vi_$point]
+        dict set p WIDE_VG_$suffix [dict get $d vg_$point]
+        dict set p WIDE_DROP_$suffix [dict get $d drop_$point]
+    }
     return $p
 }
 

@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 `include "ldo_params.svh"
 
-// the model bench's three runs, each written as a table for benches/measure.tcl:
-// start-up at 10 uA, the step bench's load step, and VIN swept down at 2 mA
+// the model bench's runs, each written as a table for benches/measure.tcl: start-up at
+// 10 uA, the step bench's load step from 10 uA and from 200 uA, and VIN swept down at 2 mA;
+// the loadstep bench's release is measured here
 module ldo_run;
 
     real vin = 1.8;
@@ -13,12 +14,34 @@ module ldo_run;
 
     // the step and startup benches load VOUT with 20 pF besides the current sink
     ldo_model #(`LDO_PARAMETERS, .C_LOAD(20.0e-12)) dut (
-        .vin(vin), .vref(vref), .iload(iload), .en(en), .vout(vout)
+        .vin(vin), .vref(vref), .iload(iload), .en(en), .range(1'b0), .vout(vout)
     );
 
     integer file;
     real start;
     real supply;
+    real elapsed;
+    real settled;
+    real peak;
+
+    // the step bench's load: from low to 2 mA in 1 us, 20 us into a 65 us record
+    task automatic load_step(input string path, input real low);
+        file = $fopen(path, "w");
+        $fdisplay(file, "time iload vout");
+        start = $realtime;
+        repeat (65000) begin
+            if ($realtime - start < 20000.0)
+                iload = low;
+            else if ($realtime - start < 21000.0)
+                iload = low + (2.0e-3 - low) * ($realtime - start - 20000.0) / 1000.0;
+            else
+                iload = 2.0e-3;
+            if ((int'($realtime - start) % 10) == 0)
+                $fdisplay(file, "%.9e %.9e %.9e", ($realtime - start) * 1.0e-9, iload, vout);
+            #1;
+        end
+        $fclose(file);
+    endtask
 
     initial begin
         if (!$value$plusargs("vdd=%f", supply)) begin
@@ -39,22 +62,36 @@ module ldo_run;
         end
         $fclose(file);
 
-        // load step: 10 uA to 2 mA in 1 us, 20 us into a 65 us record
-        file = $fopen("model_step.dat", "w");
-        $fdisplay(file, "time iload vout");
+        load_step("model_step.dat", 10.0e-6);
+
+        // release: the loadstep bench's pulse, 10 uA to 2 mA at 20 us and back 40 us after
+        // the top of the edge, in a 110 us record; overshoot over the mean of the 2 us before it
         start = $realtime;
-        repeat (65000) begin
-            if ($realtime - start < 20000.0)
+        settled = 0.0;
+        peak = 0.0;
+        repeat (110000) begin
+            elapsed = $realtime - start;
+            if (elapsed < 20000.0)
                 iload = 10.0e-6;
-            else if ($realtime - start < 21000.0)
-                iload = 10.0e-6 + (2.0e-3 - 10.0e-6) * ($realtime - start - 20000.0) / 1000.0;
-            else
+            else if (elapsed < 21000.0)
+                iload = 10.0e-6 + (2.0e-3 - 10.0e-6) * (elapsed - 20000.0) / 1000.0;
+            else if (elapsed < 61000.0)
                 iload = 2.0e-3;
-            if ((int'($realtime - start) % 10) == 0)
-                $fdisplay(file, "%.9e %.9e %.9e", ($realtime - start) * 1.0e-9, iload, vout);
+            else if (elapsed < 62000.0)
+                iload = 2.0e-3 - (2.0e-3 - 10.0e-6) * (elapsed - 61000.0) / 1000.0;
+            else
+                iload = 10.0e-6;
             #1;
+            if (elapsed >= 59000.0 && elapsed < 61000.0)
+                settled = settled + vout / 2000.0;
+            else if (elapsed >= 61000.0 && vout > peak)
+                peak = vout;
         end
-        $fclose(file);
+        $display("release_overshoot_mv = %.6g", 1000.0 * (peak - settled));
+
+        iload = 200.0e-6;
+        #20000;
+        load_step("model_step_200u.dat", 200.0e-6);
 
         // dropout: VIN from 1.6 V down to 1.1 V at 2 mA, 1 mV a microsecond
         file = $fopen("model_dropout.dat", "w");

@@ -23,7 +23,7 @@ set drive {vi_12u 1.2 vi_200u 1.0 vi_2m 0.8 vg_12u 1.3 vg_200u 1.1 vg_2m 0.95 it
     cout 1e-10 cdrive 2e-13}
 set drop {drop_12u 1e-04 drop_200u 3e-03 drop_2m 3e-02}
 set amp {isink -1.2e-06 isource 1.4e-06 gm 1.5e-05 vos_low 2e-03 vos_mid 1e-03 vos_high 5e-04
-    ccouple 3e-12 cnode 3.5e-12}
+    shift_low 0.61 shift_mid 0.655 shift_high 0.73 ccouple 3e-12 cnode 3.5e-12}
 set div {beta 0.5 rdiv 3e+05}
 
 proc model {drive amp div {drop {}}} {
@@ -46,7 +46,8 @@ test params-known {parameters from known bench figures} -body {
     set problems {}
     foreach {name want} {VSG_LOW 0.5 VSG_MID 0.7 VSG_HIGH 0.85 VI_MID 1.0 VG_HIGH 0.95
             DROP_HIGH 0.03 BETA 0.5 R_DIV 3e5 GM 1.5e-5 VOS_LOW 2e-3 VOS_HIGH 5e-4
-            I_TAIL 1.3e-6 TAIL_RATIO 4e-3 C_OUT 1e-10 C_NODE 3.7e-12 C_COUPLE 3e-12} {
+            I_TAIL 1.3e-6 TAIL_RATIO 4e-3 C_OUT 1e-10 C_NODE 3.7e-12 C_COUPLE 3e-12
+            SHIFT_LOW 0.61 SHIFT_MID 0.655 SHIFT_HIGH 0.73} {
         if {abs([dict get $p $name] - $want) > 1e-9 * abs($want)} {
             lappend problems "$name = [dict get $p $name], expected $want"
         }
@@ -67,6 +68,14 @@ test params-table-order {node I, gate and drop tables out of order, in either pl
         [outcome {model $drive $amp $div [dict replace $drop drop_2m 1e-3]}]
 } -result {refused refused refused refused refused}
 
+test params-shift {buffer level shift missing, garbled, out of order or not positive} -body {
+    list [outcome {model $drive [dict remove $amp shift_mid] $div}] \
+        [outcome {model $drive [dict replace $amp shift_high 0.73V] $div}] \
+        [outcome {model $drive [dict replace $amp shift_low 0.7] $div}] \
+        [outcome {model $drive [dict replace $amp shift_high 0.64] $div}] \
+        [outcome {model $drive [dict replace $amp shift_low -0.1] $div}]
+} -result {refused refused refused refused refused}
+
 test params-signs {no sink, a negative capacitance, a zero transconductance} -body {
     list [outcome {model $drive [dict replace $amp isink 1e-06] $div}] \
         [outcome {model [dict replace $drive cout -1e-10] $amp $div}] \
@@ -82,6 +91,46 @@ test params-garbled {missing, repeated or broken figures, and a missing log} -bo
         [outcome {params::model [file join $::scratch absent.log] \
             [spill amp.log [log $amp]] [spill drop.log [log $drop]] [spill div.log [log $div]] 1.8}]
 } -result {refused refused refused refused refused refused}
+
+# the 5 mA range: the drive and drop benches with the second pass segment on
+set wide_drive {vi_12u 1.22 vi_500u 1.0 vi_5m 0.75 vg_12u 1.33 vg_500u 1.12 vg_5m 0.92}
+set wide_drop {drop_12u 5e-05 drop_500u 4e-03 drop_5m 6e-02}
+
+proc wide {{wide_drive {}} {wide_drop {}}} {
+    if {$wide_drive eq ""} {
+        set wide_drive $::wide_drive
+    }
+    if {$wide_drop eq ""} {
+        set wide_drop $::wide_drop
+    }
+    params::wide [spill drive.log [log $::drive]] [spill drive_wide.log [log $wide_drive]] \
+        [spill drop_wide.log [log $wide_drop]] 1.8
+}
+
+test params-wide-known {5 mA tables from known bench figures} -body {
+    set p [wide]
+    set problems {}
+    foreach {name want} {WIDE_I_LOW 12e-6 WIDE_I_MID 500e-6 WIDE_I_HIGH 5e-3 WIDE_VSG_LOW 0.47
+            WIDE_VSG_MID 0.68 WIDE_VSG_HIGH 0.88 WIDE_VI_LOW 1.22 WIDE_VI_HIGH 0.75 WIDE_VG_MID 1.12
+            WIDE_DROP_LOW 5e-5 WIDE_DROP_HIGH 6e-2} {
+        if {abs([dict get $p $name] - $want) > 1e-9 * abs($want)} {
+            lappend problems "$name = [dict get $p $name], expected $want"
+        }
+    }
+    list [llength [dict keys $p]] $problems
+} -result {15 {}}
+
+test params-wide-refused {5 mA figures missing, garbled, out of order, or read with one segment} -body {
+    list [outcome {wide [dict remove $::wide_drive vg_5m]}] \
+        [outcome {wide {} [dict remove $::wide_drop drop_500u]}] \
+        [outcome {wide [dict replace $::wide_drive vi_500u 1.0.1]}] \
+        [outcome {wide {} [dict replace $::wide_drop drop_5m inf]}] \
+        [outcome {wide [dict replace $::wide_drive vg_500u 0.9]}] \
+        [outcome {wide {} [dict replace $::wide_drop drop_12u 0]}] \
+        [outcome {wide [dict replace $::wide_drive vg_12u 1.3]}] \
+        [outcome {params::wide [spill drive.log [log $::drive]] [file join $::scratch absent.log] \
+            [spill drop_wide.log [log $::wide_drop]] 1.8}]
+} -result {refused refused refused refused refused refused refused refused}
 
 test params-dropout-level {node I for the drop bench, refused below ground or missing} -body {
     list [params::dropout_level [spill amp.log [log {vi_dropout 0.07}]]] \
