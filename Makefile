@@ -40,7 +40,7 @@ build/$(CORNER)/%/spec/table.md: benches/%.sp $(SOURCES) signoff/ldo.toml layout
 	$(call signoff_sim,build/$(CORNER)/$*,$* --corner $(CORNER))
 
 # the model bench is a command, not a deck
-build/$(CORNER)/model/spec/table.md: $(MODEL) $(SOURCES) benches/step.sp signoff/ldo.toml layout/ldo_core.tcl | setup layout
+build/$(CORNER)/model/spec/table.md: $(MODEL) $(SOURCES) benches/step.sp benches/loadstep.sp signoff/ldo.toml layout/ldo_core.tcl | setup layout
 	@mkdir -p build/$(CORNER)
 	$(call signoff_sim,build/$(CORNER)/model,model --corner $(CORNER))
 
