@@ -2,6 +2,7 @@
 
 .include fixture.spice
 .param iload=2m
+.param range=0
 
 * the input is swept here whatever the corner's supply, and EN is strapped to it
 vin vin 0 1.95
@@ -9,7 +10,8 @@ ren vin en 1k
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load low={iload} high={iload}
-xdut vin 0 vout en vref ibias ldo
+xrange range 0 ldo_en_source delay=0 level={range*1.95} start={range*1.95}
+xdut vin 0 vout en vref ibias range ldo
 
 .control
 set num_threads=1

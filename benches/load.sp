@@ -2,6 +2,7 @@
 
 .include fixture.spice
 .param vdd=1.8
+.param range=0
 
 vin vin 0 {vdd}
 vsense_vin vin vin_pin 0
@@ -10,7 +11,8 @@ xen en 0 ldo_en_source delay=0 level={vdd} start={vdd}
 xvref vref 0 ldo_vref_source
 xibias vin ibias_src ldo_ibias_source
 xload vout 0 ldo_load low=0 high=0
-xdut vin_pin 0 vout en vref ibias ldo
+xrange range 0 ldo_en_source delay=0 level={range*vdd} start={range*vdd}
+xdut vin_pin 0 vout en vref ibias range ldo
 
 .control
 set num_threads=1

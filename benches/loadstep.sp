@@ -2,6 +2,7 @@
 
 .include fixture.spice
 .param vdd=1.8 edge=1u
+.param range=0
 .csparam release={60u+edge}
 
 vin vin 0 {vdd}
@@ -9,7 +10,8 @@ xen en 0 ldo_en_source delay=0 level={vdd} start={vdd}
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load_pulse low=10u high=2m start=20u edge={edge} width=40u
-xdut vin 0 vout en vref ibias ldo
+xrange range 0 ldo_en_source delay=0 level={range*vdd} start={range*vdd}
+xdut vin 0 vout en vref ibias range ldo
 
 .control
 set num_threads=1

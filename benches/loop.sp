@@ -2,6 +2,7 @@
 
 .include fixture.spice
 .param vdd=1.8 iload=1m
+.param range=0
 .param vprobe_ac=1 iprobe_ac=0
 
 vin vin 0 {vdd}
@@ -9,12 +10,13 @@ xen en 0 ldo_en_source delay=0 level={vdd} start={vdd}
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load low={iload} high={iload}
+xrange range 0 ldo_en_source delay=0 level={range*vdd} start={range*vdd}
 
 * the leaf cells of ldo, with the probe between the driver and the pass device
-xbias vin 0 en ibias pb gd ea_out enb ldo_bias
+xbias vin 0 en ibias pb gd ea_out enb range g2 sel selb late lateb join joinb ramp ldo_bias
 xcore vin 0 pb ibias enb vref fb vout tapb tapa ea_out ldo_core
-xdrv vin 0 pb en ea_out gd tapl ibias enb ldo_drv
-xpass vin vout gp gd tapb tapa 0 tapl fb ldo_pass
+xdrv vin 0 pb en ea_out gd tapl ibias enb g2 sel late lateb ramp ldo_drv
+xpass vin vout gp gd tapb tapa 0 tapl fb g2 gd sel selb join joinb ldo_pass
 xdiv vout fb 0 ldo_div
 
 * probe: series voltage from the driver side gd to the pass side gp, shunt current into gp

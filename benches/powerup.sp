@@ -2,6 +2,7 @@
 
 .include fixture.spice
 .param vdd=1.8 iload=10u ramp=10u
+.param range=0
 .param from_end={ramp > 20u ? 1 : 0}
 
 vin vin 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
@@ -9,7 +10,8 @@ ren vin en 1k
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load low={iload} high={iload}
-xdut vin 0 vout en vref ibias ldo
+xrange range 0 ldo_en_source delay=0 level={range*vdd} start={range*vdd}
+xdut vin 0 vout en vref ibias range ldo
 
 * start of the settling count: EN's rise for ramps up to 10 us, the end of the ramp for longer
 * ones, since a 100 us ramp reaches 1.6 V only 74 us after EN crosses half its level

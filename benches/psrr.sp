@@ -2,13 +2,15 @@
 
 .include fixture.spice
 .param vdd=1.8 iload=2m
+.param range=0
 
 vin vin 0 dc {vdd} ac 1
 xen en 0 ldo_en_source delay=0 level={vdd} start={vdd}
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load low={iload} high={iload}
-xdut vin 0 vout en vref ibias ldo
+xrange range 0 ldo_en_source delay=0 level={range*vdd} start={range*vdd}
+xdut vin 0 vout en vref ibias range ldo
 
 .control
 set num_threads=1

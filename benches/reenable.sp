@@ -2,6 +2,7 @@
 
 .include fixture.spice
 .param vdd=1.8 iload=2m
+.param range=0
 
 vin vin 0 {vdd}
 ven en_src 0 pwl(0 {vdd} 10u {vdd} 10.01u 0 12u 0 12.01u {vdd})
@@ -9,7 +10,8 @@ ren en_src en 1k
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load low={iload} high={iload}
-xdut vin 0 vout en vref ibias ldo
+xrange range 0 ldo_en_source delay=0 level={range*vdd} start={range*vdd}
+xdut vin 0 vout en vref ibias range ldo
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@
 
 .include fixture.spice
 .param vdd=1.8 iload=10u rfault=1
+.param range=0
 
 * the fault closes at 20 us (10 ns edges), is fully on from 20.01 us to 40.01 us, and opens
 * at 40.01 us, the release; the measures below name these times
@@ -12,7 +13,8 @@ xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load low={iload} high={iload}
 xfault vout 0 ldo_fault r={rfault} start=20u width=20u edge=10n
-xdut vin_pin 0 vout en vref ibias ldo
+xrange range 0 ldo_en_source delay=0 level={range*vdd} start={range*vdd}
+xdut vin_pin 0 vout en vref ibias range ldo
 
 .control
 set num_threads=1

@@ -45,3 +45,9 @@ vsense VOUT f 0
 vctl ctl VSS pwl(0 0 {start} 0 {start+edge} 1 {start+edge+width} 1 {start+2*edge+width} 0)
 bfault f VSS i = v(ctl) * v(f) / {r}
 .ends ldo_fault
+
+* logic pulse through 1 kOhm, 10 ns edges: up at {rise}, down at {fall}
+.subckt ldo_logic_pulse OUT VSS params: level=1.8 rise=20u fall=60u
+vlogic logic_src VSS pwl(0 0 {rise} 0 {rise+10n} {level} {fall} {level} {fall+10n} 0)
+rlogic logic_src OUT 1k
+.ends ldo_logic_pulse

@@ -2,13 +2,15 @@
 
 .include fixture.spice
 .param vdd=1.8 iload=10u
+.param range=0
 
 vin vin 0 {vdd}
 xen en 0 ldo_en_source delay=5u level={vdd}
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load low={iload} high={iload}
-xdut vin 0 vout en vref ibias ldo
+xrange range 0 ldo_en_source delay=0 level={range*vdd} start={range*vdd}
+xdut vin 0 vout en vref ibias range ldo
 
 .control
 set num_threads=1

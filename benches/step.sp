@@ -1,15 +1,17 @@
-* step: load step to 2 mA in 1 us, from 10 uA unless ilow is set
+* step: load step from ilow to ihigh in edge, 10 uA to 2 mA in 1 us unless set
 
 .include fixture.spice
 .param vdd=1.8
-.param ilow=10u
+.param range=0
+.param ilow=10u ihigh=2m edge=1u
 
 vin vin 0 {vdd}
 xen en 0 ldo_en_source delay=0 level={vdd} start={vdd}
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
-xload vout 0 ldo_load low={ilow} high=2m start=20u edge=1u
-xdut vin 0 vout en vref ibias ldo
+xload vout 0 ldo_load low={ilow} high={ihigh} start=20u edge={edge}
+xrange range 0 ldo_en_source delay=0 level={range*vdd} start={range*vdd}
+xdut vin 0 vout en vref ibias range ldo
 
 .control
 set num_threads=1

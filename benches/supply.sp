@@ -2,13 +2,15 @@
 
 .include fixture.spice
 .param vdd=1.8 iload=2m edge=100n
+.param range=0
 
 vin vin 0 pwl(0 1.6 20u 1.6 {20u+edge} 1.95 70u 1.95 {70u+edge} 1.6)
 xen en 0 ldo_en_source delay=0 level=1.6 start=1.6
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load low={iload} high={iload}
-xdut vin 0 vout en vref ibias ldo
+xrange range 0 ldo_en_source delay=0 level={range*1.6} start={range*1.6}
+xdut vin 0 vout en vref ibias range ldo
 
 .control
 set num_threads=1

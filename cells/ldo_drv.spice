@@ -1,6 +1,6 @@
 * ldo_drv: gate driver, pmos source follower from the amplifier output
 
-.subckt ldo_drv VIN VSS PB EN IN G TAPL NB ENB
+.subckt ldo_drv VIN VSS PB EN IN G TAPL NB ENB G2 SEL LATE LATEB RAMP
 
 * standing pull-up
 * 8 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
@@ -22,6 +22,20 @@ XMD fd IN G IN sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=20 ad=72.5 as=81.56 p
 * sags the gate and lifts VOUT to 0.15 V; 10/0.15 drops under 5 mV at the 90 uA of 2 mA
 XMSW fd EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* second section, with the second pass segment
+XMD2 fd2 IN G IN sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=20 ad=72.5 as=81.56 pd=541.5 ps=609.3
+XMSW2 fd2 RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMU2 pull2 PB VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMUS G LATEB pull2 VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* segment gate release
+* leaving the 5 mA range, 0.5 uA lifts the segment's gate slowly, so its current passes to the
+* first segment at a rate the loop follows; once LATE falls the gate is held at VIN
+XMH1 release PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH2 G2 SEL release VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH3 hold SEL VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMH4 G2 LATE hold VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * current limit
 * the replica's current (ldo_pass, TAPL) is mirrored 1:2 against 5 uA from PB: a threshold of about
 * 11 uA of replica current, 1.4 times its 7.6 uA at 2 mA (ff, 85 C); below it lp sits within 0.1 V
@@ -29,6 +43,9 @@ XMSW fd EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps
 XML1 TAPL TAPL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2 lp TAPL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML3 lp PB VIN VIN sky130_fd_pr__pfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* the second segment's replica joins TAPL, so the threshold doubles with it
+XML3B limit2 PB VIN VIN sky130_fd_pr__pfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XML3S lp LATEB limit2 VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the excess through the diode lp is mirrored 2:1 onto vl, which 0.25 uA from NB holds at VSS; vl
 * integrates the excess on 1 pF, the dominant pole of the limit's loop, and ENB clears it in shutdown
 XML4 lp lp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

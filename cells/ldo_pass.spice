@@ -1,6 +1,6 @@
 * ldo_pass: pass device, replica taps and output capacitor
 
-.subckt ldo_pass VIN VOUT G TAPD TAPB TAPA VSS TAPL FB
+.subckt ldo_pass VIN VOUT G TAPD TAPB TAPA VSS TAPL FB G2 TAPD2 SEL SELB JOIN JOINB
 
 * pass device
 * L = 0.18 um: at L = 0.15 um it leaks more than the divider current at ff, 85 C with the gate at VIN;
@@ -33,6 +33,25 @@ XMRA TAPA G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.7
 XMRL dr G VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 ps=15.58
 XMLK TAPL FB dr dr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* second segment, for the 5 mA range, with its own taps at the first one's ratios
+XMP2 VOUT G2 VIN VIN sky130_fd_pr__pfet_01v8 w=2400 l=0.18 nf=160 ad=348 as=350.2 pd=2446.4 ps=2461.7
+XMRD2 TAPD2 G2 sd2 VIN sky130_fd_pr__pfet_01v8 w=96 l=0.18 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XRD2 VIN sd2 VSS sky130_fd_pr__res_high_po w=1.41 l=1.5
+XMRB2 TAPB G2 VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
+XMRA2 TAPA G2 VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
+XMRL2 dr2 G2 VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XMLK2 TAPL FB dr2 dr2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* segment join
+* SEL first ties the segment's gate to G through about 270 kOhm, so the gate comes down from VIN
+* over a few microseconds and the loop takes the segment's current in step; the transmission
+* gate closes about 3 us later, with the gates within a few mV
+XMJN G JOIN G2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMJP G JOINB G2 VIN sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMSN G SEL soft VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP G SELB soft VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRJ soft G2 VSS sky130_fd_pr__res_high_po w=0.69 l=560
+
 * output capacitor, 100 pF
 * four schematic blocks; the kit's generator draws at most 30 um a side, so a layout tiles them
 XCO1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=111 l=111
@@ -43,5 +62,6 @@ XCO4 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=111 l=111
 * wire loads
 * G spans the pass array
 cw_g G VSS 200f
+cw_g2 G2 VSS 200f
 cw_vout VOUT VSS 100f
 .ends ldo_pass
