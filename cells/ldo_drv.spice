@@ -23,7 +23,7 @@ XMD fd IN G IN sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=20 ad=72.5 as=81.56 p
 XMSW fd EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * second section, with the second pass segment
-XMD2 fd2 IN G IN sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=20 ad=72.5 as=81.56 pd=541.5 ps=609.3
+XMD2 fd2 IN G IN sky130_fd_pr__pfet_01v8_lvt w=1500 l=0.35 nf=60 ad=217.5 as=244.7 pd=1624.5 ps=1827.9
 XMSW2 fd2 RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMU2 pull2 PB VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMUS G LATEB pull2 VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
