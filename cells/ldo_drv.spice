@@ -1,12 +1,12 @@
 * ldo_drv: gate driver, pmos source follower from the amplifier output
 
-.subckt ldo_drv VIN VSS PB EN IN G TAPL NB ENB G2 SEL LATE LATEB RAMP
+.subckt ldo_drv VIN VSS PB EN IN G TAPL NB ENB G2 SEL LATE LATEB RAMP RAMPB
 
 * standing pull-up
 * 8 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
 * too slowly for the load step at 1.6 V; each uA takes about 3 mV off the undershoot at fs_hot,
 * 1.6 V (246.2 mV at 7 uA with the extracted self-cascode amplifier)
-XMU G PB VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMU G PB VIN VIN sky130_fd_pr__pfet_01v8 w=56 l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58
 
 * follower
 * lvt, its own well tied to the gate: the well forward-biases at ss, -20 C and 2 mA and
@@ -23,8 +23,11 @@ XMD fd IN G IN sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=20 ad=72.5 as=81.56 p
 XMSW fd EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * second section, with the second pass segment
-XMD2 fd2 IN G IN sky130_fd_pr__pfet_01v8_lvt w=1500 l=0.35 nf=60 ad=217.5 as=244.7 pd=1624.5 ps=1827.9
+XMD2 fd2 IN fs2 IN sky130_fd_pr__pfet_01v8_lvt w=1500 l=0.35 nf=60 ad=217.5 as=244.7 pd=1624.5 ps=1827.9
 XMSW2 fd2 RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSN2 G RAMP fs2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMSP2 G RAMPB fs2 VIN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRS2 G fs2 VSS sky130_fd_pr__res_high_po w=0.35 l=316
 XMU2 pull2 PB VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMUS G LATEB pull2 VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
