@@ -1,4 +1,4 @@
-* step: load step from ilow to ihigh in edge, 10 uA to 2 mA in 1 us unless set
+* step: load step, 10 uA to 2 mA in 1 us unless ilow, ihigh or edge is set
 
 .include fixture.spice
 .param vdd=1.8

@@ -3,9 +3,9 @@
 .subckt ldo_drv VIN VSS PB EN IN G TAPL NB ENB G2 SEL LATE LATEB RAMP RAMPB
 
 * standing pull-up
-* 8 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
-* too slowly for the load step at 1.6 V; each uA takes about 3 mV off the undershoot at fs_hot,
-* 1.6 V (246.2 mV at 7 uA with the extracted self-cascode amplifier)
+* 14 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
+* too slowly for the load step at 1.6 V. The second section's switches load G, and at 8 uA the
+* locked step read 252.9 mV at fs_hot; each uA takes about 1.9 mV off there
 XMU G PB VIN VIN sky130_fd_pr__pfet_01v8 w=56 l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58
 
 * follower
@@ -23,11 +23,17 @@ XMD fd IN G IN sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=20 ad=72.5 as=81.56 p
 XMSW fd EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * second section, with the second pass segment
+* fed by the segment's undegenerated 1:20 tap, about 4 times the 2 mA gm at 5 mA; 1500 um keeps
+* the density near the first section's, so node I sits at 0.159 V at sf, -20 C, 1.6 V and 5 mA.
+* Drain and source switches both follow the ramp, so the section joins and leaves over about 1 us
+* and its 1 V drain swing doesn't kick node I; open at its source it stays off G in the 2 mA range,
+* where it cost 49 mV of undershoot at fs, 85 C. 300 kOhm holds the source at G's level
 XMD2 fd2 IN fs2 IN sky130_fd_pr__pfet_01v8_lvt w=1500 l=0.35 nf=60 ad=217.5 as=244.7 pd=1624.5 ps=1827.9
 XMSW2 fd2 RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSN2 G RAMP fs2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMSP2 G RAMPB fs2 VIN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XRS2 G fs2 VSS sky130_fd_pr__res_high_po w=0.35 l=316
+* the pull-up gains 8 uA with the segment, for the doubled gate capacitance
 XMU2 pull2 PB VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMUS G LATEB pull2 VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -33,10 +33,11 @@ XMRA TAPA G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.7
 XMRL dr G VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 ps=15.58
 XMLK TAPL FB dr dr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second segment, for the 5 mA range, with its own taps at the first one's ratios
+* second segment, for the 5 mA range
+* buffer, tail and limit taps at the first segment's ratios; the driver tap is 1:20 without a
+* source resistor, since the follower section it feeds needs about 4 times the 2 mA gm at 5 mA
 XMP2 VOUT G2 VIN VIN sky130_fd_pr__pfet_01v8 w=2400 l=0.18 nf=160 ad=348 as=350.2 pd=2446.4 ps=2461.7
 XMRD2 TAPD2 G2 VIN VIN sky130_fd_pr__pfet_01v8 w=120 l=0.18 ad=34.8 as=34.8 pd=240.58 ps=240.58
-*XRD2 removed
 XMRB2 TAPB G2 VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
 XMRA2 TAPA G2 VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
 XMRL2 dr2 G2 VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 ps=15.58

@@ -219,3 +219,55 @@ The crossings run of the final cells read 44.6 deg of phase margin at ss, 85 C, 
 3. L = 1.2 um: 138.4 uA, 45.8 deg at x_ss_hot_hi.
 
 No resistor meets both rows at the two crossings, so the cells keep L = 1.5 um, which holds both at the five locked corners. Not tried: a follower current that tracks temperature (the ground current peaks cold, the margin is lowest hot), and a smaller current-limit replica, which takes about 12 uA of the ground current at ff_hot and 2 mA.
+
+Joining the second pass segment
+-------------------------------
+
+The 5 mA range adds a second 2400 um segment whose gate is held at VIN in the 2 mA range. When RANGE rises (SEL, decoded with EN in ldo_bias) the segment's gate is tied to G through about 270 kOhm (XRJ in ldo_pass), so it comes down from VIN with a time constant near 0.7 us while the loop takes its current in step, and a transmission gate joins the two gates once a 1 pF ramp in ldo_bias has crossed its inverter, about 3 us later. Leaving the range opens the transmission gate at once, and 0.5 uA lifts the gate until the delayed edge holds it at VIN. Each variant was run with the range bench on the schematic driver, pass device and bias beside the extracted core (figures: largest distance from 1.2 V while entering and while leaving):
+
+1. The follower section's drain switch and the extra pull-up closed by the delayed edge itself: 94.7 and 240.4 mV at tt, 1 mA, and 114.5 and 160.4 mV at 2 mA. The 1500 um section's drain swings by about 1 V in a few nanoseconds, and its gate-drain capacitance kicks node I by about 110 mV.
+2. The drain switch driven by the ramp instead, so that it closes and opens over about 1 us: 28.1 and 16.1 mV at tt, 1 mA, and 23.0 and 12.0 mV at 2 mA. This cell cost the 2 mA range 49 mV of undershoot (next section).
+3. The section also cut from G at its source by a transmission gate on the ramp and its complement, with 300 kOhm holding the source at G: the range bench reads 64.3 to 77.0 mV while entering at 1 mA and 44.9 to 52.8 mV at 2 mA over the five corners, and 10.9 to 18.3 mV while leaving. Every case is back within 0.5 mV of its final value 10 us after the change.
+
+The cells hold attempt 3, which misses the 60 mV limit while entering at 1 mA at every corner. The source switch conducts about 1.6 us after the drain switch, with the source pulled well below G by then, so the section's share reaches G as a step. Not tried: opening the source switch with SEL and closing the drain switch on the ramp, with the delayed edge moved below the drain switch's threshold so that the source opens only after the drain on the way out.
+
+Undershoot in the 2 mA range with the follower section
+------------------------------------------------------
+
+With the 1500 um follower section on G and node I, and its drain switch open, the locked step read 285.8 mV at fs_hot and 269.0 mV at ff_hot (limit 250 mV), against 236.8 mV with the section removed (fs_hot, 1.95 V, step bench, extracted core). The section's channel and junctions hang on G and node I in the 2 mA range. Its source now reaches G through the ramped transmission gate (XMSN2 and XMSP2, 300 kOhm in XRS2 across it), which gave 252.9 mV, and the driver's standing pull-up went from 8 uA to 14 uA, 1.9 mV of undershoot for each uA: the locked step now reads at most 239.0 mV (fs_hot) and undershoot_supply at most 246.8 mV (fs_hot, 1.6 V) over the five corners. Quiescent current at tt rises from 16.6 to 21.2 uA with RANGE low and is 27.5 uA with RANGE high (iq bench).
+
+Phase margin in the 5 mA range
+------------------------------
+
+With a second follower section of the first one's size, fed by a tap of the first one's ratio and source resistor, the loop bench read 26.3 deg at ss_cold, 1.95 V and 5 mA (design review, finding 29). Attempts, each with the loop bench at ss_cold (1.6 V and 1.95 V, 2 mA and 5 mA) and the dc bench at sf_cold, 1.6 V and 5 mA (node I), and where noted the psrr bench at sf_cold and 5 mA:
+
+1. Section 1000 um, same tap: 24.5 deg at 1.95 V, 5 mA, and 32.7 deg at 2 mA. The width adds capacitance and no current.
+2. Tap 1:12.5 without the source resistor, section 500 um: 58.4 deg, node I 0.121 V. Tap 1:6.25: 73.1 deg, node I 0.090 V.
+3. Tap 1:25 without the resistor, section 1000 um and 1500 um: 43.6 and 43.0 deg; psrr_1k 32.4 dB with 1500 um.
+4. Tap 1:16.7, section 1500 um: 50.7 deg, psrr_1k 28.2 dB.
+5. Tap 1:20, section 1500 um: 47.2 deg, node I 0.169 V, psrr_1k 30.3 dB.
+
+Attempt 5 is in the cells, with the section behind the source switch of the previous section. The whole loop bench over the five corners, 10 uA to 5 mA at both supplies, then reads 48.3 deg at ss_cold, 1.95 V, 5 mA, but 17 of the 60 points miss 45 deg between 10 uA and 1 mA, worst 36.3 deg at ss_cold, 1.6 V, 50 uA and 36.7 deg at fs_hot, 1.95 V, 200 uA. At 200 uA the crossover is 3.0 MHz in both ranges, and the margin falls from 47.3 to 39.5 deg when the segment joins (fs_hot, 1.95 V). These did not restore it, each at fs_hot, 1.95 V, 50 uA and 200 uA, and ss_cold, 1.95 V, 200 uA and 5 mA:
+
+6. The 5 mA range's added pull-up at 16 uA instead of 8 uA: 39.9, 36.9, 38.5 and 46.7 deg.
+7. The added pull-up at 4 uA: 41.2, 40.4, 43.9 and 49.4 deg.
+8. Section 750 um and 500 um: 41.1, 38.8, 41.4, 48.2 deg and 41.7, 39.5, 42.2, 49.1 deg, with node I at 0.138 V and psrr_1k 19.0 dB at sf_cold for 500 um.
+9. Section switched off altogether: 41.4, 41.0, 45.8 and 55.2 deg, with node I at 0.105 V and psrr_1k 8.0 dB at sf_cold.
+
+The light-load margin is lost to the second segment's gate and taps, not to the section, and stays unmet. Not tried: a smaller second segment for light loads, or a buffer floor that grows with RANGE.
+
+Supply rejection and unloaded output in the 5 mA range
+------------------------------------------------------
+
+At sf_cold, 1.6 V and 5 mA node I sits at 0.159 V (dc bench), below the 0.188 V of the 2 mA range, and psrr_1k reads 26.8 dB (limit 40 dB; psrr_100k 23.1 dB meets 20 dB). At fs_hot, 1.95 V and no load the output reads 1.299 V (limit 1.23 V), with node I at its ceiling and the gate at VIN less about 0.2 V: the 2000 um of follower pass the pull-ups at a low density, so the gate stops lower than with one section, while two segments need it higher (design review, finding 31). The two rows pull the section's size and length in opposite ways. Attempts, each with the dc bench at fs_hot, 1.95 V, no load and the psrr bench at sf_cold, 5 mA:
+
+1. Section at L = 0.5 um: 1.2305 V and, with the added pull-up at 12 uA, 1.2227 V, but psrr_1k 14.4 dB and psrr_100k 14.1 dB, with node I at 0.126 V at sf_cold.
+2. Section at L = 0.4 um with 12 uA: 1.2438 V, psrr_1k 22.2 dB and psrr_100k 20.5 dB.
+3. Section's drain current capped by a 25:1 mirror of the buffer's tap (TAPB), so that the section carries nothing at no load: 1.2287 V and psrr_1k 29.5 dB, but the loop read -100 deg at fs_hot, 1.95 V, 50 uA, because the capped section is a sink on G that grows with the load, a positive feedback through the pass device.
+
+The cells keep L = 0.35 um without the cap. Both rows stay unmet in the 5 mA range; the 2 mA range holds psrr_1k at 40.9 dB at sf_cold. Not tried: a cap that binds only at no load (a floor of a few uA with no load term), or lifting node I by a larger amplifier output swing at the cold corners.
+
+Load step and fault release in the 5 mA range
+---------------------------------------------
+
+The step from 10 uA to 5 mA in 2.5 us reads 242.4 to 274.2 mV of undershoot over the five corners and both supplies (step bench, range=1, limit 250 mV), with 16 uA of standing pull-up on the joined gate. After a 1 Ohm or 100 Ohm fault with RANGE high the output peaks at up to 1.428 V (fs_hot, 1 Ohm; short bench, limit 1.32 V), against at most 1.298 V with RANGE low, while the current during the fault holds 7.83 to 13.47 mA. No attempt has been made on either row yet. The release peak comes from the same slow rise of node I described under Current limit, now against twice the gate capacitance and twice the limit current.

@@ -1,6 +1,6 @@
 # natron-ldo
 
-natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 14.6 uA at no load (tt).
+natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 14.6 uA at no load (tt). An input RANGE adds a second pass segment for a 5 mA range, which is a first cut with open rows (section The 5 mA range).
 
 The error amplifier and the pass device form a two-stage Miller loop. The compensation capacitor Cc is driven by an NMOS follower that senses VOUT, so Cc carries the feedback current but no feedforward current. This removes the right-half-plane zero at gm/Cc and leaves a left-half-plane zero at 1/(Ro Cc) (Lecture X: RHP Zero, section Actual Implementation of Buffer-Based Zero Cancellation). A PMOS follower drives the wide pass gate, so the Miller node stays small.
 
@@ -90,6 +90,42 @@ At the 24 crossing corners (`make crossings` on the cells of revision 44047ff, r
 
 The drawn core passes Magic and KLayout DRC, netgen LVS and extraction (`signoff run signoff/ldo_core.toml`), and the planted layout fault mirror_drains_swapped is caught by LVS. Of the two planted circuit faults in signoff/ldo.toml, cc_to_vout (Cc returned to VOUT in the schematic and the layout script) is caught by the phase margin row, and pass_quarter_fingers (the schematic pass device at 40 of its 160 fingers) by the model's dropout row.
 
+## The 5 mA range
+
+RANGE high joins a second pass segment (2400 um at L = 0.18 um, 160 fingers, in ldo_pass) to the first one's gate. The segment carries its own taps to the buffer's sink and the amplifier's tail at the first segment's ratios, its own current-limit replica with a cascode from FB, and a 1:20 tap without a source resistor that feeds a second follower section (1500 um of pfet_01v8_lvt) in the driver. The output capacitor stays 100 pF. With RANGE high the driver's standing pull-up gains 8 uA and the current limit's threshold doubles.
+
+ldo_bias decodes SEL (EN and RANGE) with transistor inverters and makes LATE, which follows SEL about 3 us late on both edges, from a 1 pF ramp charged and discharged at 0.25 uA. The sequence, all on chip:
+
+| Event | Entering the 5 mA range | Leaving it |
+|---|---|---|
+| SEL changes | the segment's gate is released from VIN and tied to G through about 270 kOhm, so it comes down over a few microseconds | the transmission gate between the two gates opens, and 0.5 uA lifts the segment's gate |
+| the ramp moves | the follower section's drain switch and its source switch close over about 1 us | they open over about 1 us |
+| LATE changes | the transmission gate joins the gates, the extra pull-up and the limit's second reference switch in | the segment's gate is held at VIN, the extra pull-up and reference switch out |
+
+With EN low SEL is low whatever RANGE is, the ramp is cleared and the segment's gate is pulled to VIN.
+
+Figures of the first cut, each from `signoff sim signoff/ldo.toml BENCH --samples 0` with the `--at` values given, at the five corners, with the schematic driver, pass device, divider and bias beside the extracted core:
+
+| Row (limit) | Bench and point | Worst | Where | Verdict |
+|---|---|---|---|---|
+| Output at 1.6 V and 5 mA (at least 1.15 V) | dc, range=1, vdd=1.6, iload=5m | 1.1981 V | sf_cold | met |
+| Phase margin, 10 uA to 5 mA, 1.6 V and 1.95 V (at least 45 deg) | loop, range=1 | 36.3 deg; 17 of 60 points below 45 deg, all from 10 uA to 1 mA; at 5 mA at least 48.3 deg | ss_cold, 1.6 V, 50 uA | missed |
+| Undershoot, 10 uA to 5 mA in 2.5 us (at most 250 mV) | step, range=1, ihigh=5m, edge=2.5u, both supplies | 274.2 mV; 242.4 mV at best | ss_cold, 1.6 V | missed |
+| Settling within 12 mV, 10 us after the step | the same runs | below 0.001 mV | every corner | met |
+| PSRR at 1 kHz, 5 mA (at least 40 dB) | psrr, range=1, iload=5m | 26.8 dB; 44.3 dB at ss_cold, above 65 dB elsewhere | sf_cold | missed |
+| PSRR at 100 kHz, 5 mA (at least 20 dB) | the same runs | 23.1 dB | sf_cold | met |
+| Output, no load to 5 mA (1.17 to 1.23 V) | dc, range=1, iload=0, 10u, 5m, both supplies | 1.299 V at no load; 1.2251 V at ff_hot; 1.1981 to 1.2118 V from 10 uA | fs_hot, 1.95 V, no load | missed |
+| Start-up within 2% (at most 20 us) | startup, range=1, iload=10u, 5m | 8.05 us | sf_cold, 10 uA | met |
+| Quiescent current (at most 30 uA) | iq, range=1, tt | 27.46 uA | tt | met |
+| Current from VIN into 1 Ohm and 100 Ohm (6 to 15 mA) | short, range=1, iload=10u | 7.83 to 13.47 mA | fs_hot 100 Ohm; sf_cold 1 Ohm | met |
+| Output peak after the fault (at most 1.32 V) | the same runs | 1.428 V | fs_hot, 1 Ohm | missed at 7 of 10 points |
+| Range change, within 60 mV of 1.2 V | range, iload=1m, 2m | 77.0 mV entering at 1 mA; 44.9 to 52.8 mV entering at 2 mA; at most 18.3 mV leaving | fs_hot, 1 mA | missed at 1 mA |
+| Range change, back within 12 mV from 10 us on | the same runs | 0.42 mV | fs_hot, 1 mA, leaving | met |
+| Input step 1.6 to 1.95 V and back in 100 ns, 5 mA (informative) | supply, range=1, iload=5m, edge=100n | overshoot 167.1 to 201.9 mV, dip 204.2 to 303.7 mV, 0 mV peak-to-peak over the last 10 us at both levels | sf_cold (dip) | settles |
+| Load step 10 uA to 5 mA in 100 ns (informative) | step, range=1, ihigh=5m, edge=100n | 1194 to 1305 mV: the output falls to ground before the loop answers, then settles within 0.0001 mV | fs_hot | recovers |
+
+With RANGE low the cells now carry the follower section behind its switches and a 14 uA standing pull-up (8 uA before), which the section's capacitance on G made necessary for the locked undershoot. Spot checks with range=0 at the five corners: phase margin at 10 uA and 2 mA, both supplies, at least 46.1 deg (ff_hot, 1.95 V, 10 uA); undershoot at most 239.0 mV (fs_hot) and 246.8 mV at 1.6 V (fs_hot), settling below 0.001 mV; psrr_1k at least 40.9 dB and psrr_100k at least 20.5 dB (sf_cold); output at 1.6 V and 2 mA at least 1.1989 V (sf_cold) and at no load at most 1.2091 V (fs_hot, 1.95 V); current into a 1 Ohm or 100 Ohm fault 4.38 to 6.77 mA with a release peak of at most 1.298 V; and quiescent current 21.18 uA at tt, which misses the 15 uA goal by more than before. The results table above is from the whole sign-off run of the earlier cells and has not been rerun. The misses, their causes and the attempts on them are in the design failure notes, and the frequency plan of both ranges is in the notes titled Frequency plan, in doc/
+
 ## Ports
 
 | Port | Direction | Level | Description |
@@ -98,6 +134,7 @@ The drawn core passes Magic and KLayout DRC, netgen LVS and extraction (`signoff
 | VSS | ground | 0 V | Substrate and ground |
 | VOUT | output | 1.2 V | Regulated output, 0 to 2 mA, 100 pF on chip |
 | EN | input | CMOS on VIN | High enables, low shuts the regulator down |
+| RANGE | input | CMOS on VIN | High selects the 5 mA range; ignored while EN is low |
 | VREF | input | 0.6 V | Reference, drives a gate only |
 | IBIAS | input | 1 uA into the pin | Bias current, sunk by an NMOS diode to VSS |
 
@@ -119,7 +156,7 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 
 | View | Where | Use |
 |---|---|---|
-| SPICE | cells/ | Subcircuit ldo (VIN VSS VOUT EN VREF IBIAS), with the kit's ngspice models; the benches in benches/ show the sources and loads that the figures assume |
+| SPICE | cells/ | Subcircuit ldo (VIN VSS VOUT EN VREF IBIAS RANGE), with the kit's ngspice models; the benches in benches/ show the sources and loads that the figures assume |
 | Layout of the core | build/layout/ldo_core.mag from `make layout`; signoff writes its GDS and extraction | The drawn ldo_core, ports labelled on metal3; the other blocks are schematics, estimated in `make area` |
 | Real-number model | model/ldo.sv, module ldo_model | Real VIN, VREF, load current and VOUT, logic EN, for chip-level simulation in Icarus Verilog (`iverilog -g2012`); parameters at tt in model/ldo_tt.svh, written by the model bench (`make model-params`); its own testbench is model/ldo_tb.sv (`make model-test`) |
 | Datasheet | doc/datasheet.rst | Generated by doc/datasheet.tcl from the sign-off tables (`make datasheet`) |
@@ -129,7 +166,7 @@ In shutdown the pass gate and node I are pulled to VIN, the buffer output is hel
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, with the reason for each size beside the device |
-| benches/ | The ngspice decks (iq, dc, loop, psrr, step, startup, reenable, the large-signal benches supply, powerup, short and short_loop, the datasheet benches shutdown, ground, load, line, noise and loadstep, and core_gain for the core alone), their fixture of real sources and loads, and measure.tcl |
+| benches/ | The ngspice decks (iq, dc, loop, psrr, step, startup, reenable, the large-signal benches supply, powerup, short and short_loop, range for a change of RANGE, the datasheet benches shutdown, ground, load, line, noise and loadstep, and core_gain for the core alone), their fixture of real sources and loads, and measure.tcl |
 | layout/ | ldo_core.tcl, the Magic script that draws the core from the kit's device generators, and area.tcl, the area estimate of the whole regulator |
 | signoff/ | ldo.toml, ldo_core.toml, crossings.toml with its generator, the copy of the locked limits, and the pending list |
 | model/ | The real-number model, its testbench, the model bench (model.tcl), its block benches and parameter script, and the parameters at tt |
