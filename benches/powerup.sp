@@ -2,6 +2,7 @@
 
 .include fixture.spice
 .param vdd=1.8 iload=10u ramp=10u
+.param range=0
 .param from_end={ramp > 20u ? 1 : 0}
 * the record runs 50 us past the ramp's end, at least 60 us
 .param stop={max(60u, 51u + ramp)}
@@ -12,7 +13,10 @@ ren vin en 1k
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load low={iload} high={iload}
-xdut vin 0 vout en vref ibias ldo
+* RANGE tied to VIN through 1 kOhm, as EN, when range is 1
+erange range_src 0 vin 0 {range}
+rrange range_src range 1k
+xdut vin 0 vout en vref ibias range ldo
 
 * start of the settling count: EN's rise for ramps up to 10 us, the end of the ramp for longer
 * ones, since a 100 us ramp reaches 1.6 V only 74 us after EN crosses half its level

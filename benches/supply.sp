@@ -4,13 +4,15 @@
 .param vdd=1.8 iload=2m edge=100n
 * istep above zero steps the load from iload to istep in 1 us, 2 us after the input's rising edge
 .param istep=0
+.param range=0
 
 vin vin 0 pwl(0 1.6 20u 1.6 {20u+edge} 1.95 70u 1.95 {70u+edge} 1.6)
 xen en 0 ldo_en_source delay=0 level=1.6 start=1.6
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
 xload vout 0 ldo_load low={iload} high={istep > 0 ? istep : iload} start={22u+edge} edge=1u
-xdut vin 0 vout en vref ibias ldo
+xrange range 0 ldo_en_source delay=0 level={range*1.6} start={range*1.6}
+xdut vin 0 vout en vref ibias range ldo
 
 .control
 set num_threads=1
