@@ -1,7 +1,7 @@
-* loadstep: load from 10 uA to 2 mA and back, at a given edge
+* loadstep: load from 10 uA to a high level (2 mA unless set) and back, at a given edge
 
 .include fixture.spice
-.param vdd=1.8 edge=1u
+.param vdd=1.8 edge=1u high=2m
 .param range=0
 .csparam release={60u+edge}
 
@@ -9,7 +9,7 @@ vin vin 0 {vdd}
 xen en 0 ldo_en_source delay=0 level={vdd} start={vdd}
 xvref vref 0 ldo_vref_source
 xibias vin ibias ldo_ibias_source
-xload vout 0 ldo_load_pulse low=10u high=2m start=20u edge={edge} width=40u
+xload vout 0 ldo_load_pulse low=10u high={high} start=20u edge={edge} width=40u
 xrange range 0 ldo_en_source delay=0 level={range*vdd} start={range*vdd}
 xdut vin 0 vout en vref ibias range ldo
 
