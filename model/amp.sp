@@ -26,7 +26,7 @@ ita vin tapa {tap_low}
 set num_threads=1
 
 * transfer from FB to the output current, and its limits
-dc vfb 0.3 0.9 0.5m
+dc vfb 0.3 0.9 1m
 meas dc isink find i(vi) at=0.301
 meas dc isource find i(vi) at=0.899
 meas dc iout_below find i(vi) at=0.595
@@ -39,7 +39,7 @@ let level = @vi[dc]
 let tap = @itb[dc]
 set level_low = "$&level"
 set tap_low = "$&tap"
-dc vfb 0.5 0.7 0.05m
+dc vfb 0.5 0.7 0.5m
 meas dc fb_low find v(fb) when i(vi)=0
 meas dc x_low find v(xcore.x) when i(vi)=0
 let vos_low = fb_low - 0.6
@@ -52,7 +52,7 @@ set tap = "$&tap"
 alter vi dc = $level
 alter itb dc = $tap
 alter ita dc = $tap
-dc vfb 0.5 0.7 0.05m
+dc vfb 0.5 0.7 0.5m
 meas dc fb_mid find v(fb) when i(vi)=0
 meas dc x_mid find v(xcore.x) when i(vi)=0
 let vos_mid = fb_mid - 0.6
@@ -65,7 +65,7 @@ set tap = "$&tap"
 alter vi dc = $level
 alter itb dc = $tap
 alter ita dc = $tap
-dc vfb 0.5 0.7 0.05m
+dc vfb 0.5 0.7 0.5m
 meas dc fb_high find v(fb) when i(vi)=0
 meas dc x_high find v(xcore.x) when i(vi)=0
 let vos_high = fb_high - 0.6
