@@ -17,8 +17,9 @@ xdut vin 0 vout en vref ibias range ldo
 .control
 set num_threads=1
 save v(vout) v(vin)
-* 1 ns maximum step: 20 ns can't resolve a cycle near 14 MHz, which an earlier sink showed at the cold corners
-tran 1n 120u 0 1n
+* 2 ns maximum step: 20 ns can't resolve a cycle near 14 MHz, which an earlier sink showed at the cold
+* corners; 1 ns gave the same late peak-to-peak and extremes within 5% at ss_cold and fs_hot, for twice the time
+tran 2n 120u 0 2n
 meas tran base_v avg v(vout) from=15u to=20u
 meas tran rise_peak_v max v(vout) from=20u to=70u
 meas tran rise_min_v min v(vout) from=20u to=70u
