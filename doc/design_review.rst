@@ -220,5 +220,5 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
    * - 42
      - Review of the recovery. Power-up at no load with a 10 us ramp settles in 20.6 us at sf_cold (19.1 us at ss_cold), after node I winds up on a 1.4 V overshoot.
      - low
-     - None needed with the 1 ns time step of the powerup bench: at no load it reads at most 18.6 us (tt, 1 us ramp; 18.2 us at sf_cold with the 10 us ramp), schematic cells with the extracted core, revision 5554ffc.
+     - None needed once the powerup bench resolves the ramp (1 ns maximum step, then 2 ns): at no load it reads at most 18.6 us (tt, 1 us ramp; 18.2 us at sf_cold with the 10 us ramp), schematic cells with the extracted core, revision 5554ffc.
      - powerup bench, row power_up, which now includes no load at every corner and ramp.
