@@ -140,17 +140,20 @@ area: layout
 	@test -s build/area/area.txt || { tail -n 5 build/area/magic.log >&2; exit 1; }
 	@cat build/area/area.txt
 
-# curves for the datasheet, at tt with the extracted core
+# curves for the datasheet, at tt with the extracted core, and with RANGE high for the 5 mA range
 # The load step uses the loadstep bench, 10 uA to 2 mA and back, once signoff/ldo.toml has it,
 # and the step bench until then.
 LOADSTEP := $(if $(shell grep -s 'benches/loadstep.sp' signoff/ldo.toml),loadstep,step)
 PLOT_RUN = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain cells benches layout signoff),+local)
-PLOTS := loadstep loop psrr startup load supply
+PLOTS := loadstep loop psrr startup load supply loadstep_5ma loop_5ma psrr_5ma
 LOOP_AT := --at vdd=1.8 --at iload=10u,2m
 PSRR_AT := --at vdd=1.8 --at iload=10u,200u,2m
 STARTUP_AT := --at vdd=1.8 --at iload=10u,2m
 LOAD_AT := --at vdd=1.6,1.8,1.95 --at iload=0,10u,50u,100u,200u,500u,1m,1.5m,2m
 SUPPLY_AT := --at iload=2m --at edge=100n
+LOADSTEP_5MA_AT := --at vdd=1.8 --at range=1 --at high=5m --at edge=2.5u
+LOOP_5MA_AT := --at vdd=1.8 --at range=1 --at iload=10u,5m
+PSRR_5MA_AT := --at vdd=1.8 --at range=1 --at iload=5m
 
 define simulate
 	$(call signoff_sim,build/plots/$(1),$(2) --corner tt --samples 0)
@@ -165,6 +168,9 @@ plots: setup layout
 	$(call simulate,startup,startup $(STARTUP_AT))
 	$(call simulate,load,dc $(LOAD_AT))
 	$(call simulate,supply,supply $(SUPPLY_AT))
+	$(call simulate,loadstep_5ma,loadstep $(LOADSTEP_5MA_AT))
+	$(call simulate,loop_5ma,loop $(LOOP_5MA_AT))
+	$(call simulate,psrr_5ma,psrr $(PSRR_5MA_AT))
 	for plot in $(PLOTS); do \
 	    gnuplot -e "data = 'build/plots'; run = '$(PLOT_RUN)'; bench = '$(LOADSTEP)'" doc/plot_$$plot.gp; done
 

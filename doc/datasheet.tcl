@@ -38,6 +38,23 @@ set model_rows {
     model_release_overshoot loadstep.release_overshoot_mv
 }
 
+# main characteristics in both ranges: a line's 2 mA rows and 5 mA rows of signoff/ldo.toml;
+# a side of several rows shows the figure nearest its limit
+set range_lines {
+    "Quiescent current, no load"               iq                   iq_5ma
+    "Output at 1.6 V input and full load"      dropout              dropout_5ma
+    "Phase margin, 10 uA to full load"         {phase_margin phase_margin_supply} phase_margin_5ma
+    "Undershoot of the rated load step"        undershoot           undershoot_5ma
+    "Settling after the rated load step"       settling             settling_5ma
+    "PSRR at 1 kHz"                            psrr_1k              psrr_1k_5ma
+    "PSRR at 100 kHz"                          psrr_100k            psrr_100k_5ma
+    "Start-up from EN to within 2%"            startup              startup_5ma
+    "Output, no load to full load"             {regulation_light regulation_corners regulation_typical} regulation_5ma
+    "Current from VIN into a fault, lowest"    short_current_min    short_current_min_5ma
+    "Current from VIN into a fault, highest"   short_current_max    short_current_max_5ma
+    "Output peak after a fault is removed"     short_release_peak   short_release_peak_5ma
+}
+
 # toml, the subset that signoff's configurations use
 proc toml_value {path number text} {
     set text [string trim $text]
@@ -219,22 +236,68 @@ proc si {text} {
     return ""
 }
 
+proc current_text {value} {
+    set parts [si $value]
+    if {$parts eq ""} {
+        return $value
+    }
+    lassign $parts mantissa prefix
+    if {$mantissa == 0} {
+        return "no load"
+    }
+    return "[format %g $mantissa] [dict get {m mA u uA n nA p pA {} A} $prefix]"
+}
+
+proc time_text {value} {
+    set parts [si $value]
+    if {$parts eq ""} {
+        return $value
+    }
+    lassign $parts mantissa prefix
+    return "[format %g $mantissa] [dict get {m ms u us n ns p ps {} s} $prefix]"
+}
+
+# settings in reading order, loads first and RANGE last
 proc condition_text {condition} {
-    set words {}
+    set order {iload ilow high istep edge ramp rfault width vdd node_i}
+    set settings {}
     foreach setting $condition {
         lassign [split $setting =] name value
-        set parts [si $value]
+        set rank [lsearch -exact $order $name]
+        if {$name eq "range"} {
+            set rank 99
+        } elseif {$rank < 0} {
+            set rank 50
+        }
+        lappend settings [list $rank $name $value]
+    }
+    set words {}
+    foreach setting [lsort -integer -index 0 $settings] {
+        lassign $setting rank name value
         switch -- $name {
-            iload {
-                lassign $parts mantissa prefix
-                if {$parts ne "" && $mantissa == 0} {
-                    lappend words "no load"
-                } elseif {$parts ne ""} {
-                    set unit [dict get {m mA u uA n nA p pA {} A} $prefix]
-                    lappend words "[format %g $mantissa] $unit"
-                } else {
-                    lappend words "load $value"
-                }
+            iload - high {
+                lappend words [current_text $value]
+            }
+            ilow {
+                lappend words "from [current_text $value]"
+            }
+            istep {
+                lappend words "step to [current_text $value]"
+            }
+            edge {
+                lappend words "[time_text $value] edges"
+            }
+            ramp {
+                lappend words "[time_text $value] ramp"
+            }
+            width {
+                lappend words "[time_text $value] wide"
+            }
+            rfault {
+                lappend words "$value Ohm"
+            }
+            range {
+                lappend words [expr {$value != 0 ? "RANGE high" : "RANGE low"}]
             }
             vdd {
                 lappend words "VIN $value V"
@@ -248,6 +311,29 @@ proc condition_text {condition} {
         }
     }
     return [join $words ", "]
+}
+
+# signoff's Where column: the corner, its settings and a mismatch sample
+proc place_text {where {leave {}}} {
+    set words [split $where]
+    set sample ""
+    if {[regexp { sample ([0-9]+)$} $where - number]} {
+        set sample "sample $number"
+        set words [lrange $words 0 end-2]
+    }
+    set settings {}
+    foreach setting [lrange $words 1 end] {
+        if {[lindex [split $setting =] 0] ni $leave} {
+            lappend settings $setting
+        }
+    }
+    set parts [list [lindex $words 0]]
+    foreach part [list [condition_text $settings] $sample] {
+        if {$part ne ""} {
+            lappend parts $part
+        }
+    }
+    return [join $parts ", "]
 }
 
 proc status_text {status} {
@@ -394,6 +480,72 @@ proc model_value {key condition} {
     return "not measured"
 }
 
+# a side of the range summary: its worst figure, where, and the verdict over its rows
+proc limit_text {row} {
+    set limit [dict get $row Limit]
+    if {$limit eq "no limit"} {
+        return $limit
+    }
+    return "$limit [dict get $row Unit]"
+}
+
+proc margin {row value} {
+    set margins {}
+    if {[dict exists $row min]} {
+        lappend margins [expr {$value - [dict get $row min]}]
+    }
+    if {[dict exists $row max]} {
+        lappend margins [expr {[dict get $row max] - $value}]
+    }
+    if {$margins eq {}} {
+        return 0.0
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+proc range_cell {line names} {
+    set limits {}
+    set worst ""
+    set closest 0.0
+    set verdicts {}
+    foreach name $names {
+        if {![dict exists $::rows ldo:$name]} {
+            fail "signoff/ldo.toml has no row $name for the summary line '$line'"
+        }
+        set row [dict get $::rows ldo:$name]
+        lappend limits [limit_text $row]
+        set verdict [status_text [dict get $row Status]]
+        lappend verdicts $verdict
+        if {$verdict eq "not measured"} {
+            continue
+        }
+        set value [dict get $row Worst]
+        if {![string is double -strict $value]} {
+            fail "row $name: its worst figure '$value' is not a number"
+        }
+        set distance [margin $row $value]
+        if {$worst eq "" || $distance < $closest} {
+            set worst $row
+            set closest $distance
+        }
+    }
+    set limits [lsort -unique $limits]
+    if {[llength $limits] > 1} {
+        fail "the summary line '$line' joins rows of different limits: [join $limits {; }]"
+    }
+    if {$worst eq ""} {
+        return [list [lindex $limits 0] "not measured"]
+    }
+    foreach verdict {**unmet** "goal missed" "not measured" "goal met" met reported} {
+        if {$verdict in $verdicts} {
+            break
+        }
+    }
+    set unit [dict get $worst Unit]
+    set place [place_text [dict get $worst Where] range]
+    return [list [lindex $limits 0] "[number [dict get $worst Worst] $unit] $unit at $place, $verdict"]
+}
+
 # the document
 set ldo_run [dict get $runs ldo]
 set core_run [dict get $runs ldo_core]
@@ -413,14 +565,16 @@ put ""
 put "natron-ldo datasheet"
 put "===================="
 put ""
-put "natron-ldo is a capless 1.2 V low-dropout regulator for SKY130, delivered as hard IP for an always-on domain such as a crystal oscillator and its wake-up logic. It regulates 1.2 V from a 1.6 to 1.95 V input at loads up to 2 mA, from -20 to 85 C, with its 100 pF output capacitor on chip and no external capacitor."
+put "natron-ldo is a capless 1.2 V low-dropout regulator for SKY130, delivered as hard IP for an always-on domain such as a crystal oscillator and its wake-up logic. It regulates 1.2 V from a 1.6 to 1.95 V input at loads up to 2 mA, or up to 5 mA with RANGE high, from -20 to 85 C, with its 100 pF output capacitor on chip and no external capacitor."
 put ""
 put "Description"
 put "-----------"
 put ""
 put "The error amplifier (ldo_ea) and the pass device (ldo_pass) form a two-stage Miller loop. Its compensation capacitor Cc (3.6 pF) is driven by an NMOS source follower (ldo_cbuf) that senses VOUT, so Cc carries the feedback current but not the feedforward current. The right-half-plane zero at gm/Cc of a plain Miller loop is therefore replaced by a left-half-plane zero at 1/(Ro Cc), where Ro is the follower's output resistance (Lecture X: RHP Zero, section Actual Implementation of Buffer-Based Zero Cancellation). A PMOS source follower (ldo_drv) drives the wide pass gate, so the amplifier output (node I) stays a small node."
 put ""
-put "Three replica taps of the pass device feed the driver, the buffer's sink and the amplifier's tail a share of the load current, so each stage is biased for the load that it sees. The feedback divider (ldo_div) is 2:1 in res_high_po and draws 4 uA. The bias block (ldo_bias) mirrors IBIAS and decodes EN."
+put "Three replica taps of the pass device feed the driver, the buffer's sink and the amplifier's tail a share of the load current, so each stage is biased for the load that it sees. The feedback divider (ldo_div) is 2:1 in res_high_po and draws 4 uA. The bias block (ldo_bias) mirrors IBIAS and decodes EN and RANGE."
+put ""
+put "RANGE high selects the 5 mA range, in which a second pass segment of the same size (2400 um at L = 0.18 um, 160 fingers) shares the gate, so each segment carries half the load and the gate needs to fall only a little further than at 2 mA. The segment has its own taps to the buffer's sink and the amplifier's tail at the first segment's ratios, so every stage sees the same share of the load in both ranges. Its driver tap is 1:20 without a source resistor and feeds a second lvt follower section of 1500 um in ldo_drv. Both segments load the gate, which doubles its capacitance, so the driver's standing pull-up gains 8 uA in this range. The segment's current-limit replica joins the first one and a second reference is switched in, so the limit's threshold doubles. The output capacitor stays 100 pF. With RANGE low the segment's gate is held at VIN and the follower section is switched off the gate."
 put ""
 put "Two circuits act only on large disturbances. The buffer carries a recovery sink: part of its follower is sensed through a diode and a mirror, and once the follower starves, because X sits above its rest level after VOUT has fallen fast, an lvt sink pulls X down with VOUT. The path through Cc then acts both ways, so a fast supply edge or a power-up with EN tied to VIN settles instead of throwing the loop into a relaxation oscillation. A current limit senses a 1:320 replica of the pass device whose drain a cascode holds near VOUT. Once the replica's current passes its threshold, the limit lifts node I, and with it the gate, through a follower, so a short or an overload on VOUT draws 4 to 7 mA from VIN."
 put ""
@@ -433,21 +587,26 @@ foreach line {
     { VREF ──► ┌──────────┐ node I ┌──────────┐ gate ┌───────────┐}
     {          │ ldo_ea   ├───┬───►│ ldo_drv  ├─────►│ ldo_pass  ├──┬──► VOUT}
     {   FB ──► │ pmos pair│   │    │ lvt      │◄─────┤ 2400 um,  │  │}
-    {    ▲     │ mirrors  │◄──┼─┐  │ follower │ tap  │ taps,     │  │}
-    {    │     └──────────┘   │ │  └──────────┘      │ 100 pF    │  │}
-    {    │          Cc 3.6 pF ═ └──── tail tap ──────┤           │  │}
-    {    │                    │ X  ┌──────────┐ tap  └───────────┘  │}
-    {    │                    └────┤ ldo_cbuf │◄─────────────────────┤}
-    {    │                         │ nmos     │◄── VOUT              │}
-    {    │    ┌──────────┐         └──────────┘                      │}
-    {    └────┤ ldo_div  │◄──────────────────────────────────────────┘}
+    {    ▲     │ mirrors  │◄──┼─┐  │ follower,│ tap  │ taps,     │  │}
+    {    │     └──────────┘   │ │  │ second   │      │ second    │  │}
+    {    │                    │ │  │ section  │◄─────┤ 2400 um   │  │}
+    {    │                    │ │  └──────────┘ tap  │ segment,  │  │}
+    {    │                    │ │                    │ 100 pF    │  │}
+    {    │          Cc 3.6 pF ═ └──── tail taps ─────┤           │  │}
+    {    │                    │ X  ┌──────────┐ taps └───────────┘  │}
+    {    │                    └────┤ ldo_cbuf │◄────────────────────┤}
+    {    │                         │ nmos     │◄── VOUT             │}
+    {    │    ┌──────────┐         └──────────┘                     │}
+    {    └────┤ ldo_div  │◄─────────────────────────────────────────┘}
     {         └──────────┘}
-    { EN, IBIAS ──► ldo_bias (bias mirrors, enable, shutdown pull-ups)}
+    { EN, RANGE, IBIAS ──► ldo_bias (bias mirrors, enable, shutdown pull-ups, range decode)}
+    {                      SEL, LATE, RAMP ──► ldo_drv (second section, extra pull-up, limit reference, segment gate hold)}
+    {                      SEL, JOIN ──► ldo_pass (segment gate tie and join)}
 } {
     put "   " $line
 }
 put ""
-put "ldo_ea, ldo_cbuf and Cc make up ldo_core, the drawn block. The driver, the pass device with its output capacitor, the divider and the bias block are schematics."
+put "ldo_ea, ldo_cbuf and Cc make up ldo_core, the drawn block. The driver, the pass device with both segments and its output capacitor, the divider and the bias block are schematics."
 put ""
 
 put "Ports"
@@ -460,8 +619,9 @@ foreach {port direction level description} {
     Port Direction Level Description
     VIN supply "1.6 to 1.95 V" "Input, and supply of every block"
     VSS ground "0 V" "Ground and substrate"
-    VOUT output "1.2 V" "Regulated output, 0 to 2 mA, 100 pF on chip"
+    VOUT output "1.2 V" "Regulated output, 0 to 2 mA, or 0 to 5 mA with RANGE high, 100 pF on chip"
     EN input "CMOS on VIN" "High enables the regulator, low shuts it down"
+    RANGE input "CMOS on VIN" "High selects the 5 mA range by joining the second pass segment. With EN low the segment is off whatever RANGE is"
     VREF input "0.6 V" "Reference, drives a gate only"
     IBIAS input "1 uA into the pin" "Bias current, sunk by an NMOS diode to VSS"
 } {
@@ -471,7 +631,34 @@ foreach {port direction level description} {
     put "     - " $description
 }
 put ""
-put "In shutdown (EN low) the pass gate and node I are pulled to VIN, the buffer output is held at VSS and the bias mirrors are off. VOUT then discharges through the divider and the load."
+put "In shutdown (EN low) the pass gate, the second segment's gate and node I are pulled to VIN, the buffer output is held at VSS and the bias mirrors are off. VOUT then discharges through the divider and the load."
+put ""
+put "Range change"
+put "------------"
+put ""
+put "SEL is high while EN and RANGE are both high, and LATE follows it about 3 us later on both edges, timed by a 1 pF ramp that ldo_bias charges and discharges at 0.25 uA. When RANGE rises, the second segment's gate is released from VIN and tied to the live gate through about 270 kOhm, so it comes down over a few microseconds while the loop takes up its current. The driver's second section switches in over about 1 us as the ramp rises, and once LATE is high a transmission gate joins the two gates and the extra pull-up and the current limit's second reference are switched in. When RANGE falls, the gates are parted at once and 0.5 uA lifts the segment's gate slowly, so its current passes back to the first segment at a rate that the loop follows. The second section leaves over about 1 us, and once LATE is low the segment's gate is held at VIN and the pull-up and reference are switched out. EN low clears the ramp at once, so with RANGE high the segment joins about 3 us after EN."
+put ""
+set changes {}
+foreach {name edge} {range_enter_peak "the segment joins" range_exit_peak "it leaves"} {
+    if {![dict exists $rows ldo:$name]} {
+        fail "signoff/ldo.toml has no row $name"
+    }
+    set row [dict get $rows ldo:$name]
+    set verdict [status_text [dict get $row Status]]
+    if {$verdict eq "not measured"} {
+        lappend changes "not measured while $edge"
+        continue
+    }
+    set unit [dict get $row Unit]
+    set sentence "[number [dict get $row Worst] $unit] $unit while $edge"
+    if {$verdict eq "**unmet**"} {
+        append sentence " ([place_text [dict get $row Where]]), which misses the limit of [dict get $row Limit] $unit"
+    }
+    lappend changes $sentence
+}
+put "In the sign-off run named under Electrical characteristics, with the " [dict get $ldo_run source] \
+    ", the largest distance of the output from 1.2 V at 1 mA and 2 mA is " [join $changes ", and "] \
+    " (rows range_enter_peak and range_exit_peak)."
 put ""
 
 put "Operating conditions"
@@ -484,11 +671,13 @@ foreach {parameter minimum typical maximum unit note} {
     Parameter Min Typ Max Unit Notes
     "Input voltage, VIN" 1.6 1.8 1.95 V ""
     "Junction temperature" -20 27 85 C ""
-    "Load current" 0 "" 2 mA "The undershoot limit holds for steps from 10 uA; from no load it is larger"
+    "Load current, RANGE low" 0 "" 2 mA "The undershoot limit holds for steps from 10 uA; from no load it is larger"
+    "Load current, RANGE high" 0 "" 5 mA "The undershoot limit holds for steps from 10 uA at up to 2 mA/us"
     "Load capacitance beside the on-chip 100 pF" "" 20 "" pF "Characterised with 20 pF"
     "Reference, VREF" "" 0.6 "" V "Characterised behind 20 kOhm with 1 pF at the pin"
     "Bias current into IBIAS" "" 1 "" uA "Characterised with 50 MOhm and 0.5 pF across the source"
     "EN high level" "" VIN "" V "Characterised with 10 ns edges through 1 kOhm, and tied to VIN through 1 kOhm"
+    "RANGE high level" "" VIN "" V "Characterised tied to VIN through 1 kOhm, and with 10 ns edges through 1 kOhm for the range change"
 } {
     put "   * - " $parameter
     put "     - " $minimum
@@ -501,6 +690,8 @@ put ""
 put "VREF and IBIAS are not generated inside the regulator. The output accuracy below is untrimmed and includes the amplifier's offset but not the error of VREF, which appears at VOUT doubled."
 put ""
 put "EN may be tied to VIN. A power-up with input ramps from 1 us to 100 us, and input steps between 1.6 V and 1.95 V with edges of 100 ns or 1 us, settle at every corner and load up to 2 mA (rows power_up, supply_step and supply_step_return). A short or an overload on VOUT is held between 3 mA and 10 mA from VIN, and the output returns without overshoot past 1.32 V (short rows)."
+put ""
+put "RANGE may be tied to VIN together with EN (row power_up_5ma). With RANGE high the current limit's threshold doubles, and a fault is held between 6 mA and 15 mA (rows short_current_min_5ma and short_current_max_5ma). RANGE may change only while the load is at most 2 mA, which the 2 mA range carries. The range rows judge a change in either direction at 1 mA and 2 mA, through which the output must stay within 60 mV of 1.2 V and, from 10 us after the edge, within 12 mV of its settled level."
 put ""
 
 # characteristics
@@ -517,6 +708,26 @@ if {[dict get $ldo_run source] eq "extracted core"} {
     put "Every regulator row of this run comes from the schematics, since the core was not extracted."
 }
 put "Rows whose source is the model come from the real-number model, and the area comes from the drawn layout."
+put ""
+put "The main characteristics of both ranges follow. Each cell gives the worst figure of its rows over the five corners and their loads and supplies, where it occurs, and whether the rows meet their limit. Full load is 2 mA with RANGE low and 5 mA with RANGE high. The rated load step rises from 10 uA at 2 mA/us, to 2 mA in 1 us or to 5 mA in 2.5 us. Its settling is read from 10 us after the step, and with RANGE high from 10 us after each edge of the step and its release. With RANGE high the output at 1.6 V and the PSRR rows also hold at 2 mA, and the quiescent current runs at every corner, where the specification's row with RANGE low runs at tt alone."
+put ""
+put ".. list-table::"
+put "   :header-rows: 1"
+put "   :widths: 22 18 30 30"
+put ""
+put "   * - Characteristic"
+put "     - Limit"
+put "     - 2 mA range (RANGE low)"
+put "     - 5 mA range (RANGE high)"
+foreach {line low high} $range_lines {
+    lassign [range_cell $line $low] low_limit low_text
+    lassign [range_cell $line $high] high_limit high_text
+    set limit [expr {$low_limit eq $high_limit ? $low_limit : "$low_limit with RANGE low, $high_limit with RANGE high"}]
+    put "   * - " $line
+    put "     - " $limit
+    put "     - " $low_text
+    put "     - " $high_text
+}
 put ""
 put "Min and Max are taken over the five corners below, and Typ is the figure at tt. A row without a VIN condition runs at each corner's own supply. The mismatch row gives the lowest, mean and highest of its samples at tt. The Model column gives the model's figure at tt for the same condition. A row that the run did not measure is printed as not measured."
 put ""
@@ -637,9 +848,7 @@ if {$unmet ne {}} {
     put ""
     foreach row $unmet {
         set unit [dict get $row Unit]
-        set where [split [dict get $row Where]]
-        set place [join [list [lindex $where 0] [condition_text [lrange $where 1 end]]] ", "]
-        set place [string trimright $place ", "]
+        set place [place_text [dict get $row Where]]
         put "- [dict get $row about]: [number [dict get $row Worst] $unit] $unit at $place, where the limit is [dict get $row Limit] $unit."
     }
     put ""
@@ -658,6 +867,9 @@ foreach {image caption} {
     startup.png "Start-up from EN at tt, 1.8 V, extracted core (startup bench at 10 uA and 2 mA). EN rises at 5 us with the supply already up."
     load.png "Output against load at tt, extracted core, from the dc bench run at nine loads from no load to 2 mA at each of 1.6, 1.8 and 1.95 V (the output averaged over the last 10 us of a 40 us transient)."
     supply.png "Input step from 1.6 V to 1.95 V and back with 100 ns edges at tt and 2 mA, extracted core (supply bench). The recovery sink settles the output within about 1 us of the rising edge; without it the loop fell into a 2 V relaxation oscillation that lasted as long as the input stayed high."
+    loadstep_5ma.png "Load step with RANGE high at tt, 1.8 V, extracted core. The loadstep bench steps the load from 10 uA to 5 mA and back with 2.5 us edges, the rated 2 mA/us of the 2 mA range."
+    loop_5ma.png "Loop gain and phase with RANGE high at tt, 1.8 V, extracted core, with the loop broken at the gate that both segments share (loop bench at 10 uA and 5 mA)."
+    psrr_5ma.png "Supply rejection against frequency with RANGE high at tt, 1.8 V and 5 mA, extracted core (psrr bench). The limits of the 5 mA rows are those of the 2 mA range."
     ldo_core.png "Layout of ldo_core, drawn by layout/ldo_core.tcl and plotted by ``make plot`` from the GDS that signoff writes. The input pair is at the left, the PMOS output mirror with the tail, the NMOS mirrors and the buffer are stacked in the middle, and the four Cc tiles are at the right."
 } {
     if {![file isfile doc/$image]} {
@@ -752,7 +964,7 @@ put "     - Where"
 put "     - Use"
 foreach {view where use} {
     "SPICE netlist" "cells/ldo.spice and the cells it instantiates"
-    "Subcircuit ldo with the ports VIN VSS VOUT EN VREF IBIAS, in that order. Include every file in cells/ and the kit's models for ngspice 45. The benches in benches/ show the sources and loads that the figures assume."
+    "Subcircuit ldo with the ports VIN VSS VOUT EN VREF IBIAS RANGE, in that order. Include every file in cells/ and the kit's models for ngspice 45. The benches in benches/ show the sources and loads that the figures assume."
     "Layout of the core" "build/layout/ldo_core.mag, from ``make layout``"
     "Drawn by layout/ldo_core.tcl from the kit's device generators. signoff writes its GDS (build/extracted/ldo_core.gds through ``make plot`` or ``signoff extract signoff/ldo_core.toml``) and checks it with Magic and KLayout DRC and netgen LVS. No GDS is kept in the repository."
     "Area estimate" "build/area/area.txt, from ``make area``"
