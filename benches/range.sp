@@ -13,7 +13,7 @@ xdut vin 0 vout en vref ibias range ldo
 
 .control
 set num_threads=1
-save v(vout) v(range) v(xdut.gate) v(xdut.g2) v(xdut.late) v(xdut.join)
+save v(vout) v(range) v(xdut.gate) v(xdut.g2) v(xdut.sel)
 tran 10n 100u 0 20n
 let error = abs(v(vout) - 1.2)
 
@@ -42,6 +42,6 @@ print exit_peak_mv exit_settle_mv exit_final
 
 set wr_singlescale
 set wr_vecnames
-wrdata range.dat vout range xdut.gate xdut.g2 xdut.late xdut.join
+wrdata range.dat vout range xdut.gate xdut.g2 xdut.sel
 .endc
 .end

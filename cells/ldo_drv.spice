@@ -1,12 +1,12 @@
 * ldo_drv: gate driver, pmos source follower from the amplifier output
 
-.subckt ldo_drv VIN VSS PB EN IN G TAPL NB ENB G2 SEL LATE LATEB RAMP RAMPB
+.subckt ldo_drv VIN VSS PB EN IN G TAPL NB ENB SEL SELB
 
 * standing pull-up
-* 14 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
-* too slowly for the load step at 1.6 V. The second section's switches load G, and at 8 uA the
-* locked step read 252.9 mV at fs_hot; each uA takes about 1.9 mV off there
-XMU G PB VIN VIN sky130_fd_pr__pfet_01v8 w=56 l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58
+* 8 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
+* too slowly for the load step at 1.6 V; each uA takes about 3 mV off the undershoot at fs_hot,
+* 1.6 V (246.2 mV at 7 uA with the extracted self-cascode amplifier)
+XMU G PB VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * follower
 * lvt, its own well tied to the gate: the well forward-biases at ss, -20 C and 2 mA and
@@ -22,28 +22,12 @@ XMD fd IN G IN sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=20 ad=72.5 as=81.56 p
 * sags the gate and lifts VOUT to 0.15 V; 10/0.15 drops under 5 mV at the 90 uA of 2 mA
 XMSW fd EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* second section, with the second pass segment
-* fed by the segment's undegenerated 1:20 tap, about 4 times the 2 mA gm at 5 mA; 1500 um keeps
-* the density near the first section's, so node I sits at 0.159 V at sf, -20 C, 1.6 V and 5 mA.
-* Drain and source switches both follow the ramp, so the section joins and leaves over about 1 us
-* and its 1 V drain swing doesn't kick node I; open at its source it stays off G in the 2 mA range,
-* where it cost 49 mV of undershoot at fs, 85 C. 300 kOhm holds the source at G's level
-XMD2 fd2 IN fs2 IN sky130_fd_pr__pfet_01v8_lvt w=1500 l=0.35 nf=60 ad=217.5 as=244.7 pd=1624.5 ps=1827.9
-XMSW2 fd2 RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMSN2 G RAMP fs2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMSP2 G RAMPB fs2 VIN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XRS2 G fs2 VSS sky130_fd_pr__res_high_po w=0.35 l=316
-* the pull-up gains 8 uA with the segment, for the doubled gate capacitance
-XMU2 pull2 PB VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMUS G LATEB pull2 VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* segment gate release
-* leaving the 5 mA range, 0.5 uA lifts the segment's gate slowly, so its current passes to the
-* first segment at a rate the loop follows; once LATE falls the gate is held at VIN
-XMH1 release PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH2 G2 SEL release VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH3 hold SEL VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMH4 G2 LATE hold VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* added pull-up, with the second segment
+* 12 uA: the gate stops higher at fs, 85 C and no load, where two segments pass the divider's
+* current (1.2184 V against 1.299 V with the first cut's follower section), and each uA takes
+* about 1.5 mV off the 2.5 us step to 5 mA at fs, 85 C, 1.6 V; 16 uA would pass 30 uA of iq
+XMU2 pull2 PB VIN VIN sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMUS G SELB pull2 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * current limit
 * the replica's current (ldo_pass, TAPL) is mirrored 1:2 against 5 uA from PB: a threshold of about
@@ -52,9 +36,10 @@ XMH4 G2 LATE hold VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XML1 TAPL TAPL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2 lp TAPL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML3 lp PB VIN VIN sky130_fd_pr__pfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
-* the second segment's replica joins TAPL, so the threshold doubles with it
+* the second segment's replica joins TAPL, so the threshold doubles with it; 1.6 times tripped
+* the limit at 5 mA at ff, 85 C, where the replicas carry 19 uA
 XML3B limit2 PB VIN VIN sky130_fd_pr__pfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XML3S lp LATEB limit2 VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML3S lp SELB limit2 VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the excess through the diode lp is mirrored 2:1 onto vl, which 0.25 uA from NB holds at VSS; vl
 * integrates the excess on 1 pF, the dominant pole of the limit's loop, and ENB clears it in shutdown
 XML4 lp lp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,6 +1,6 @@
 * ldo_pass: pass device, replica taps and output capacitor
 
-.subckt ldo_pass VIN VOUT G TAPD TAPB TAPA VSS TAPL FB G2 TAPD2 SEL SELB JOIN JOINB
+.subckt ldo_pass VIN VOUT G TAPD TAPB TAPA VSS TAPL FB G2 SEL SELB NB
 
 * pass device
 * L = 0.18 um: at L = 0.15 um it leaks more than the divider current at ff, 85 C with the gate at VIN;
@@ -13,8 +13,14 @@ XMP VOUT G VIN VIN sky130_fd_pr__pfet_01v8 w=2400 l=0.18 nf=160 ad=348 as=350.2 
 * resistor caps the follower current at 2 mA, which would otherwise lift its level shift and
 * pin node I at ss, -20 C and 1.6 V; w = 1.41 um, l = 1.5 um (about 620 Ohm) lets enough through
 * for the follower pole to hold the phase margin at ss, -20 C, 1.95 V and 2 mA with the stronger
-* tail tap below and the amplifier's smaller pmos mirror; 1.0 kOhm left 42.3 deg there
-XMRD TAPD G sd VIN sky130_fd_pr__pfet_01v8 w=96 l=0.18 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* tail tap below and the amplifier's smaller pmos mirror; 1.0 kOhm left 42.3 deg there.
+* Three quarters of the tap are switched out in the 5 mA range, where the follower then carries
+* less than at 2 mA and node I sits at 0.189 V at sf, -20 C, 1.6 V and 5 mA; the whole tap left it
+* at 0.166 V. The loop sees one segment at its crossover there, so the follower pole has room
+XMRD TAPD G sd VIN sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMRDH taph G sd VIN sky130_fd_pr__pfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMTN TAPD SELB taph VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTP TAPD SEL taph VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRD VIN sd VSS sky130_fd_pr__res_high_po w=1.41 l=1.5
 * 1:250 for the buffer's load-tracking sink
 XMRB TAPB G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
@@ -34,24 +40,46 @@ XMRL dr G VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 
 XMLK TAPL FB dr dr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second segment, for the 5 mA range
-* buffer, tail and limit taps at the first segment's ratios; the driver tap is 1:20 without a
-* source resistor, since the follower section it feeds needs about 4 times the 2 mA gm at 5 mA
+* buffer and limit taps at the first segment's ratios. The tail tap is 1:1000: at 1:250 the
+* amplifier's output branch carried twice its 2 mA current at 5 mA, and with node I near 0.19 V its
+* sink left the amplifier short of gain (psrr_1k 26.8 dB at sf, -20 C); 1:1000 keeps psrr_100k
+* above 20 dB there
 XMP2 VOUT G2 VIN VIN sky130_fd_pr__pfet_01v8 w=2400 l=0.18 nf=160 ad=348 as=350.2 pd=2446.4 ps=2461.7
-XMRD2 TAPD2 G2 VIN VIN sky130_fd_pr__pfet_01v8 w=120 l=0.18 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMRB2 TAPB G2 VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
-XMRA2 TAPA G2 VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78
+XMRA2 TAPA G2 VIN VIN sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.7 as=0.7 pd=5.38 ps=5.38
 XMRL2 dr2 G2 VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 ps=15.58
 XMLK2 TAPL FB dr2 dr2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* segment join
-* SEL first ties the segment's gate to G through about 270 kOhm, so the gate comes down from VIN
-* over a few microseconds and the loop takes the segment's current in step; the transmission
-* gate closes about 3 us later, with the gates within a few mV
-XMJN G JOIN G2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMJP G JOINB G2 VIN sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMSN G SEL soft VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP G SELB soft VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRJ soft G2 VSS sky130_fd_pr__res_high_po w=0.69 l=560
+* segment gate link
+* G2 follows G through RLINK, about 13 MOhm, which with the segment's gate of about 4 pF puts a
+* corner near 3 kHz, far below the crossover at every load: the loop sees one segment's gate and
+* gm at the crossover, and both segments share G at dc. Smaller resistors put the doublet near
+* the light-load crossover (10 uA: 28 deg at 270 kOhm, 43 deg at 4.5 MOhm). Joining is the RC move
+* of G2 from VIN to G; in the 2 mA range and on leaving G2 is held at VIN directly, since a hold
+* through RLINK let G2 trail VIN in a 1 us power-up ramp (20.06 us to settle at tt, no load).
+* Every switch on G2 is 1/0.5: at 4/0.15 four of them leaked 16 nA at fs, 85 C, which stood G2
+* 189 mV above G
+XMLN G SEL link VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLP G SELB link VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLH G2 SEL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRLINK link G2 VSS sky130_fd_pr__res_high_po w=0.35 l=13440
+
+* release detector
+* a load release lifts G faster than G2 can follow through RLINK, and the segment then held the
+* output at VIN (5 mA to 10 uA in 2.5 us). Once G stands about 50 mV above G2 (the pair's 1:4
+* ratio) the pmos stage lets 0.25 uA pull nocut low, G2 is pulled to VIN, and it rejoins through
+* RLINK. The pair's low level follows G, so an inverter on cout switched at light load. With RANGE
+* low cout is held at VIN and the tail is open
+XMCS tails NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT tailc SEL tails VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1 cd1 G tailc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2 cout G2 tailc VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC3 cd1 cd1 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC4 cout cd1 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCR cout SEL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC5 nocut cout VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC6 nocut NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCUT2 G2 nocut VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output capacitor, 100 pF
 * four schematic blocks; the kit's generator draws at most 30 um a side, so a layout tiles them

@@ -271,3 +271,125 @@ Load step and fault release in the 5 mA range
 ---------------------------------------------
 
 The step from 10 uA to 5 mA in 2.5 us reads 242.4 to 274.2 mV of undershoot over the five corners and both supplies (step bench, range=1, limit 250 mV), with 16 uA of standing pull-up on the joined gate. After a 1 Ohm or 100 Ohm fault with RANGE high the output peaks at up to 1.428 V (fs_hot, 1 Ohm; short bench, limit 1.32 V), against at most 1.298 V with RANGE low, while the current during the fault holds 7.83 to 13.47 mA. No attempt has been made on either row yet. The release peak comes from the same slow rise of node I described under Current limit, now against twice the gate capacitance and twice the limit current.
+
+Second segment on a resistor link
+---------------------------------
+
+The first cut of the 5 mA range (the five sections above) was replaced. Its transmission gate, delay ramp and join sequence, the 1500 um follower section, its 1:20 tap and the 6 uA added to the standing pull-up are gone. The second segment's gate G2 now follows G through a res_high_po resistor (RLINK in ldo_pass), so both segments share G at dc and at 1 kHz while the loop sees one segment's gate and gm near its crossover. Nothing added for the 5 mA range loads node I, and on G there are only switch and tap junctions. Every figure below is from `signoff sim signoff/ldo.toml BENCH --samples 0` with the schematic driver, pass device, divider and bias beside the extracted core, with range=1 unless a run says otherwise.
+
+The resistor sets a pole and a zero about an octave apart (the segment's gate capacitance against RLINK, and the same with both segments' gm), and that doublet costs phase wherever it sits near the crossover. The light-load crossover is 0.24 to 0.40 MHz at 10 uA, and each segment carries half of the load there, so the output pole that the loop sees at the crossover is half that of the 2 mA range. Loop bench at 10 uA, 1.95 V, worst of tt, ff_hot, fs_hot and ss_cold:
+
+1. 270 kOhm (0.69/560): 27.8 deg at ff_hot, and 37.5 to 43.7 deg at 50 uA.
+2. 1.1 MOhm (0.69/2240): 33.9 deg at ff_hot.
+3. 2.2 MOhm (0.69/4480): 39.5 deg at tt.
+4. 4.4 MOhm (0.69/8960): 42.9 deg at tt.
+5. 17.6 MOhm (0.69/35840): 44.8 deg at tt, near the limit that one segment's gm at the crossover allows; the same points in the 2 mA range read 46.8 to 52.0 deg.
+6. The added pull-up at 0.5, 4 and 8 uA with 4.5 MOhm (0.35/4480): within 0.4 deg of each other at tt, ff_hot and ss_cold.
+
+The cells hold 0.35/13440, about 13 MOhm, a corner near 3 kHz. At that size the segment's gate follows leakage: four pmos switches of 4/0.15 that hold or cut G2 leaked about 16 nA at fs_hot, which stood G2 189 mV above G at 5 mA, so the first segment carried nearly all the current and the margin at 5 mA read 38.2 deg (fs_hot, 1.95 V). Those switches are now 1/0.5, and G2 sits within 0.1 mV of G there.
+
+Node I and supply rejection at 5 mA
+-----------------------------------
+
+Without a follower section the driver's follower carries its standing current and the first segment's tap at 2.5 mA, and at sf_cold, 1.6 V and 5 mA node I read 0.166 V and psrr_1k 29.2 dB (dc and psrr benches, 4.5 MOhm link). Since the loop sees one segment at the crossover, the follower pole has room at 5 mA, and part of the driver tap (ldo_pass, XMRDH) is switched out with RANGE high:
+
+1. Half the tap switched out: node I 0.178 V; phase margin at 5 mA 59.3 deg (ss_cold, 1.95 V) and 59.6 deg (fs_hot, 1.95 V).
+2. Three quarters switched out: node I 0.192 V and 52.1 to 53.3 deg at the same points, but psrr_1k still 26.8 dB at sf_cold.
+3. The second segment's tail tap removed, on top of 2: 41.4 dB and psrr_100k 20.1 dB. The tail tap at 1:250 on both segments doubles the amplifier's output current at 5 mA, and the output branch's sink then needs more than the 0.19 V that node I leaves it.
+4. That tap at 1:500: 39.1 and 23.0 dB. At 1:1000: 40.1 and 21.8 dB.
+
+The cells hold 2 with the tail tap at 1:1000.
+
+Load step at 5 mA
+-----------------
+
+The step from 10 uA to 5 mA in 2.5 us read 254.9 mV at fs_hot, 1.6 V with an added pull-up of 8 uA and a 4.5 MOhm link, and 250.5 mV at ff_hot, 1.6 V (limit 250 mV). The undershoot falls with a larger link (256.7 mV at 1.1 MOhm, 252.2 mV at 8.9 MOhm, fs_hot, 1.6 V) and with the added pull-up (248.0 mV at 12 uA and 245.6 mV at 16 uA, 4.5 MOhm). The cells hold 12 uA, which keeps the quiescent current with RANGE high at 28.1 uA (16 uA would pass 30 uA).
+
+Fault release at 5 mA
+---------------------
+
+With the link alone, the output rose to VIN after every fault was removed (1.947 V at fs_hot, 1 Ohm), because G2 stays where the fault left it for tens of microseconds while the first segment's gate rises. These followed, with the short bench at the five corners, 1 Ohm and 100 Ohm:
+
+1. A switch across the link, closed by a flag from vl while the limit acts and until vl has run down: 1.22 to 1.62 V, and at ss_cold and sf_cold with 100 Ohm the flag chattered (4.9 and 2.4 mA peak-to-peak over the fault's last 10 us).
+2. The flag taking the segment off instead (G2 to VIN), with a lower flag threshold: 1.21 to 1.54 V. A 100 Ohm load at the cold corners draws about 12 mA at 1.2 V, just under the limit, so the limit hovers and the flag chattered (3.6 mA peak-to-peak at sf_cold).
+3. The limit's threshold at 1.6 times the 2 mA range's instead of twice: 1.21 to 1.30 V, with 6.62 to 12.05 mA during the fault. The limit then acted in regulation at 5 mA, where the two replicas carry 19 uA at ff_hot against a threshold of 17.6 uA: phase margin 34.7 deg at ss_cold, 1.6 V, 5 mA, and psrr_1k 39.3 dB at sf_cold.
+
+4. 2 with the threshold at twice the 2 mA range's and the release detector of the next section: 1.21 to 1.59 V, with 8.0 to 12.9 mA during the fault. The flag's cut made the operating point fail at ss_cold and sf_cold, 5 mA, and fall back to a transient one, which left G2 away from G with its 54 us time constant (dc bench at sf_cold, 1.6 V, 5 mA: 1.1962 V with node I at 0.133 V; loop bench 34.4 deg at ss_cold, 1.95 V, 1 mA).
+
+The cells hold neither switch nor flag: the threshold is twice the 2 mA range's and the release detector takes the segment off when G rises past G2. The release peak stays open, up to 1.59 V after a 100 Ohm overload at ss_cold. A 100 Ohm load at the cold corners draws about 12 mA at 1.2 V, just under the limit, so it is a load of 12 mA removed in 10 ns rather than a fault, and the first segment's gate then rises only as fast as node I. A lower threshold would need a limit whose replica ratio does not move with temperature (the replicas read 19 uA at ff_hot and 5 mA, and a fault draws 8 to 13 mA across the corners for one threshold).
+
+Load release at 5 mA
+--------------------
+
+The same lag left the output at VIN after a load release from 5 mA to 10 uA in 2.5 us (step bench with ilow=5m and ihigh=10u, tt, fs_hot and sf_cold, 1.6 V). A detector in ldo_pass, an nmos pair of 1 and 4 um on G and G2, pulls G2 to VIN once G stands about 50 mV above G2, and G2 then rejoins through the link. The same bench read 122 to 158 mV of overshoot at tt, fs_hot and sf_cold with it. Two forms failed first: an inverter on the pair's output switched at light load, where the pair's low level follows G up to the inverter's threshold, and pulled G2 in continuously (iq 47.5 uA with RANGE low, from the pair's mirror conducting through the reset switch, and 36.4 deg at fs_hot, 1.95 V, 200 uA); and a pair ratio of 1:16 gave 212 to 433 mV. The pair now drives a pmos stage against 0.25 uA, and with RANGE low its output is held at VIN and its tail is open. At ff_hot and fs_hot the release still misbehaves: after the cut, G2 rejoins while the loop is still lifting G, the detector cuts again, and the output swings for tens of microseconds (ff_hot, 1.95 V: 356.2 mV of overshoot, then 1.184 to 1.397 V from 12 us after the release on; fs_hot, 1.6 V: 1.189 to 1.214 V). At tt and the cold corners the overshoot is 92.8 to 176.8 mV and the output settles within 0.3 mV. That row is open.
+
+Figures of the resistor link
+----------------------------
+
+Runs of `signoff sim signoff/ldo.toml BENCH --samples 0` at the five corners with the `--at` values given, schematic driver, pass device, divider and bias beside the extracted core. The loop, step, range, short and iq rows are from the cells as committed. The dc, psrr and startup rows and the RANGE-low figures other than loop, short and iq come from the run just before the limit flag was removed, which changes nothing with RANGE low; the dc and psrr points at ss_cold and sf_cold, 5 mA, whose operating points the flag had broken, were repeated on the committed cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - Bench and point
+     - Worst
+     - Where
+   * - Phase margin, 10 uA to 5 mA, both supplies (at least 45 deg)
+     - loop, range=1, 50 points
+     - 45.07 deg; at 5 mA at least 59.1 deg
+     - ff_hot, 1.95 V, 10 uA
+   * - Undershoot, 10 uA to 5 mA in 2.5 us (at most 250 mV)
+     - step, range=1, ihigh=5m, edge=2.5u, both supplies
+     - 255.5 mV; 250.9 and 251.6 mV at fs_hot, 1.95 V and ff_hot, 1.6 V; 209.9 to 239.1 mV elsewhere
+     - fs_hot, 1.6 V
+   * - Settling within 12 mV, 10 us after the step
+     - the same runs
+     - 1.52 mV
+     - sf_cold, 1.6 V
+   * - PSRR at 5 mA, 1 kHz and 100 kHz (40 and 20 dB)
+     - psrr, range=1, iload=5m
+     - 39.3 dB and 21.3 dB
+     - sf_cold
+   * - Output at 1.6 V and 5 mA (at least 1.15 V)
+     - dc, range=1
+     - 1.1990 V, node I 0.189 V
+     - sf_cold
+   * - Output at no load and 10 uA (1.17 to 1.23 V)
+     - dc, range=1, both supplies
+     - 1.2184 V
+     - fs_hot, 1.95 V, no load
+   * - Range change, within 60 mV of 1.2 V
+     - range, iload=1m, 2m
+     - 39.4 mV entering, 50.9 mV leaving
+     - fs_hot, 2 mA
+   * - Range change, back within 12 mV from 10 us on
+     - the same runs
+     - 0.14 mV
+     -
+   * - Start-up within 2% (at most 20 us)
+     - startup, range=1, iload=10u, 5m
+     - 7.28 us
+     - sf_cold, 10 uA
+   * - Quiescent current (at most 30 uA)
+     - iq, range=1
+     - 26.36 uA
+     - tt
+   * - Current from VIN into 1 Ohm and 100 Ohm (6 to 15 mA)
+     - short, range=1, iload=10u
+     - 7.89 to 12.97 mA
+     - fs_hot, 100 Ohm; ff_hot, 1 Ohm
+   * - Current ripple over the fault's last 10 us (at most 0.1 mA)
+     - the same runs
+     - 0.112 mA
+     - ff_hot, 100 Ohm
+   * - Output peak after the fault (at most 1.32 V)
+     - the same runs
+     - 1.587 V; 7 of 10 points over
+     - ss_cold, 100 Ohm
+   * - Overshoot, 5 mA to 10 uA in 2.5 us (informative)
+     - step, range=1, ilow=5m, ihigh=10u, edge=2.5u
+     - 356.2 mV, and a swing of 1.184 to 1.397 V afterwards
+     - ff_hot, 1.95 V
+
+With RANGE low the same cells read: quiescent current 16.58 uA at tt; the locked undershoot at most 236.3 mV (fs_hot) and at 1.6 V 243.0 mV (fs_hot); psrr_1k 41.9 dB and psrr_100k 20.7 dB at sf_cold; output at 1.6 V and 2 mA at least 1.1989 V (sf_cold) and at no load at most 1.2175 V (fs_hot, 1.95 V); current into a fault 4.38 to 6.76 mA with a release peak of at most 1.291 V; power-up with EN on VIN at tt, no load, 1 us ramp, 19.18 us (18.57 us before the 5 mA range, limit 20 us). The phase margin at ss_cold, 1.95 V and 2 mA reads 44.3 deg against 46.0 deg before the 5 mA range (phase_margin_supply, at least 45 deg), the one RANGE-low row these cells lose; the split driver tap (XMRD and XMRDH, 24 and 72 um in place of one 96 um device) is the likely cause and has not been checked.

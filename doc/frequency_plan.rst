@@ -33,26 +33,22 @@ The follower's pole sits 3.2 times above the crossover, which is why phase_margi
 5 mA range
 ----------
 
-With both segments on one gate the pass gm rises about 2.4 times at 5 mA, and the inner crossover moves with it. The gate capacitance about doubles. To hold the follower's pole three times above the crossover, the driver's gm must rise about 4.6 times (design review, finding 29). The degenerated 1:25 tap of the first segment gives only about 1.25 times its 2 mA current at 2.5 mA, and a second follower of the same size fed by the same tap would have left the pole near its 2 mA place. The second segment's driver tap is therefore taken at 1:20 without the source resistor, and it feeds a follower section of 1500 um, so that the added current runs at about the first section's density and the level shift stays near its 2 mA value.
+The second segment's gate G2 is tied to G through RLINK (res_high_po, 0.35 um by 13440 um, about 13 MOhm). With the segment's gate of about 4 pF the link has its corner near 3 kHz, so the two segments share G at dc, and at 1 kHz to within about 5%, while above a few tens of kHz G2 follows VIN through the segment's own source-gate capacitance. At every crossover, from 0.24 MHz at 10 uA to 25 MHz at 5 mA, the loop therefore sees one segment's gate capacitance and one segment's gm, as in the 2 mA range but with that segment at half the load current.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - 5 mA, two segments
-   * - Pass device gm, both segments
-     - 84.7 mS (2.43 times)
-   * - Follower current, both sections
-     - 203 uA
-   * - Follower gm + gmbs, both sections
-     - 5.1 mS (4.0 times)
-   * - Gate capacitance
-     - about 5.4 pF
-   * - Follower pole
-     - about 150 MHz
-   * - Crossover, broken at the gate
-     - 36.7 MHz
-   * - Phase margin
-     - 47 to 49 deg
+   * - Load
+     - What sets the margin
+   * - 10 uA
+     - Each segment carries half the load, so the output pole at the crossover is half that of the 2 mA range at the same load. The link's doublet (its pole and a zero about an octave above) must sit far below the crossover, which is why the link is 13 MOhm and not the few hundred kOhm that a 100 kHz corner would need.
+   * - 50 uA to 1 mA
+     - As in the 2 mA range, with the standing pull-up at 20 uA, which lifts the follower pole.
+   * - 5 mA
+     - One segment at 2.5 mA: the crossover moves only about 1.1 times from 2 mA, against 2.4 times with both gates joined. Three quarters of the first segment's driver tap are switched out (ldo_pass, XMRDH), so the follower carries less than at 2 mA and node I sits at 0.19 V at sf_cold, 1.6 V, which the supply rejection at 1 kHz needs.
 
-At light and middle loads the doubled gate capacitance is not made good by the driver, since the taps carry little there. The crossover near 3 MHz at 200 uA is the same in both ranges, but the margin falls by about 8 degrees with the second segment joined (47.3 deg against 39.5 deg at fs_hot, 1.95 V, 200 uA), and a larger standing pull-up in the 5 mA range did not restore it. The design failure notes record the attempts.
+The driver has no second follower section. The segment's own buffer tap is 1:250 like the first's, its tail tap 1:1000, since a tail tap at 1:250 on both segments doubles the amplifier's output current at 5 mA and leaves it short of gain with node I near 0.19 V.
+
+The link is slow for large signals. Entering the 5 mA range is the RC move of G2 from VIN to G, and the loop takes the segment's current as it comes. In the 2 mA range, on leaving it and with EN low, G2 is held at VIN directly. A detector in ldo_pass pulls G2 to VIN when G stands about 50 mV above it, which happens on a load release or after a fault, and G2 then rejoins through the link. The leakage of every device on G2 must stay far below 1 nA at 85 C, since 1 nA stands G2 13 mV above G.
+
+Margins from the loop bench (`signoff sim signoff/ldo.toml loop --samples 0 --at range=1`, 10 uA to 5 mA at both supplies and the five corners, schematic driver, pass device, divider and bias beside the extracted core) are in the design failure notes, section Second segment on a resistor link, with the attempts that led to the link's size.

@@ -4,7 +4,7 @@ vin vin 0 {vdd}
 ven en 0 {vdd}
 xibias vin ibias ldo_ibias_source
 xvref vref 0 ldo_vref_source
-xbias vin 0 en ibias pb gate in enb 0 g2 sel selb late lateb join joinb ramp rampb ldo_bias
+xbias vin 0 en ibias pb gate in enb 0 g2 sel selb ldo_bias
 xcore vin 0 pb ibias enb vref fb vout tapb tapa in ldo_core
 
 * node I held, so i(vi) is the amplifier's output current into it

@@ -3,9 +3,9 @@
 vin vin 0 {vdd}
 ven en 0 {vdd}
 xibias vin ibias ldo_ibias_source
-xbias vin 0 en ibias pb gate in enb 0 g2 sel selb late lateb join joinb ramp rampb ldo_bias
-xdrv vin 0 pb en in gate tapl ibias enb g2 sel late lateb ramp rampb ldo_drv
-xpass vin vout gate gate tapb tapa 0 tapl fb g2 gate sel selb join joinb ldo_pass
+xbias vin 0 en ibias pb gate in enb 0 g2 sel selb ldo_bias
+xdrv vin 0 pb en in gate tapl ibias enb sel selb ldo_drv
+xpass vin vout gate gate tapb tapa 0 tapl fb g2 sel selb ibias ldo_pass
 
 * node I forced; VOUT held at the set point, so i(vo) is the pass current
 vi in 0 dc 0.5 ac 0
