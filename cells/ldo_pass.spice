@@ -16,11 +16,13 @@ XMP VOUT G VIN VIN sky130_fd_pr__pfet_01v8 w=2400 l=0.18 nf=160 ad=348 as=350.2 
 * tail tap below and the amplifier's smaller pmos mirror; 1.0 kOhm left 42.3 deg there.
 * Three quarters of the tap are switched out in the 5 mA range, where the follower then carries
 * less than at 2 mA and node I sits at 0.189 V at sf, -20 C, 1.6 V and 5 mA; the whole tap left it
-* at 0.166 V. The loop sees one segment at its crossover there, so the follower pole has room
+* at 0.166 V. The loop sees one segment at its crossover there, so the follower pole has room.
+* The switch is 10/0.15 and 20/0.15: at 1/0.15 and 2/0.15 its resistance cost the 2 mA range
+* 1.7 deg at ss, -20 C, 1.95 V and 2 mA (44.3 deg, now 45.3 deg)
 XMRD TAPD G sd VIN sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMRDH taph G sd VIN sky130_fd_pr__pfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58
-XMTN TAPD SELB taph VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTP TAPD SEL taph VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTN TAPD SELB taph VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTP TAPD SEL taph VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRD VIN sd VSS sky130_fd_pr__res_high_po w=1.41 l=1.5
 * 1:250 for the buffer's load-tracking sink
 XMRB TAPB G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.78 ps=19.78

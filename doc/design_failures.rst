@@ -422,3 +422,16 @@ Runs of `signoff sim signoff/ldo.toml BENCH --samples 0` at the five corners wit
      - ff_hot, 1.95 V
 
 With RANGE low the same cells read: quiescent current 16.58 uA at tt; the locked undershoot at most 236.3 mV (fs_hot) and at 1.6 V 243.0 mV (fs_hot); psrr_1k 41.9 dB and psrr_100k 20.7 dB at sf_cold; output at 1.6 V and 2 mA at least 1.1989 V (sf_cold) and at no load at most 1.2175 V (fs_hot, 1.95 V); current into a fault 4.38 to 6.76 mA with a release peak of at most 1.291 V; power-up with EN on VIN at tt, no load, 1 us ramp, 19.18 us (18.57 us before the 5 mA range, limit 20 us). The phase margin at ss_cold, 1.95 V and 2 mA reads 44.3 deg against 46.0 deg before the 5 mA range (phase_margin_supply, at least 45 deg), the one RANGE-low row these cells lose; the split driver tap (XMRD and XMRDH, 24 and 72 um in place of one 96 um device) is the likely cause and has not been checked.
+
+Full-load margin after the split driver tap
+-------------------------------------------
+
+Splitting the driver's replica tap into 24 um and a switched 72 um, so that three quarters of it drop out in the 5 mA range, took phase_margin_supply at ss_cold, 1.95 V and 2 mA from 46.0 to 44.3 deg with RANGE low (loop bench, schematic cells with the extracted core). The switch between the two parts was 1/0.15 and 2/0.15. Attempts at that point:
+
+1. Switch at 10/0.15 and 20/0.15: 45.3 deg.
+2. Switch at 4/0.15 and 40/0.15: 44.9 deg. Node G sits near 1.1 V, where the nfet carries most of the current.
+3. Switch at 20/0.15 and 20/0.15: 45.3 deg.
+4. The 72 um part in three fingers of 24 um, the first part's width bin, with the switch of attempt 1: 45.5 deg.
+5. The whole 96 um tap fixed, as before the 5 mA range, with the switch left open: 45.3 deg, so the split itself is not what costs the margin; the second segment's switches, its release detector's gate and its taps' junctions on G and on the tap nodes take the rest.
+
+The cells hold attempt 1.
