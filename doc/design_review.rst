@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Cases 29 to 37 carry the findings of the reviews of the finished specification and of the plan for recovery, and cases 38 to 42 come from a review of the recovery sink and the current limit by simulation on the schematic. Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
+The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Cases 29 to 37 carry the findings of the reviews of the finished specification and of the plan for recovery, and cases 38 to 42 come from a review of the recovery sink and the current limit by simulation on the schematic. Cases 43 to 47 carry the findings of the review of the plan for the 5 mA range, and the cases after them come from a review of the 5 mA range by simulation. Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,28 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - low
      - None needed once the powerup bench resolves the ramp (1 ns maximum step, then 2 ns): at no load it reads at most 18.6 us (tt, 1 us ramp; 18.2 us at sf_cold with the 10 us ramp), schematic cells with the extracted core, revision 5554ffc.
      - powerup bench, row power_up, which now includes no load at every corner and ramp.
+   * - 43
+     - Review of the plan for the 5 mA range, finding 28. One follower fed by both segments' driver taps carries about 103 uA at sf_cold, 1.6 V and 5 mA, and node I falls to about 0.14 V, where psrr_1k read 25 to 34.5 dB in earlier cells.
+     - high
+     - The driver has no second section. The second segment's gate follows G through a 13 MOhm link, so the loop sees one segment at its crossover, and three quarters of the first segment's driver tap are switched out with RANGE high, so the follower carries less at 5 mA than at 2 mA. A first cut with a 1500 um follower section on an undegenerated 1:20 tap left node I at 0.159 V and psrr_1k at 26.8 dB (design failure notes, Supply rejection and unloaded output in the 5 mA range).
+     - dc bench at 1.6 V and 5 mA with RANGE high, row dropout_5ma, node_i_v printed (0.189 V at sf_cold); psrr bench at 5 mA, rows psrr_1k_5ma and psrr_100k_5ma.
+   * - 44
+     - Review of the plan for the 5 mA range, finding 29. With both segments on one gate the inner crossover rises about 2.4 times at 5 mA, while the follower's pole stays where it was, about 26 deg where 2 mA reads 46 deg.
+     - high
+     - At the crossover the loop sees one segment's gate and gm, since the link's corner lies near 3 kHz, so the crossover moves only about 1.1 times from 2 mA and the follower needs no added section (Frequency plan, 5 mA range).
+     - loop bench with RANGE high from 10 uA to 5 mA at both supplies, row phase_margin_5ma.
+   * - 45
+     - Review of the plan for the 5 mA range, finding 30. Twice the gate capacitance on the same 7 uA pull-up adds 14 to 19 mV of undershoot at fs_hot on the 10 uA to 5 mA step.
+     - high
+     - The standing pull-up gains 12 uA with RANGE high (20 uA in all), switched by SEL. At the crossover only one segment's gate loads the driver.
+     - loadstep bench with RANGE high, 10 uA to 5 mA with 2.5 us edges, rows undershoot_5ma, settling_5ma and release_overshoot_5ma; quiescent current with RANGE high, row iq_5ma.
+   * - 46
+     - Review of the plan for the 5 mA range, finding 31. With two segments the unloaded output rises at fs_hot, 1.95 V, since the gate stops at VIN less 0.22 V whatever the pass width (1.34 V in a 4800 um attempt; 1.299 V in the first cut of the range).
+     - high
+     - The 12 uA added pull-up lifts the gate's stop, and the leakage of every device on G2 is held far below 1 nA, since 1 nA stands G2 13 mV above G through the link. The output at no load reads at most 1.2184 V (fs_hot, 1.95 V) on the schematic cells with the extracted core.
+     - dc bench with RANGE high at no load to 5 mA, row regulation_5ma.
+   * - 47
+     - Review of the plan for the 5 mA range, finding 32. A plain replica cannot hold the limit between 6 and 15 mA, since a segment's current at a fixed gate grows 2.4 to 3 times from 0.4 V to 1.6 V across it.
+     - medium
+     - The replica's drain is held near VOUT by a cascode from FB, as in the 2 mA range, and the second segment has a replica of its own on G2 at the same ratio, with the limit's threshold doubled by SEL.
+     - short bench with RANGE high at 1 Ohm and 100 Ohm, rows short_current_max_5ma and short_current_min_5ma; short_loop bench, row short_limit_margin_5ma.
