@@ -95,10 +95,23 @@ crossings: setup layout signoff/crossings.toml
 	signoff run signoff/crossings.toml | tee build/crossings.signoff.log
 
 # every row of a bench with RANGE high, over the full grid of loads and supplies at the five corners,
-# outside CI; the points that bind are the ones that signoff/ldo.toml keeps for the 5 mA rows
+# outside CI; the points that bind are the ones that signoff/ldo.toml keeps for the 5 mA rows.
+# make splits call arguments at commas, so each grid is a variable
 SWEEP_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 SWEEP_JOBS ?= 6
 SWEEP_SUPPLIES := --at vdd=1.6,1.8,1.95
+SWEEP_ENDS := --at vdd=1.6,1.95
+SWEEP_DC := $(SWEEP_SUPPLIES) --at iload=0,10u,100u,1m,2m,3m,5m
+SWEEP_LOOP := $(SWEEP_SUPPLIES) --at iload=0,10u,50u,200u,1m,2m,3m,5m
+SWEEP_LOADSTEP := $(SWEEP_ENDS) --at high=2m,5m --at edge=100n,1u,2.5u
+SWEEP_PSRR := $(SWEEP_ENDS) --at iload=200u,2m,5m
+SWEEP_STARTUP := $(SWEEP_ENDS) --at iload=10u,2m,5m
+SWEEP_SUPPLY := --at iload=10u,2m,5m --at edge=100n,1u
+SWEEP_POWERUP := $(SWEEP_ENDS) --at iload=0,10u,5m --at ramp=1u,10u,100u
+SWEEP_SHORT := $(SWEEP_ENDS) --at rfault=1,100,300
+SWEEP_SHORT_LOOP := $(SWEEP_ENDS) --at rfault=1,100
+SWEEP_RANGE := $(SWEEP_ENDS) --at iload=0,10u,1m,2m,5m
+SWEEP_BENCHES := dc loop loadstep step psrr startup iq supply powerup short short_loop range
 define sweep
 	signoff sim signoff/ldo.toml $(2) --corner $(SWEEP_CORNERS) --samples 0 --at range=1 -j $(SWEEP_JOBS) \
 	    --out build/range_sweep/$(1) > build/range_sweep/$(1).log || true
@@ -108,20 +121,20 @@ endef
 
 range-sweep: setup layout
 	@rm -rf build/range_sweep && mkdir -p build/range_sweep
-	$(call sweep,dc,dc $(SWEEP_SUPPLIES) --at iload=0,10u,100u,1m,2m,3m,5m)
-	$(call sweep,loop,loop $(SWEEP_SUPPLIES) --at iload=0,10u,50u,200u,1m,2m,3m,5m)
-	$(call sweep,loadstep,loadstep --at vdd=1.6,1.95 --at high=2m,5m --at edge=100n,1u,2.5u)
-	$(call sweep,step,step --at vdd=1.6,1.95)
-	$(call sweep,psrr,psrr --at vdd=1.6,1.95 --at iload=200u,2m,5m)
-	$(call sweep,startup,startup --at vdd=1.6,1.95 --at iload=10u,2m,5m)
+	$(call sweep,dc,dc $(SWEEP_DC))
+	$(call sweep,loop,loop $(SWEEP_LOOP))
+	$(call sweep,loadstep,loadstep $(SWEEP_LOADSTEP))
+	$(call sweep,step,step $(SWEEP_ENDS))
+	$(call sweep,psrr,psrr $(SWEEP_PSRR))
+	$(call sweep,startup,startup $(SWEEP_STARTUP))
 	$(call sweep,iq,iq $(SWEEP_SUPPLIES))
-	$(call sweep,supply,supply --at iload=10u,2m,5m --at edge=100n,1u)
-	$(call sweep,powerup,powerup --at vdd=1.6,1.95 --at iload=0,10u,5m --at ramp=1u,10u,100u)
-	$(call sweep,short,short --at vdd=1.6,1.95 --at rfault=1,100,300)
-	$(call sweep,short_loop,short_loop --at vdd=1.6,1.95 --at rfault=1,100)
-	$(call sweep,range,range --at vdd=1.6,1.95 --at iload=0,10u,1m,2m,5m)
-	@for bench in dc loop loadstep step psrr startup iq supply powerup short short_loop range; do \
-	    tail -n +3 build/range_sweep/$$bench/spec/table.md; done > build/range_sweep/table.md
+	$(call sweep,supply,supply $(SWEEP_SUPPLY))
+	$(call sweep,powerup,powerup $(SWEEP_POWERUP))
+	$(call sweep,short,short $(SWEEP_SHORT))
+	$(call sweep,short_loop,short_loop $(SWEEP_SHORT_LOOP))
+	$(call sweep,range,range $(SWEEP_RANGE))
+	@for bench in $(SWEEP_BENCHES); do tail -n +3 build/range_sweep/$$bench/spec/table.md; done \
+	    > build/range_sweep/table.md
 	@cat build/range_sweep/table.md
 
 signoff/crossings.toml: signoff/crossings.tcl
