@@ -2,7 +2,7 @@ SHELL := bash
 .SHELLFLAGS := -e -o pipefail -c
 
 # the load and line benches are dc sweeps of about 15 s each, so only signoff runs them
-BENCHES := iq dc loop psrr step startup reenable shutdown ground noise loadstep model
+BENCHES := iq dc loop psrr step startup reenable shutdown ground noise loadstep supply powerup short short_loop range model
 CORNER ?= tt
 # the crossings sweep runs from its own target, outside CI
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
