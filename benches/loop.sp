@@ -3,6 +3,9 @@
 .include fixture.spice
 .param vdd=1.8 iload=1m
 .param range=0
+* cut=1 holds the second segment's gate at VIN, as it stands while the segment joins or after a
+* release cut, with RANGE high
+.param cut=0
 .param vprobe_ac=1 iprobe_ac=0
 
 vin vin 0 {vdd}
@@ -22,6 +25,7 @@ xdiv vout fb 0 ldo_div
 * probe: series voltage from the driver side gd to the pass side gp, shunt current into gp
 vprobe gd gp dc 0 ac {vprobe_ac}
 iprobe 0 gp dc 0 ac {iprobe_ac}
+rcut vin g2 {cut > 0 ? 1 : 1e15}
 
 .control
 set num_threads=1
