@@ -247,3 +247,18 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - medium
      - The replica's drain is held near VOUT by a cascode from FB, as in the 2 mA range, and the second segment has a replica of its own on G2 at the same ratio, with the limit's threshold doubled by SEL.
      - short bench with RANGE high at 1 Ohm and 100 Ohm, rows short_current_max_5ma and short_current_min_5ma; short_loop bench, row short_limit_margin_5ma.
+   * - 48
+     - Review of the 5 mA range. RANGE falling after the second segment has joined drops the output 76 mV (sf_cold, 1.95 V, 1 mA) to 130 mV (fs_hot, 1.95 V, 2 mA), since the segment's gate was pulled to VIN within 100 ns and its half of the load moved to the first segment as a 10 ns step. The range bench had held RANGE high for 40 us, less than the link's time constant, so the segment was only half joined when it left.
+     - high
+     - The segment's gate is now released on leaving by a weak hold (1/4) whose gate falls at about 0.19 uA on 1 pF, and the release detector's reset follows the same slow node, so the segment's current fades over some microseconds while the loop takes it up. The range bench holds RANGE high for 300 us. Attempts are in the design failure notes (Leaving the 5 mA range).
+     - range bench at 1 mA and 2 mA, rows range_exit_peak and range_exit_settle.
+   * - 49
+     - Review of the 5 mA range. While the second segment joins (about 80 us after EN or RANGE rises) or after its release detector has cut it, the first segment carries the load with three quarters of the driver tap already switched out, and the phase margin reads 31.4 deg at ss_cold, 1.95 V and 5 mA (33.9 deg at 2 mA), with the segment's gate held at VIN.
+     - high
+     - Not mended. The tap is switched by SEL at once, on the premise that the loop sees one segment at half the load; a tap switched when the segment's gate has come within a few tens of millivolts of G, or a faster join, are the levers not yet tried.
+     - loop bench with RANGE high and the segment's gate held at VIN (cut = 1), row phase_margin_joining, pending.
+   * - 50
+     - Review of the 5 mA range. The datasheet's text described the first cut of the range (a 1500 um follower section, a timed join through a transmission gate, a segment joined 3 us after EN), none of which the cells still hold, and gave no wait before the range may be left or the load raised.
+     - low
+     - The datasheet's description, block diagram and range-change section follow the cells, and state how long the segment takes to join.
+     - doc/datasheet.rst, generated from doc/datasheet.tcl.
