@@ -204,6 +204,15 @@ From 200 uA to 2 mA in 1 us the model reads 63.5 mV against the transistors' 46.
 
 Not tried: the recovery sink's trip taken from its pull node's slew at the 1.25 uA pull-down, from a transient bench of the buffer alone.
 
+Model in the 5 mA range
+-----------------------
+
+The model's tables for RANGE high come from the drive and drop benches run with RANGE high, where both segments share the gate at dc. With the pass current taken from that table alone, as if both gates moved together, the model read 190.2 mV for the step from 10 uA to 5 mA in 2.5 us at tt against the transistors' 234.2 mV (18.8% low). The second segment's gate reaches the first one's only through RLINK, so during the step the first segment alone takes the load and the gate has further to fall. The drive bench now reads the link's time constant from the two gates at 1 kHz (29.2 us at tt), and the model moves the second segment's gate toward the first one's at that rate, each segment carrying half of the table's current at its own gate. The model then reads 238.9 mV against 234.2 mV at tt (2.0%), 216.8 mV against 218.7 mV at ss_cold (0.9%) and 251.9 mV against 251.1 mV at fs_hot (0.3%). These figures are from the model bench (`signoff sim signoff/ldo.toml model --samples 0`) against the extracted core, and the first one from the model at the same tt parameters with the time constant set to 1 ns.
+
+A lagging gate also holds the second segment on through a load release, and without the release detector the model's output rose 599 mV on the loadstep bench's release from 5 mA in 2.5 us at tt. The model now lifts the second segment's gate to VIN once the gate stands 50 mV above it, as the detector does, and reads 126.8 mV there against the transistors' 160.2 mV (loadstep bench, range=1, extracted core). No row judges that release yet.
+
+Node I at the edge of dropout sits higher at 5 mA than at 2 mA (0.115 V against 0.101 V at tt), and with the 2 mA level the drop bench read 48.1 mV at 5 mA instead of 52.4 mV. The amp bench now finds the 5 mA level with both segments' taps. With RANGE high the drop bench's sweep in 0.1 mV steps took 2.3 minutes at tt, because about a third of its points needed gmin stepping. Steps of 1 mV give the same drops in both ranges, so both sweeps now use them.
+
 Current limit
 -------------
 

@@ -14,6 +14,9 @@ vmid level_mid 0 {vi_mid}
 vhigh level_high 0 {vi_high}
 vtapmid tap_mid 0 {tap_mid}
 vtaphigh tap_high 0 {tap_high}
+* the taps of both segments at 5 mA, buffer and tail, for the 5 mA range's edge of dropout
+vbufferwide buffer_wide 0 {buffer_wide}
+vtailwide tail_wide 0 {tail_wide}
 vfb fb 0 dc 0.6
 vo vout 0 dc 1.2 ac 0
 * the gate only sees the bias cell's shutdown switch here
@@ -72,12 +75,21 @@ let vos_high = fb_high - 0.6
 let shift_high = 1.2 - x_high
 print vos_high shift_high
 
-* node I at the edge of dropout, at 2 mA: FB 1% low, and node I down where the
-* output stage can sink no more
+* node I at the edge of dropout, at 2 mA and at 5 mA in the 5 mA range: FB 1% low,
+* and node I down where the output stage can sink no more
 alter vfb dc = 0.594
 dc vi 0 0.6 0.5m
 meas dc vi_dropout find v(in) when i(vi)=0
 print vi_dropout
+let tap = @vbufferwide[dc]
+set tap = "$&tap"
+alter itb dc = $tap
+let tap = @vtailwide[dc]
+set tap = "$&tap"
+alter ita dc = $tap
+dc vi 0 0.6 0.5m
+meas dc vi_dropout_5m find v(in) when i(vi)=0
+print vi_dropout_5m
 alter vfb dc = 0.6
 
 * Cc as seen from VOUT through the buffer, back at the 12 uA level

@@ -13,56 +13,63 @@ module ldo_model #(
     parameter real VSG_HIGH = 0.837,
 
     // driver: node I and gate voltage at the same three currents
-    parameter real VI_LOW = 1.198,
-    parameter real VI_MID = 0.9844,
-    parameter real VI_HIGH = 0.779,
+    parameter real VI_LOW = 1.202,
+    parameter real VI_MID = 0.9897,
+    parameter real VI_HIGH = 0.7834,
     parameter real VG_LOW = 1.293,
     parameter real VG_MID = 1.111,
     parameter real VG_HIGH = 0.963,
 
     // drop across the pass device with node I at the edge of dropout, same three currents
-    parameter real DROP_LOW = 0.000325,
-    parameter real DROP_MID = 0.005355,
-    parameter real DROP_HIGH = 0.04797,
+    parameter real DROP_LOW = 0.000294,
+    parameter real DROP_MID = 0.004858,
+    parameter real DROP_HIGH = 0.04432,
 
     // error amplifier: transconductance at its standing tail, the input offset that holds
     // node I at each of the three levels, and the pass device's tap into the tail
-    parameter real GM = 1.403e-5,
-    parameter real VOS_LOW = 0.001905,
-    parameter real VOS_MID = 0.001006,
-    parameter real VOS_HIGH = 0.0004441,
-    parameter real I_TAIL = 1.261e-6,
+    parameter real GM = 1.532e-5,
+    parameter real VOS_LOW = 0.000537,
+    parameter real VOS_MID = 0.0003104,
+    parameter real VOS_HIGH = 0.000207,
+    parameter real I_TAIL = 1.391e-6,
     parameter real TAIL_RATIO = 0.003657,
 
     // capacitance at VOUT (on chip and load), node I, and Cc seen through the buffer
-    parameter real C_OUT = 9.99e-11,
+    parameter real C_OUT = 1.007e-10,
     parameter real C_LOAD = 0.0,
-    parameter real C_NODE = 3.783e-12,
-    parameter real C_COUPLE = 3.022e-12,
+    parameter real C_NODE = 3.812e-12,
+    parameter real C_COUPLE = 3.007e-12,
 
     // buffer: VOUT less X with its sink at the tap's share of 12 uA, 200 uA and 2 mA
     parameter real SHIFT_LOW = 0.6054,
     parameter real SHIFT_MID = 0.6398,
     parameter real SHIFT_HIGH = 0.7133,
 
-    // 5 mA range: the pass device with its second segment and the driver with its second
-    // section, at three currents of their own; until these come from block benches the
-    // pass current doubles at every source-gate voltage and the driver is unchanged
-    parameter real WIDE_I_LOW = 2.0 * 12.0e-6,
-    parameter real WIDE_I_MID = 2.0 * 200.0e-6,
-    parameter real WIDE_I_HIGH = 2.0 * 2.0e-3,
-    parameter real WIDE_VSG_LOW = VSG_LOW,
-    parameter real WIDE_VSG_MID = VSG_MID,
-    parameter real WIDE_VSG_HIGH = VSG_HIGH,
-    parameter real WIDE_VI_LOW = VI_LOW,
-    parameter real WIDE_VI_MID = VI_MID,
-    parameter real WIDE_VI_HIGH = VI_HIGH,
-    parameter real WIDE_VG_LOW = VG_LOW,
-    parameter real WIDE_VG_MID = VG_MID,
-    parameter real WIDE_VG_HIGH = VG_HIGH,
-    parameter real WIDE_DROP_LOW = DROP_LOW,
-    parameter real WIDE_DROP_MID = DROP_MID,
-    parameter real WIDE_DROP_HIGH = DROP_HIGH,
+    // 5 mA range, both pass segments on one gate: pass current, node I, gate and drop at
+    // 12 uA, 200 uA and 5 mA, and the tail tap's share of the load
+    parameter real WIDE_I_LOW = 12.0e-6,
+    parameter real WIDE_I_MID = 200.0e-6,
+    parameter real WIDE_I_HIGH = 5.0e-3,
+    parameter real WIDE_VSG_LOW = 0.4661,
+    parameter real WIDE_VSG_MID = 0.6439,
+    parameter real WIDE_VSG_HIGH = 0.852,
+    parameter real WIDE_VI_LOW = 1.214,
+    parameter real WIDE_VI_MID = 1.029,
+    parameter real WIDE_VI_HIGH = 0.7814,
+    parameter real WIDE_VG_LOW = 1.334,
+    parameter real WIDE_VG_MID = 1.156,
+    parameter real WIDE_VG_HIGH = 0.948,
+    parameter real WIDE_DROP_LOW = 0.000143,
+    parameter real WIDE_DROP_MID = 0.00237,
+    parameter real WIDE_DROP_HIGH = 0.05241,
+    parameter real WIDE_TAIL_RATIO = 0.002491,
+
+    // time constant of the second segment's gate on its link to the first one's, in seconds
+    parameter real T_LINK = 2.921e-5,
+
+    // the release detector takes the second segment off once the gate stands this far above
+    // the segment's own gate (the detector pair's 1:4 ratio in ldo_pass)
+    parameter real RELEASE_STEP = 0.05,
 
     parameter real STEP_NS = 1.0
 ) (
@@ -89,6 +96,7 @@ module ldo_model #(
     real shift = 0.0;
     real lift = 0.0;
     real t_enable = 0.0;
+    real vg2 = 0.0;
 
     // the table of the selected range; anything but a high range input selects 2 mA
     function automatic real pick(input real narrow, input real wide);
@@ -124,6 +132,13 @@ module ldo_model #(
         return i_high + slope * (vsg - vsg_high);
     endfunction
 
+    // with RANGE high each segment carries half of what the pair would at its own gate
+    function automatic real output_current(input real gate_one, input real gate_two);
+        if (range === 1'b1)
+            return 0.5 * (pass_current(vin - gate_one) + pass_current(vin - gate_two));
+        return pass_current(vin - gate_one);
+    endfunction
+
     // follower: gate against node I
     function automatic real gate(input real v);
         return table3(v, pick(VI_LOW, WIDE_VI_LOW), pick(VI_MID, WIDE_VI_MID), pick(VI_HIGH, WIDE_VI_HIGH),
@@ -151,9 +166,9 @@ module ldo_model #(
         return table3(v, VI_LOW, VI_MID, VI_HIGH, VOS_LOW, VOS_MID, VOS_HIGH);
     endfunction
 
-    // every tap takes the same share of the load in both ranges
+    // the second segment's tail tap is a quarter of the first one's ratio
     function automatic real tail(input real i);
-        return I_TAIL + TAIL_RATIO * i;
+        return I_TAIL + pick(TAIL_RATIO, WIDE_TAIL_RATIO) * i;
     endfunction
 
     // buffer level shift against the pass current, linear in its logarithm (the follower
@@ -219,14 +234,21 @@ module ldo_model #(
                         vout = target;
                         vi = node_for_current(iload + vout / R_DIV);
                         shift = buffer_shift(iload + vout / R_DIV);
+                        vg2 = range === 1'b1 ? gate(vi) : vin;
                         mode = REGULATE;
                     end
                 end
 
                 REGULATE: begin
-                    // output node
+                    // output node; the second segment's gate is held at VIN with RANGE low,
+                    // trails the gate through its link with RANGE high, and is lifted back to
+                    // VIN by the release detector
                     vg = gate(vi);
-                    ip = pass_current(vin - vg);
+                    if (range !== 1'b1 || vg - vg2 > RELEASE_STEP)
+                        vg2 = vin;
+                    else
+                        vg2 = vg2 + (vg - vg2) * dt / T_LINK;
+                    ip = output_current(vg, vg2);
                     dvout = (ip - iload - vout / R_DIV) * dt / (C_OUT + C_LOAD);
 
                     // buffer: its sink is a tap of the pass current, so X sits closer to VOUT

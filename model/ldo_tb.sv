@@ -1,18 +1,21 @@
 `timescale 1ns / 1ps
 `include "ldo_tt.svh"
 
-// expected values: the transistor figures at tt from the `signoff run signoff/ldo.toml` of the
-// cells committed with these two files (extracted core), and the drop and loadstep benches of
-// the model bench at tt that wrote ldo_tt.svh
+// expected values: the transistor figures at tt from the dc and startup benches
+// (`signoff sim signoff/ldo.toml BENCH --corner tt --samples 0`) on the cells committed with these
+// two files (extracted core), and the block benches, step bench and loadstep bench of the model
+// bench at tt that wrote ldo_tt.svh
 module ldo_tb;
 
-    localparam real VOUT_10U = 1.20105;        // regulation_typical, 10 uA
-    localparam real VOUT_2M = 1.200422;        // regulation_typical, 2 mA
-    localparam real VOUT_1V6_2M = 1.200374;    // dropout row, 1.6 V and 2 mA
-    localparam real DROP_2M = 47.047e-3;       // drop bench, node I at the edge of dropout, 2 mA
-    localparam real UNDERSHOOT = 217.769e-3;   // undershoot row
-    localparam real STARTUP_10U = 5.5944e3;    // startup row, 10 uA, in ns
-    localparam real RELEASE = 151.44e-3;       // loadstep bench of the model bench, 2 mA to 10 uA in 1 us
+    localparam real VOUT_10U = 1.20105;        // dc bench, 10 uA
+    localparam real VOUT_2M = 1.200432;        // dc bench, 2 mA
+    localparam real VOUT_1V6_2M = 1.200393;    // dc bench, 1.6 V and 2 mA
+    localparam real DROP_2M = 44.317e-3;       // drop bench, node I at the edge of dropout, 2 mA
+    localparam real UNDERSHOOT = 217.455e-3;   // step bench of the model bench, 10 uA to 2 mA in 1 us
+    localparam real STARTUP_10U = 6.0448e3;    // startup bench, 10 uA, in ns
+    localparam real RELEASE = 150.625e-3;      // loadstep bench of the model bench, 2 mA to 10 uA in 1 us
+    localparam real DROP_5M = 52.406e-3;       // drop bench with RANGE high, node I at the edge of dropout, 5 mA
+    localparam real UNDERSHOOT_5MA = 234.233e-3; // loadstep bench of the model bench, RANGE high, 10 uA to 5 mA in 2.5 us
 
     real vin = 1.8;
     real vref = 0.6;
@@ -121,8 +124,7 @@ module ldo_tb;
         #30000;
         check("vout at 2 mA after the release", vout, VOUT_2M, 2.0e-3);
 
-        // range high and back low at 2 mA; the default 5 mA tables double the pass current at
-        // every gate voltage, so the loop holds the output within the load regulation's reach
+        // range high and back low at 2 mA
         range_compared = 1'b0;
         range = 1'b1;
         #30000;
@@ -130,6 +132,35 @@ module ldo_tb;
         range = 1'b0;
         #30000;
         check("vout at 2 mA, range low again", vout, VOUT_2M, 2.0e-3);
+
+        // range high at 10 uA, with 300 us for the second segment's gate to join, then the
+        // step to 5 mA in 2.5 us; within 20% of the transistors
+        range = 1'b1;
+        iload = 10.0e-6;
+        #300000;
+        start_level = vout;
+        lowest = vout;
+        for (int k = 0; k < 2500; k++) begin
+            iload = 10.0e-6 + (5.0e-3 - 10.0e-6) * k / 2500.0;
+            #1;
+            lowest = vout < lowest ? vout : lowest;
+        end
+        iload = 5.0e-3;
+        repeat (10000) begin
+            #1;
+            lowest = vout < lowest ? vout : lowest;
+        end
+        check("undershoot to 5 mA, range high", start_level - lowest, UNDERSHOOT_5MA, 0.2 * UNDERSHOOT_5MA);
+        #50000;
+
+        // VIN 10 mV short of VOUT plus the drop at 5 mA
+        vin = 1.2 + DROP_5M - 10.0e-3;
+        #50000;
+        check("vout below VIN less the drop at 5 mA, range high", vout, vin - DROP_5M, 1.0e-3);
+        vin = 1.8;
+        iload = 2.0e-3;
+        range = 1'b0;
+        #30000;
 
         // 1.6 V at 2 mA, then VIN 10 mV above the drop
         vin = 1.6;

@@ -3,26 +3,43 @@
     .BETA(0.5), \
     .R_DIV(300197), \
     .VSG_LOW(0.507083), \
-    .VI_LOW(1.20194), \
+    .VI_LOW(1.20192), \
     .VG_LOW(1.29292), \
-    .DROP_LOW(0.000315), \
+    .DROP_LOW(0.000294), \
     .VSG_MID(0.689275), \
-    .VI_MID(0.98947), \
+    .VI_MID(0.989677), \
     .VG_MID(1.11072), \
-    .DROP_MID(0.005194), \
+    .DROP_MID(0.004858), \
     .VSG_HIGH(0.837043), \
-    .VI_HIGH(0.780491), \
+    .VI_HIGH(0.783357), \
     .VG_HIGH(0.962957), \
-    .DROP_HIGH(0.047047), \
+    .DROP_HIGH(0.044317), \
     .GM(1.53171e-05), \
     .VOS_LOW(0.000537), \
-    .VOS_MID(0.0003101), \
-    .VOS_HIGH(0.0002021), \
+    .VOS_MID(0.0003104), \
+    .VOS_HIGH(0.000207), \
     .I_TAIL(1.39085e-06), \
     .TAIL_RATIO(0.00365745), \
-    .C_OUT(9.98843e-11), \
-    .C_NODE(3.81226e-12), \
+    .C_OUT(1.00676e-10), \
+    .C_NODE(3.81231e-12), \
     .C_COUPLE(3.00684e-12), \
     .SHIFT_LOW(0.605413), \
     .SHIFT_MID(0.639833), \
-    .SHIFT_HIGH(0.713271)
+    .SHIFT_HIGH(0.713271), \
+    .WIDE_I_LOW(1.2e-05), \
+    .WIDE_VSG_LOW(0.466052), \
+    .WIDE_VI_LOW(1.21388), \
+    .WIDE_VG_LOW(1.33395), \
+    .WIDE_DROP_LOW(0.000143), \
+    .WIDE_I_MID(0.0002), \
+    .WIDE_VSG_MID(0.643886), \
+    .WIDE_VI_MID(1.02909), \
+    .WIDE_VG_MID(1.15611), \
+    .WIDE_DROP_MID(0.00237), \
+    .WIDE_I_HIGH(0.005), \
+    .WIDE_VSG_HIGH(0.852021), \
+    .WIDE_VI_HIGH(0.781378), \
+    .WIDE_VG_HIGH(0.947979), \
+    .WIDE_DROP_HIGH(0.052406), \
+    .WIDE_TAIL_RATIO(0.00249055), \
+    .T_LINK(2.92101e-05)

@@ -98,12 +98,14 @@ proc measure {kind path} {
     return $figures
 }
 
-# block benches
+# block benches, the drive and drop benches once in each range
 deck drive [file join $root model drive.sp]
 simulate drive
+deck drive_wide [file join $root model drive.sp] {} {range 1}
+simulate drive_wide
 deck div [file join $root model div.sp]
 simulate div
-if {[catch {params::amp_levels drive.log} levels]} {
+if {[catch {params::amp_levels drive.log drive_wide.log} levels]} {
     fail $levels
 }
 set extra {}
@@ -117,24 +119,19 @@ if {[catch {params::dropout_level amp.log} level]} {
 }
 deck drop [file join $root model drop.sp] [list [format ".param vi_dropout=%.9g" $level]]
 simulate drop
+if {[catch {params::dropout_level amp.log vi_dropout_5m} level]} {
+    fail $level
+}
+deck drop_wide [file join $root model drop.sp] [list [format ".param vi_dropout=%.9g" $level]] {range 1}
+simulate drop_wide
 
 if {[catch {params::model drive.log amp.log drop.log div.log $vdd} parameters]} {
     fail $parameters
 }
-
-# the 5 mA range's tables, only when asked (wide=1): the drive and drop benches again with
-# the second pass segment on
-set wide [expr {[info exists env(SIGNOFF_WIDE)] && $env(SIGNOFF_WIDE) ne "" && $env(SIGNOFF_WIDE) != 0}]
-if {$wide} {
-    deck drive_wide [file join $root model drive.sp] {} {wide 1}
-    simulate drive_wide
-    deck drop_wide [file join $root model drop.sp] [list [format ".param vi_dropout=%.9g" $level]] {wide 1}
-    simulate drop_wide
-    if {[catch {params::wide drive.log drive_wide.log drop_wide.log $vdd} tables]} {
-        fail $tables
-    }
-    set parameters [dict merge $parameters $tables]
+if {[catch {params::wide drive.log drive_wide.log drop_wide.log $vdd} tables]} {
+    fail $tables
 }
+set parameters [dict merge $parameters $tables]
 
 params::write_header ldo_params.svh $parameters \
     "parameters of ldo_model at $env(SIGNOFF_CORNER), written by model/params.tcl from the block benches of the model bench"
@@ -148,8 +145,8 @@ if {[catch {exec vvp -n ldo_run +vdd=$vdd > ldo_run.log 2>@1} message]} {
     fail "vvp: $message (see ldo_run.log)"
 }
 
-# the transistor load steps: the step bench from 10 uA and from 200 uA, and the loadstep
-# bench's release at its 1 us edge
+# the transistor load steps: the step bench from 10 uA and from 200 uA, the loadstep
+# bench's release at its 1 us edge, and its step to 5 mA with RANGE high
 deck step [file join $root benches step.sp]
 simulate step
 file rename -force step.dat step_low.dat
@@ -158,6 +155,8 @@ simulate step_200u
 file rename -force step.dat step_200u.dat
 deck loadstep [file join $root benches loadstep.sp] {} {edge 1u}
 simulate loadstep
+deck loadstep_5ma [file join $root benches loadstep.sp] {} {range 1 high 5m edge 2.5u}
+simulate loadstep_5ma
 
 proc error_pct {model transistors what} {
     if {$transistors <= 0.0} {
@@ -178,6 +177,14 @@ if {[catch {params::read_figures loadstep.log release_overshoot_mv} figures]} {
     fail $figures
 }
 set transistor_release [dict get $figures release_overshoot_mv]
+if {[catch {params::read_figures ldo_run.log undershoot_5ma_mv} figures]} {
+    fail $figures
+}
+set model_step_5ma [dict get $figures undershoot_5ma_mv]
+if {[catch {params::read_figures loadstep_5ma.log undershoot_mv} figures]} {
+    fail $figures
+}
+set transistor_step_5ma [dict get $figures undershoot_mv]
 
 figure undershoot_error_pct [error_pct $model_undershoot $transistor_undershoot undershoot]
 figure undershoot_mv $model_undershoot
@@ -188,6 +195,9 @@ figure transistor_step_200u_undershoot_mv $transistor_step
 figure release_error_pct [error_pct $model_release $transistor_release "release overshoot"]
 figure release_overshoot_mv $model_release
 figure transistor_release_overshoot_mv $transistor_release
+figure undershoot_5ma_error_pct [error_pct $model_step_5ma $transistor_step_5ma "undershoot to 5 mA"]
+figure undershoot_5ma_mv $model_step_5ma
+figure transistor_undershoot_5ma_mv $transistor_step_5ma
 figure dropout_mv [dict get [measure dropout model_dropout.dat] dropout_mv]
 figure rout_ohm [dict get [measure regulation model_step.dat] rout_ohm]
 figure startup_us [dict get [measure startup model_startup.dat] settle_us]

@@ -112,50 +112,58 @@ proc params::model {drive amp drop div vdd} {
     return $p
 }
 
-# the 5 mA range's tables, from the drive and drop benches run with the second pass segment on,
-# beside the drive bench of the 2 mA range
+# the 5 mA range's tables, from the drive and drop benches run with RANGE high, beside the
+# drive bench of the 2 mA range; the pass current is that of both segments on one gate
 proc params::wide {drive wide_drive wide_drop vdd} {
     set narrow [read_figures $drive {vg_12u}]
-    set d [read_figures $wide_drive {vi_12u vi_500u vi_5m vg_12u vg_500u vg_5m}]
-    set d [dict merge $d [read_figures $wide_drop {drop_12u drop_500u drop_5m}]]
+    set d [read_figures $wide_drive {vi_12u vi_200u vi_5m vg_12u vg_200u vg_5m itail_5m tlink}]
+    set d [dict merge $d [read_figures $wide_drop {drop_12u drop_200u drop_5m}]]
 
-    falling $d {vi_12u vi_500u vi_5m}
-    falling $d {vg_12u vg_500u vg_5m}
-    rising $d {drop_12u drop_500u drop_5m}
-    positive $d {drop_12u}
+    falling $d {vi_12u vi_200u vi_5m}
+    falling $d {vg_12u vg_200u vg_5m}
+    rising $d {drop_12u drop_200u drop_5m}
+    positive $d {drop_12u itail_5m tlink}
 
     # two segments pass 12 uA at a smaller source-gate voltage than one
     if {[dict get $d vg_12u] <= [dict get $narrow vg_12u]} {
-        fail "the gate at 12 uA is [dict get $d vg_12u] V with the second segment and\
-            [dict get $narrow vg_12u] V without it; the second segment does not conduct"
+        fail "the gate at 12 uA is [dict get $d vg_12u] V with RANGE high and\
+            [dict get $narrow vg_12u] V with RANGE low; the second segment does not conduct"
     }
 
     set p [dict create]
-    foreach {suffix point current} {LOW 12u 12.0e-6 MID 500u 500.0e-6 HIGH 5m 5.0e-3} {
+    foreach {suffix point current} {LOW 12u 12.0e-6 MID 200u 200.0e-6 HIGH 5m 5.0e-3} {
         dict set p WIDE_I_$suffix $current
         dict set p WIDE_VSG_$suffix [expr {$vdd - [dict get $d vg_$point]}]
         dict set p WIDE_VI_$suffix [dict get $d vi_$point]
         dict set p WIDE_VG_$suffix [dict get $d vg_$point]
         dict set p WIDE_DROP_$suffix [dict get $d drop_$point]
     }
+    dict set p WIDE_TAIL_RATIO [expr {[dict get $d itail_5m] / 5.0e-3}]
+    dict set p T_LINK [dict get $d tlink]
     return $p
 }
 
-# node I's levels and the taps' share at 12 uA, 200 uA and 2 mA, for the amp bench
-proc params::amp_levels {drive} {
+# node I's levels and the taps' share at 12 uA, 200 uA and 2 mA, for the amp bench, and the
+# taps at 5 mA with RANGE high; both segments' buffer taps have the first one's ratio
+proc params::amp_levels {drive wide_drive} {
     set d [read_figures $drive {vi_12u vi_200u vi_2m itail_2m}]
+    set tail_wide [dict get [read_figures $wide_drive itail_5m] itail_5m]
+    if {$tail_wide <= 0.0} {
+        fail "itail_5m is $tail_wide, not positive"
+    }
     set ratio [expr {[dict get $d itail_2m] / 2.0e-3}]
     return [list \
         vi_low [dict get $d vi_12u] vi_mid [dict get $d vi_200u] vi_high [dict get $d vi_2m] \
         tap_low [expr {$ratio * 12.0e-6}] tap_mid [expr {$ratio * 200.0e-6}] \
-        tap_high [expr {$ratio * 2.0e-3}]]
+        tap_high [expr {$ratio * 2.0e-3}] buffer_wide [expr {$ratio * 5.0e-3}] tail_wide $tail_wide]
 }
 
-# node I at the edge of dropout, for the drop bench
-proc params::dropout_level {amp} {
-    set level [dict get [read_figures $amp vi_dropout] vi_dropout]
+# node I at the edge of dropout, for the drop bench: vi_dropout at 2 mA, vi_dropout_5m at 5 mA
+# with RANGE high
+proc params::dropout_level {amp {name vi_dropout}} {
+    set level [dict get [read_figures $amp $name] $name]
     if {$level < 0.0} {
-        fail "vi_dropout is $level V, below ground"
+        fail "$name is $level V, below ground"
     }
     return $level
 }

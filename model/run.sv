@@ -3,18 +3,19 @@
 
 // the model bench's runs, each written as a table for benches/measure.tcl: start-up at
 // 10 uA, the step bench's load step from 10 uA and from 200 uA, and VIN swept down at 2 mA;
-// the loadstep bench's release is measured here
+// the loadstep bench's release, and its step to 5 mA with RANGE high, are measured here
 module ldo_run;
 
     real vin = 1.8;
     real vref = 0.6;
     real iload = 10.0e-6;
     logic en = 1'b0;
+    logic range = 1'b0;
     real vout;
 
     // the step and startup benches load VOUT with 20 pF besides the current sink
     ldo_model #(`LDO_PARAMETERS, .C_LOAD(20.0e-12)) dut (
-        .vin(vin), .vref(vref), .iload(iload), .en(en), .range(1'b0), .vout(vout)
+        .vin(vin), .vref(vref), .iload(iload), .en(en), .range(range), .vout(vout)
     );
 
     integer file;
@@ -23,6 +24,7 @@ module ldo_run;
     real elapsed;
     real settled;
     real peak;
+    real lowest;
 
     // the step bench's load: from low to 2 mA in 1 us, 20 us into a 65 us record
     task automatic load_step(input string path, input real low);
@@ -92,6 +94,34 @@ module ldo_run;
         iload = 200.0e-6;
         #20000;
         load_step("model_step_200u.dat", 200.0e-6);
+
+        // the loadstep bench's step with RANGE high, 10 uA to 5 mA in 2.5 us at 20 us, after
+        // 300 us for the second segment's gate to join; undershoot below the mean of the
+        // 2 us before it
+        iload = 10.0e-6;
+        range = 1'b1;
+        #300000;
+        start = $realtime;
+        settled = 0.0;
+        lowest = vin;
+        repeat (30000) begin
+            elapsed = $realtime - start;
+            if (elapsed < 20000.0)
+                iload = 10.0e-6;
+            else if (elapsed < 22500.0)
+                iload = 10.0e-6 + (5.0e-3 - 10.0e-6) * (elapsed - 20000.0) / 2500.0;
+            else
+                iload = 5.0e-3;
+            #1;
+            if (elapsed >= 18000.0 && elapsed < 20000.0)
+                settled = settled + vout / 2000.0;
+            else if (elapsed >= 20000.0 && vout < lowest)
+                lowest = vout;
+        end
+        $display("undershoot_5ma_mv = %.6g", 1000.0 * (settled - lowest));
+        range = 1'b0;
+        iload = 2.0e-3;
+        #20000;
 
         // dropout: VIN from 1.6 V down to 1.1 V at 2 mA, 1 mV a microsecond
         file = $fopen("model_dropout.dat", "w");

@@ -92,9 +92,10 @@ test params-garbled {missing, repeated or broken figures, and a missing log} -bo
             [spill amp.log [log $amp]] [spill drop.log [log $drop]] [spill div.log [log $div]] 1.8}]
 } -result {refused refused refused refused refused refused}
 
-# the 5 mA range: the drive and drop benches with the second pass segment on
-set wide_drive {vi_12u 1.22 vi_500u 1.0 vi_5m 0.75 vg_12u 1.33 vg_500u 1.12 vg_5m 0.92}
-set wide_drop {drop_12u 5e-05 drop_500u 4e-03 drop_5m 6e-02}
+# the 5 mA range: the drive and drop benches with RANGE high
+set wide_drive {vi_12u 1.22 vi_200u 1.03 vi_5m 0.75 vg_12u 1.33 vg_200u 1.15 vg_5m 0.92
+    itail_5m 1.25e-05 tlink 3e-05}
+set wide_drop {drop_12u 5e-05 drop_200u 2e-03 drop_5m 6e-02}
 
 proc wide {{wide_drive {}} {wide_drop {}}} {
     if {$wide_drive eq ""} {
@@ -110,33 +111,87 @@ proc wide {{wide_drive {}} {wide_drop {}}} {
 test params-wide-known {5 mA tables from known bench figures} -body {
     set p [wide]
     set problems {}
-    foreach {name want} {WIDE_I_LOW 12e-6 WIDE_I_MID 500e-6 WIDE_I_HIGH 5e-3 WIDE_VSG_LOW 0.47
-            WIDE_VSG_MID 0.68 WIDE_VSG_HIGH 0.88 WIDE_VI_LOW 1.22 WIDE_VI_HIGH 0.75 WIDE_VG_MID 1.12
-            WIDE_DROP_LOW 5e-5 WIDE_DROP_HIGH 6e-2} {
+    foreach {name want} {WIDE_I_LOW 12e-6 WIDE_I_MID 200e-6 WIDE_I_HIGH 5e-3 WIDE_VSG_LOW 0.47
+            WIDE_VSG_MID 0.65 WIDE_VSG_HIGH 0.88 WIDE_VI_LOW 1.22 WIDE_VI_MID 1.03 WIDE_VI_HIGH 0.75
+            WIDE_VG_LOW 1.33 WIDE_VG_MID 1.15 WIDE_VG_HIGH 0.92 WIDE_DROP_LOW 5e-5 WIDE_DROP_MID 2e-3
+            WIDE_DROP_HIGH 6e-2 WIDE_TAIL_RATIO 2.5e-3 T_LINK 3e-5} {
         if {abs([dict get $p $name] - $want) > 1e-9 * abs($want)} {
             lappend problems "$name = [dict get $p $name], expected $want"
         }
     }
     list [llength [dict keys $p]] $problems
-} -result {15 {}}
+} -result {17 {}}
 
-test params-wide-refused {5 mA figures missing, garbled, out of order, or read with one segment} -body {
-    list [outcome {wide [dict remove $::wide_drive vg_5m]}] \
-        [outcome {wide {} [dict remove $::wide_drop drop_500u]}] \
-        [outcome {wide [dict replace $::wide_drive vi_500u 1.0.1]}] \
-        [outcome {wide {} [dict replace $::wide_drop drop_5m inf]}] \
-        [outcome {wide [dict replace $::wide_drive vg_500u 0.9]}] \
+test params-wide-missing {every 5 mA figure missing, in turn} -body {
+    set outcomes {}
+    foreach name [dict keys $::wide_drive] {
+        lappend outcomes [outcome {wide [dict remove $::wide_drive $name]}]
+    }
+    foreach name [dict keys $::wide_drop] {
+        lappend outcomes [outcome {wide {} [dict remove $::wide_drop $name]}]
+    }
+    lsort -unique $outcomes
+} -result refused
+
+test params-wide-garbled {every 5 mA figure garbled, in turn} -body {
+    set outcomes {}
+    foreach name [dict keys $::wide_drive] {
+        lappend outcomes [outcome {wide [dict replace $::wide_drive $name [dict get $::wide_drive $name]V]}]
+        lappend outcomes [outcome {wide [dict replace $::wide_drive $name nan]}]
+    }
+    foreach name [dict keys $::wide_drop] {
+        lappend outcomes [outcome {wide {} [dict replace $::wide_drop $name 1.0.1]}]
+        lappend outcomes [outcome {wide {} [dict replace $::wide_drop $name inf]}]
+    }
+    lsort -unique $outcomes
+} -result refused
+
+test params-wide-refused {5 mA figures out of order, not positive, or read with one segment} -body {
+    list [outcome {wide [dict replace $::wide_drive vi_200u 1.3]}] \
+        [outcome {wide [dict replace $::wide_drive vg_200u 0.9]}] \
+        [outcome {wide {} [dict replace $::wide_drop drop_5m 1e-3]}] \
         [outcome {wide {} [dict replace $::wide_drop drop_12u 0]}] \
+        [outcome {wide [dict replace $::wide_drive itail_5m -1.25e-05]}] \
+        [outcome {wide [dict replace $::wide_drive tlink 0]}] \
         [outcome {wide [dict replace $::wide_drive vg_12u 1.3]}] \
         [outcome {params::wide [spill drive.log [log $::drive]] [file join $::scratch absent.log] \
             [spill drop_wide.log [log $::wide_drop]] 1.8}]
 } -result {refused refused refused refused refused refused refused refused}
+
+test params-amp-levels {node I's levels and the taps for the amp bench, in both ranges} -body {
+    set levels [params::amp_levels [spill drive.log [log $::drive]] [spill drive_wide.log [log $::wide_drive]]]
+    set problems {}
+    foreach {name want} {vi_low 1.2 vi_mid 1.0 vi_high 0.8 tap_low 4.8e-8 tap_mid 8e-7 tap_high 8e-6
+            buffer_wide 2e-5 tail_wide 1.25e-5} {
+        if {abs([dict get $levels $name] - $want) > 1e-9 * abs($want)} {
+            lappend problems "$name = [dict get $levels $name], expected $want"
+        }
+    }
+    list [llength $levels] $problems
+} -result {16 {}}
+
+test params-amp-levels-refused {the 5 mA tail tap missing, garbled or not positive} -body {
+    set narrow [spill drive.log [log $::drive]]
+    list [outcome {params::amp_levels $narrow [spill drive_wide.log [log [dict remove $::wide_drive itail_5m]]]}] \
+        [outcome {params::amp_levels $narrow [spill drive_wide.log [log [dict replace $::wide_drive itail_5m 1e-5A]]]}] \
+        [outcome {params::amp_levels $narrow [spill drive_wide.log [log [dict replace $::wide_drive itail_5m 0]]]}] \
+        [outcome {params::amp_levels [spill drive.log [log [dict remove $::drive itail_2m]]] \
+            [spill drive_wide.log [log $::wide_drive]]}]
+} -result {refused refused refused refused}
 
 test params-dropout-level {node I for the drop bench, refused below ground or missing} -body {
     list [params::dropout_level [spill amp.log [log {vi_dropout 0.07}]]] \
         [outcome {params::dropout_level [spill amp.log [log {vi_dropout -0.07}]]}] \
         [outcome {params::dropout_level [spill amp.log [log {vi_drop 0.07}]]}]
 } -result {0.07 refused refused}
+
+test params-dropout-level-5ma {node I for the drop bench at 5 mA, beside the 2 mA level} -body {
+    set levels [spill amp.log [log {vi_dropout 0.07 vi_dropout_5m 0.09}]]
+    list [params::dropout_level $levels] [params::dropout_level $levels vi_dropout_5m] \
+        [outcome {params::dropout_level [spill amp.log [log {vi_dropout 0.07}]] vi_dropout_5m}] \
+        [outcome {params::dropout_level [spill amp.log [log {vi_dropout_5m 0.09x}]] vi_dropout_5m}] \
+        [outcome {params::dropout_level [spill amp.log [log {vi_dropout_5m -0.01}]] vi_dropout_5m}]
+} -result {0.07 0.09 refused refused refused}
 
 test params-header {the macro lists every parameter once, and the last without a comma} -body {
     set path [file join $::scratch ldo_params.svh]
