@@ -96,24 +96,24 @@ crossings: setup layout signoff/crossings.toml
 
 # every row of a bench with RANGE high, over the full grid of loads and supplies at the five corners,
 # outside CI; the points that bind are the ones that signoff/ldo.toml keeps for the 5 mA rows.
-# make splits call arguments at commas, so each grid is a variable
+# make splits call arguments at commas, so each grid is a variable; the range bench sets RANGE itself
 SWEEP_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 SWEEP_JOBS ?= 6
-SWEEP_SUPPLIES := --at vdd=1.6,1.8,1.95
-SWEEP_ENDS := --at vdd=1.6,1.95
+SWEEP_SUPPLIES := --at range=1 --at vdd=1.6,1.8,1.95
+SWEEP_ENDS := --at range=1 --at vdd=1.6,1.95
 SWEEP_DC := $(SWEEP_SUPPLIES) --at iload=0,10u,100u,1m,2m,3m,5m
 SWEEP_LOOP := $(SWEEP_SUPPLIES) --at iload=0,10u,50u,200u,1m,2m,3m,5m
 SWEEP_LOADSTEP := $(SWEEP_ENDS) --at high=2m,5m --at edge=100n,1u,2.5u
 SWEEP_PSRR := $(SWEEP_ENDS) --at iload=200u,2m,5m
 SWEEP_STARTUP := $(SWEEP_ENDS) --at iload=10u,2m,5m
-SWEEP_SUPPLY := --at iload=10u,2m,5m --at edge=100n,1u
+SWEEP_SUPPLY := --at range=1 --at iload=10u,2m,5m --at edge=100n,1u
 SWEEP_POWERUP := $(SWEEP_ENDS) --at iload=0,10u,5m --at ramp=1u,10u,100u
 SWEEP_SHORT := $(SWEEP_ENDS) --at rfault=1,100,300
 SWEEP_SHORT_LOOP := $(SWEEP_ENDS) --at rfault=1,100
-SWEEP_RANGE := $(SWEEP_ENDS) --at iload=0,10u,1m,2m,5m
+SWEEP_RANGE := --at vdd=1.6,1.95 --at iload=0,10u,1m,2m,5m
 SWEEP_BENCHES := dc loop loadstep step psrr startup iq supply powerup short short_loop range
 define sweep
-	signoff sim signoff/ldo.toml $(2) --corner $(SWEEP_CORNERS) --samples 0 --at range=1 -j $(SWEEP_JOBS) \
+	signoff sim signoff/ldo.toml $(2) --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) \
 	    --out build/range_sweep/$(1) > build/range_sweep/$(1).log || true
 	@grep -q "^Not a sign-off" build/range_sweep/$(1).log && ! grep -E "not measured|ERROR" build/range_sweep/$(1).log \
 	    || { tail -n 5 build/range_sweep/$(1).log >&2; exit 1; }
