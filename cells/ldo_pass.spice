@@ -71,13 +71,16 @@ XRLINK link G2 VSS sky130_fd_pr__res_high_po w=0.35 l=13440
 * output at VIN (5 mA to 10 uA in 2.5 us). Once G stands about 50 mV above G2 (the pair's 1:4
 * ratio) the pmos stage lets 0.25 uA pull nocut low, G2 is pulled to VIN, and it rejoins through
 * RLINK. The pair's low level follows G, so an inverter on cout switched at light load. With RANGE
-* low cout is held at VIN and the tail is open
+* low cout is held at VIN and the tail is open.
+* The mirror is lvt 4/1: with pfet_01v8 1/1 its diode sat below the pair's tail once G came within
+* about 0.3 V of VIN at ff, 85 C, the G side stopped conducting, and the cut let go with G2 still
+* 0.2 V below G, so the segment held the output at 1.46 V after a release from 5 mA
 XMCS tails NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCT tailc SEL tails VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1 cd1 G tailc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC2 cout G2 tailc VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC3 cd1 cd1 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC4 cout cd1 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC3 cd1 cd1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC4 cout cd1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCR cout SEL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC5 nocut cout VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC6 nocut NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
