@@ -36,9 +36,11 @@ XMUS G SELB pull2 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XML1 TAPL TAPL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2 lp TAPL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML3 lp PB VIN VIN sky130_fd_pr__pfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
-* the second segment's replica joins TAPL, so the threshold doubles with it; 1.6 times tripped
-* the limit at 5 mA at ff, 85 C, where the replicas carry 19 uA
-XML3B limit2 PB VIN VIN sky130_fd_pr__pfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* the second segment's replica joins TAPL, and XML3B raises the threshold 2.2 times with it; 1.6
+* times tripped the limit at 5 mA at ff, 85 C, where the replicas carry 19 uA. The foldback in
+* ldo_pass brings a fault's current back down, and XML3B at 25 um with it left 5.5 mA of dc
+* headroom at ff, 85 C
+XML3B limit2 PB VIN VIN sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XML3S lp SELB limit2 VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the excess through the diode lp is mirrored 2:1 onto vl, which 0.25 uA from NB holds at VSS; vl
 * integrates the excess on 1 pF, the dominant pole of the limit's loop, and ENB clears it in shutdown
@@ -52,8 +54,9 @@ XMLC vl VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * the railed amplifier; a current into node I instead made node I an integrator of its own, which
 * rang, since X floats in a short and Cc no longer loads node I. lvt in an isolated p-well on G,
 * which follows node I: on VSS its threshold left no headroom at fs, 85 C, and on node I its gate
-* capacitance cost 5.5 mV of undershoot; W = 20 um leaves vl 70 mV below VIN at fs, 85 C, 1.95 V
-XMLF VIN vl IN G sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* capacitance cost 5.5 mV of undershoot. W = 40 um: with the foldback of the 5 mA range, 20 um
+* left vl at VIN at fs, 85 C, 1.95 V in a short, where the limit's loop gain fell below one
+XMLF VIN vl IN G sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * wire loads
 cw_g G VSS 50f

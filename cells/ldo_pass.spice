@@ -37,9 +37,12 @@ XMRA TAPA G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.7
 * over the corners at 2 mA, near VOUT, so in regulation the replica sees about the pass device's own
 * drain voltage (5.3 to 7.6 uA at 2 mA); with its drain on the limit's diode (0.64 V) it read 1.8
 * to 3 times more per mA in regulation than in a short, which left no room between 2 mA and 10 mA.
-* In a short FB falls to VSS and the drain to about 0.9 V
+* In a short FB falls to VSS and the drain to about 0.9 V.
+* The cascode is 4/0.35: at 1/0.35 it needed 0.95 V at ss, -20 C while the first segment carried a
+* 100 Ohm overload alone (G2 still 0.25 V up on its link), which left the replica 60 mV across it,
+* so the limit never tripped and the overload's release was a 12 mA load step (1.587 V)
 XMRL dr G VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 ps=15.58
-XMLK TAPL FB dr dr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLK TAPL FB dr dr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second segment, for the 5 mA range
 * buffer and limit taps at the first segment's ratios. The tail tap is 1:1000: at 1:250 the
@@ -52,6 +55,20 @@ XMRA2 TAPA G2 VIN VIN sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.7 as=0.7 pd=5.38
 XMRL2 dr2 G2 VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 ps=15.58
 XMLK2 TAPL FB dr2 dr2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* limit foldback, 5 mA range
+* a third of the limit replicas' width, cascoded from VOUT, so it reads only once VOUT has fallen
+* about a threshold below VIN. The limit then holds a fault at about three quarters of its
+* regulation threshold (7.7 to 10.2 mA into 1 Ohm, against 10.4 to 13.0 mA), and the release
+* starts from less current; at 1.2 V it stays off, so 5 mA keeps its margin to the limit
+XMRLF dfold G VIN VIN sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMRLF2 dfold G2 VIN VIN sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMLKF fsw VOUT dfold VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLKS TAPL SELB fsw VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRLF dfold G VIN VIN sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMRLF2 dfold G2 VIN VIN sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMLKF fsw VOUT dfold VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLKS TAPL SELB fsw VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * segment gate link
 * G2 follows G through RLINK, about 13 MOhm, which with the segment's gate of about 4 pF puts a
 * corner near 3 kHz, far below the crossover at every load: the loop sees one segment's gate and
@@ -59,8 +76,8 @@ XMLK2 TAPL FB dr2 dr2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 * the light-load crossover (10 uA: 28 deg at 270 kOhm, 43 deg at 4.5 MOhm). Joining is the RC move
 * of G2 from VIN to G; in the 2 mA range and on leaving G2 is held at VIN directly, since a hold
 * through RLINK let G2 trail VIN in a 1 us power-up ramp (20.06 us to settle at tt, no load).
-* Every switch on G2 is 1/0.5: at 4/0.15 four of them leaked 16 nA at fs, 85 C, which stood G2
-* 189 mV above G
+* The switches on G2 are at L = 0.5 um: at 4/0.15 four of them leaked 16 nA at fs, 85 C, which
+* stood G2 189 mV above G
 XMLN G SEL link VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLP G SELB link VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLH G2 SEL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,23 +85,26 @@ XRLINK link G2 VSS sky130_fd_pr__res_high_po w=0.35 l=13440
 
 * release detector
 * a load release lifts G faster than G2 can follow through RLINK, and the segment then held the
-* output at VIN (5 mA to 10 uA in 2.5 us). Once G stands about 50 mV above G2 (the pair's 1:4
-* ratio) the pmos stage lets 0.25 uA pull nocut low, G2 is pulled to VIN, and it rejoins through
-* RLINK. The pair's low level follows G, so an inverter on cout switched at light load. With RANGE
-* low cout is held at VIN and the tail is open.
+* output at VIN (5 mA to 10 uA in 2.5 us). Once G stands about 25 mV above G2 (the pair's 1:2
+* ratio) the pmos stage lets nocut fall, XMCUT2 lifts G2 until it stands level with G or at VIN,
+* and G2 rejoins through RLINK. The pair's low level follows G, so an inverter on cout switched at
+* light load. With RANGE low cout is held at VIN and the tail is open.
 * The mirror is lvt 4/1: with pfet_01v8 1/1 its diode sat below the pair's tail once G came within
 * about 0.3 V of VIN at ff, 85 C, the G side stopped conducting, and the cut let go with G2 still
-* 0.2 V below G, so the segment held the output at 1.46 V after a release from 5 mA
+* 0.2 V below G, so the segment held the output at 1.46 V after a release from 5 mA.
+* 1 uA on nocut and XMCUT2 at 4/0.5 (0.125 uA and 1/0.5 before) cut the segment sooner after a
+* fault: 1.396 V against 1.443 V after 1 Ohm at fs, 85 C, and the 1:2 pair took 1.349 V to 1.327 V
+* after 100 Ohm there. XMCUT2 leaks under 0.1 mV of G2 at fs, 85 C, 1.95 V
 XMCS tails NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCT tailc SEL tails VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1 cd1 G tailc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC2 cout G2 tailc VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 cout G2 tailc VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC3 cd1 cd1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC4 cout cd1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCR cout SEL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC5 nocut cout VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC6 nocut NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCUT2 G2 nocut VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC6 nocut NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCUT2 G2 nocut VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output capacitor, 100 pF
 * four schematic blocks; the kit's generator draws at most 30 um a side, so a layout tiles them
