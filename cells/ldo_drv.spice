@@ -54,9 +54,10 @@ XMLC vl VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * the railed amplifier; a current into node I instead made node I an integrator of its own, which
 * rang, since X floats in a short and Cc no longer loads node I. lvt in an isolated p-well on G,
 * which follows node I: on VSS its threshold left no headroom at fs, 85 C, and on node I its gate
-* capacitance cost 5.5 mV of undershoot. W = 40 um: with the foldback of the 5 mA range, 20 um
-* left vl at VIN at fs, 85 C, 1.95 V in a short, where the limit's loop gain fell below one
-XMLF VIN vl IN G sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* capacitance cost 5.5 mV of undershoot. W = 28 um: with the foldback of the 5 mA range, 20 um
+* left vl at VIN at fs, 85 C, 1.95 V in a short, where the limit's loop gain fell below one; its
+* source junction on node I costs 0.1 deg at ss, -20 C, 1.95 V and 2 mA, and 40 um cost 0.24 deg
+XMLF VIN vl IN G sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * wire loads
 cw_g G VSS 50f
