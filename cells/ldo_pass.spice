@@ -85,9 +85,9 @@ XRLINK link G2 VSS sky130_fd_pr__res_high_po w=0.35 l=13440
 * ratio) the pmos stage lets nocut fall, XMCUT2 lifts G2 until it stands level with G or at VIN,
 * and G2 rejoins through RLINK. The pair's low level follows G, so an inverter on cout switched at
 * light load. With RANGE low cout is held at VIN and the tail is open.
-* The mirror is lvt 4/1: with pfet_01v8 1/1 its diode sat below the pair's tail once G came within
-* about 0.3 V of VIN at ff, 85 C, the G side stopped conducting, and the cut let go with G2 still
-* 0.2 V below G, so the segment held the output at 1.46 V after a release from 5 mA.
+* The mirror is lvt 4/1: with pfet_01v8 1/1 the G side stopped conducting once G came near VIN at
+* ff, 85 C, and the cut let go with G2 still 0.25 V below G, so the segment held the output at
+* 1.46 V after a release from 5 mA.
 * 1 uA on nocut and XMCUT2 at 4/0.5 (0.125 uA and 1/0.5 before) cut the segment sooner after a
 * fault: 1.396 V against 1.443 V after 1 Ohm at fs, 85 C, and the 1:2 pair took 1.349 V to 1.327 V
 * after 100 Ohm there. XMCUT2 leaks under 0.1 mV of G2 at fs, 85 C, 1.95 V

@@ -435,3 +435,38 @@ Splitting the driver's replica tap into 24 um and a switched 72 um, so that thre
 5. The whole 96 um tap fixed, as before the 5 mA range, with the switch left open: 45.3 deg, so the split itself is not what costs the margin; the second segment's switches, its release detector's gate and its taps' junctions on G and on the tap nodes take the rest.
 
 The cells hold attempt 1.
+
+Release detector out of headroom
+--------------------------------
+
+After a load release from 5 mA to 10 uA in 2.5 us at ff_hot, 1.95 V the output reached 1.456 V (254.2 mV of overshoot) and then swung between 1.184 and 1.358 V (loadstep bench, range=1, high=5m, edge=2.5u; 155.5 mV against the 12 mV settling row). The detector fired once, for about 0.3 us, and let go with G2 at 1.61 V and G at 1.86 V. Its pmos mirror was pfet_01v8 1/1, and with G that close to VIN the mirror's diode left the device on G no drain-source voltage. That device then carried nothing, the whole tail went to the G2 side, and cout fell as if G2 stood above G. The second segment, 0.34 V below VIN and off the loop's reach behind 13 MOhm, held the output up until RLINK brought G2 back. The mirror is now pfet_01v8_lvt 4/1, the detector holds G2 with G through the whole release, and the same bench reads 103.4 to 150.5 mV over the five corners and both supplies, with settling within 1.4 mV (`signoff sim signoff/ldo.toml loadstep --samples 0 --at range=1 --at high=5m --at edge=2.5u --at vdd=1.6,1.95` on the cells as committed).
+
+Fault release at 5 mA, third round
+----------------------------------
+
+At the cold corners a 100 Ohm overload did not trip the limit at all (short bench, range=1: 12.05 mA with VOUT at 1.176 V at ss_cold, 11.45 mA at sf_cold), so its release was a 12 mA load step in 10 ns and the output reached 1.587 V. The fault pulls G down within a microsecond while G2 trails 0.25 V above it on its link, so the first segment carries nearly all of the fault current. Its replica's cascode (XMLK, lvt 1/0.35, gate on FB) then needed 0.95 V, which left the replica 60 mV across it at ss_cold, and the limit read too little. The other peaks came from the rate at which the output recovers: a fault leaves VOUT at 0 to 0.9 V, and the limit's current charges 120 pF at 60 to 100 V/us, so the output passes 1.2 V within about 10 ns of the release, before node I has lifted G by the 0.3 to 0.4 V that turns the first segment off. G2, which starts above G, is cut later still. Attempts, each with the short bench at the five corners, 1 Ohm and 100 Ohm (release peak, current during the fault), and a dc sweep of the load at 1.6 V and 1.95 V for the limit's margin above 5 mA:
+
+1. Both limit cascodes at 4/0.35: every overload trips (7.2 to 11.6 mA), peaks 1.225 to 1.474 V with 7 of 10 points over, and the dc sweep shows the limit acting below 5 mA at ff_hot (1.182 V at 5 mA, 1.95 V).
+2. A faster detector (1 uA on nocut and XMCUT2 at 4/0.5, from 0.125 uA and 1/0.5) with the cascodes left at 1/0.35: 1.215 to 1.576 V, 6 of 10 over, and the cold overloads still do not trip.
+3. The limit's threshold at 1.5 times the 2 mA range's with the faster detector: 1.210 to 1.331 V, only fs_hot over (1.327 and 1.331 V), 6.20 to 9.96 mA and at most 0.078 mA of ripple, but the threshold then sits below 5 mA at ff_hot in regulation, as 1.6 times did in the second round.
+4. A foldback: a third replica on G and G2 at a third of the limit replicas' width, cascoded from VOUT, so that it adds to TAPL only once VOUT has fallen about a threshold below VIN. The threshold in regulation goes to 2.2 times, XMLK to 4/0.35, and the detector's pair to 1:2. Peaks 1.214 to 1.296 V after 1 Ohm and 1.325 to 1.363 V after 100 Ohm, 6.37 to 10.24 mA, ripple at most 0.096 mA, and the dc sweep keeps 6.0 to 6.25 mA of headroom at ff_hot.
+5. As 4 with the foldback cascode in lvt: 1.207 to 1.344 V, only sf_cold, 100 Ohm over, but 5.95 mA at fs_hot, 100 Ohm (at least 6 mA), and the limit acts at 4.75 mA at ff_hot and fs_hot, 1.95 V.
+
+A probe with RLINK shorted (10 kOhm) read 1.598 V at fs_hot, 100 Ohm, against 1.474 V with the link, because the follower then lifts both gates at once. The cells hold attempt 4. With it the limit follower (ldo_drv, XMLF) went from 20 to 28 um, because at fs_hot, 1.95 V a short left vl at VIN and the limit's loop gain below one (short_loop bench, no crossover found). The 2 mA range's limit moved with XMLK: 4.10 to 6.09 mA into a fault against 4.38 to 6.76 mA, release peaks at most 1.288 V.
+
+short_release_peak_5ma stays unmet after 100 Ohm, at every corner (1.325 V at fs_hot to 1.363 V at sf_cold), and is met after 1 Ohm. A foldback keyed to VIN less VOUT cannot tell a 100 Ohm overload at sf_cold (VIN less VOUT 0.69 V, with the highest thresholds) from regulation at 1.95 V and 85 C (0.75 V), which attempt 5 shows from the other side. Not tried: a foldback keyed to FB against a reference in ldo_pass, which needs a comparator fed from VREF or the bias; G2 held at VIN while vl shows the limit acting, so that the first segment alone carries a fault and alone must turn off (vl is in ldo_drv, so this changes the leaf ports); a pull-up on G that acts while the limit does.
+
+Undershoot and supply rejection at 5 mA, third round
+----------------------------------------------------
+
+The step from 10 uA to 5 mA in 2.5 us reads 256.4 mV at fs_hot, 1.6 V, 252.6 mV at ff_hot, 1.6 V and 251.9 mV at fs_hot, 1.95 V (loadstep bench, range=1, cells as committed). The second segment follows G through its 54 us link, so the first segment takes almost the whole step and its gate must fall further than with both joined, while a joined gate falls more slowly (second round, Load step at 5 mA). Attempts at fs_hot, 1.6 V, each a deck of a loadstep run of signoff with its cells changed and run by ngspice alone (257.2 mV with the limit follower at 40 um as the reference):
+
+1. The added pull-up at 14 uA: 255.9 mV, 0.6 mV per uA, with the quiescent current at about 29.3 uA.
+2. Half of the driver tap switched out with RANGE high instead of three quarters: 260.5 mV.
+3. The detector's nocut current back at 0.25 uA: 257.2 mV, unchanged.
+
+The added pull-up buys too little within the 2.7 uA left below 30 uA of quiescent current (27.3 uA at tt with RANGE high). Not tried: a faster light-load gate in the 5 mA range, for instance a standing pull-up that switches up only during a load rise.
+
+psrr_1k_5ma reads 39.34 dB at sf_cold with node I at 0.189 V (psrr bench, range=1, 5 mA), where the amplifier's stacked output sink is at the edge of saturation, as in the 2 mA range's core_gain. The second segment's tail tap at 1:2000 gave 39.85 dB, and at 1:4000 the run read 15.8 dB (psrr bench at sf_cold, 5 mA). More tail tap raises psrr_100k and lowers psrr_1k at 5 mA, and the same row at 2 mA with RANGE high reads 15.90 dB at 100 kHz at sf_cold and 17.00 dB at ss_cold (at least 20 dB), since each segment's tap then sees only half the load. Not tried: node I lifted at the cold corners by a larger driver level shift, a PMOS-input folded output stage.
+
+short_ringing_5ma is met: at most 0.096 mA at ff_hot, 1 Ohm, and 0.017 mA at ff_hot, 100 Ohm (0.112 mA before the foldback).
