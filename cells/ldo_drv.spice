@@ -59,6 +59,16 @@ XMLC vl VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * source junction on node I costs 0.1 deg at ss, -20 C, 1.95 V and 2 mA, and 40 um cost 0.24 deg
 XMLF VIN vl IN G sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
+* gate pull-up while the limit acts, 5 mA range
+* once vl has risen about 0.4 V, XMV3 adds about 0.1 mA to G, and it stays on while vl runs down
+* after the fault is removed, so G rises ahead of node I on the release (100 Ohm: 1.363 V at
+* sf, -20 C and 1.325 V at fs, 85 C without it). XMV1 is lvt 4/0.5 because vl stops near 0.47 V at
+* sf, -20 C, where a 100 Ohm overload leaves node I at its floor
+XMV1 vlb vl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMV2 vlb PB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV3 gu vlb VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMV4 G SELB gu VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * wire loads
 cw_g G VSS 50f
 cw_in IN VSS 10f

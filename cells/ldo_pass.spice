@@ -58,7 +58,7 @@ XMLK2 TAPL FB dr2 dr2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 * limit foldback, 5 mA range
 * a third of the limit replicas' width, cascoded from VOUT, so it reads only once VOUT has fallen
 * about a threshold below VIN. The limit then holds a fault at about three quarters of its
-* regulation threshold (7.7 to 10.2 mA into 1 Ohm, against 10.4 to 13.0 mA), and the release
+* regulation threshold (7.8 to 10.3 mA into 1 Ohm, against 10.4 to 13.0 mA), and the release
 * starts from less current; at 1.2 V it stays off, so 5 mA keeps its margin to the limit
 XMRLF dfold G VIN VIN sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMRLF2 dfold G2 VIN VIN sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -81,7 +81,7 @@ XRLINK link G2 VSS sky130_fd_pr__res_high_po w=0.35 l=13440
 
 * release detector
 * a load release lifts G faster than G2 can follow through RLINK, and the segment then held the
-* output at VIN (5 mA to 10 uA in 2.5 us). Once G stands about 25 mV above G2 (the pair's 1:2
+* output at VIN (5 mA to 10 uA in 2.5 us). Once G stands about 50 mV above G2 (the pair's 1:4
 * ratio) the pmos stage lets nocut fall, XMCUT2 lifts G2 until it stands level with G or at VIN,
 * and G2 rejoins through RLINK. The pair's low level follows G, so an inverter on cout switched at
 * light load. With RANGE low cout is held at VIN and the tail is open.
@@ -89,12 +89,14 @@ XRLINK link G2 VSS sky130_fd_pr__res_high_po w=0.35 l=13440
 * ff, 85 C, and the cut let go with G2 still 0.25 V below G, so the segment held the output at
 * 1.46 V after a release from 5 mA.
 * 1 uA on nocut and XMCUT2 at 4/0.5 (0.125 uA and 1/0.5 before) cut the segment sooner after a
-* fault: 1.396 V against 1.443 V after 1 Ohm at fs, 85 C, and the 1:2 pair took 1.349 V to 1.327 V
-* after 100 Ohm there. XMCUT2 leaks under 0.1 mV of G2 at fs, 85 C, 1.95 V
+* fault: 1.396 V against 1.443 V after 1 Ohm at fs, 85 C. XMCUT2 leaks under 0.1 mV of G2 at fs,
+* 85 C, 1.95 V. A 1:2 pair cut about 20 mV sooner after 100 Ohm, but the operating point at sf,
+* -20 C, 1.6 V and 5 mA then failed to converge and fell back to a transient one with G2 0.45 V
+* above G (loop bench, 43.2 deg)
 XMCS tails NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCT tailc SEL tails VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1 cd1 G tailc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC2 cout G2 tailc VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2 cout G2 tailc VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC3 cd1 cd1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC4 cout cd1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCR cout SEL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -451,10 +451,12 @@ At the cold corners a 100 Ohm overload did not trip the limit at all (short benc
 3. The limit's threshold at 1.5 times the 2 mA range's with the faster detector: 1.210 to 1.331 V, only fs_hot over (1.327 and 1.331 V), 6.20 to 9.96 mA and at most 0.078 mA of ripple, but the threshold then sits below 5 mA at ff_hot in regulation, as 1.6 times did in the second round.
 4. A foldback: a third replica on G and G2 at a third of the limit replicas' width, cascoded from VOUT, so that it adds to TAPL only once VOUT has fallen about a threshold below VIN. The threshold in regulation goes to 2.2 times, XMLK to 4/0.35, and the detector's pair to 1:2. Peaks 1.214 to 1.296 V after 1 Ohm and 1.325 to 1.363 V after 100 Ohm, 6.37 to 10.24 mA, ripple at most 0.096 mA, and the dc sweep keeps 6.0 to 6.25 mA of headroom at ff_hot.
 5. As 4 with the foldback cascode in lvt: 1.207 to 1.344 V, only sf_cold, 100 Ohm over, but 5.95 mA at fs_hot, 100 Ohm (at least 6 mA), and the limit acts at 4.75 mA at ff_hot and fs_hot, 1.95 V.
+6. As 4 with a pull-up on G that acts while the limit does (ldo_drv, XMV1 to XMV4): once vl has risen about 0.4 V, about 0.1 mA flows into G, and it stays on while vl runs down after the release, so G rises ahead of node I. With XMV1 at lvt 1/1 the peaks read 1.227 to 1.292 V except sf_cold, 100 Ohm (1.363 V), where the overload leaves node I at its floor and vl stops at 0.47 V. With XMV1 at lvt 4/0.5: 1.230 to 1.315 V at all ten points, and the limit's loop 51.7 to 86.6 deg (short_loop bench). But the 1:2 pair of attempt 4 then left the operating point at sf_cold, 1.6 V and 5 mA to the transient fallback with G2 0.45 V above G, and the loop bench read 43.2 deg there (phase_margin_5ma), so the pair went back to 1:4: 1.233 to 1.306 V, and 1.329 V at sf_cold, 100 Ohm.
+7. As 6 with XMV3 and XMV4 at 6 um: 1.314 V at sf_cold, 100 Ohm, but 1.324 V at ff_hot, 100 Ohm, and the limit's loop at sf_cold, 100 Ohm fell to 23.7 deg, since vl then hovers where the pull-up has gain.
 
-A probe with RLINK shorted (10 kOhm) read 1.598 V at fs_hot, 100 Ohm, against 1.474 V with the link, because the follower then lifts both gates at once. The cells hold attempt 4. With it the limit follower (ldo_drv, XMLF) went from 20 to 28 um, because at fs_hot, 1.95 V a short left vl at VIN and the limit's loop gain below one (short_loop bench, no crossover found). The 2 mA range's limit moved with XMLK: 4.10 to 6.09 mA into a fault against 4.38 to 6.76 mA, release peaks at most 1.288 V.
+A probe with RLINK shorted (10 kOhm) read 1.598 V at fs_hot, 100 Ohm, against 1.474 V with the link, because the follower then lifts both gates at once. The cells hold attempt 6 with the 1:4 pair. With the foldback the limit follower (ldo_drv, XMLF) went from 20 to 28 um, because at fs_hot, 1.95 V a short left vl at VIN and the limit's loop gain below one (short_loop bench, no crossover found). The 2 mA range's limit moved with XMLK: 4.10 to 6.09 mA into a fault against 4.38 to 6.76 mA, release peaks at most 1.288 V. The figures of attempts 4 to 7 are from `signoff sim signoff/ldo.toml short short_loop --samples 0 --at range=1 --at rfault=1,100 --at width=20u` at the five corners, and the last set is repeated in the table below.
 
-short_release_peak_5ma stays unmet after 100 Ohm, at every corner (1.325 V at fs_hot to 1.363 V at sf_cold), and is met after 1 Ohm. A foldback keyed to VIN less VOUT cannot tell a 100 Ohm overload at sf_cold (VIN less VOUT 0.69 V, with the highest thresholds) from regulation at 1.95 V and 85 C (0.75 V), which attempt 5 shows from the other side. Not tried: a foldback keyed to FB against a reference in ldo_pass, which needs a comparator fed from VREF or the bias; G2 held at VIN while vl shows the limit acting, so that the first segment alone carries a fault and alone must turn off (vl is in ldo_drv, so this changes the leaf ports); a pull-up on G that acts while the limit does.
+short_release_peak_5ma now misses at one point of ten, 100 Ohm at sf_cold (1.329 V, limit 1.32 V). There the pass devices at full drive, not the limit, set the overload's current (9.36 mA with node I at its floor), so vl rises only to about 0.47 V and the pull-up barely acts, while a foldback keyed to VIN less VOUT cannot tell that overload (VIN less VOUT 0.69 V, with the highest thresholds) from regulation at 1.95 V and 85 C (0.75 V), which attempt 5 shows from the other side. Not tried: a foldback keyed to FB against a reference in ldo_pass, which needs a comparator fed from VREF or the bias; G2 held at VIN while the limit acts, so that the first segment alone carries a fault and alone must turn off (vl is in ldo_drv, so this changes the leaf ports); a pull-up triggered by node I at its floor, outside the limit's loop.
 
 Undershoot and supply rejection at 5 mA, third round
 ----------------------------------------------------
