@@ -439,7 +439,7 @@ The cells hold attempt 1.
 Release detector out of headroom
 --------------------------------
 
-After a load release from 5 mA to 10 uA in 2.5 us at ff_hot, 1.95 V the output reached 1.456 V (254.2 mV of overshoot) and then swung between 1.184 and 1.358 V (loadstep bench, range=1, high=5m, edge=2.5u; 155.5 mV against the 12 mV settling row). The detector fired once, for about 0.3 us, and let go with G2 at 1.61 V and G at 1.86 V. Its pmos mirror was pfet_01v8 1/1, and with G that close to VIN the mirror's diode left the device on G no drain-source voltage. That device then carried nothing, the whole tail went to the G2 side, and cout fell as if G2 stood above G. The second segment, 0.34 V below VIN and off the loop's reach behind 13 MOhm, held the output up until RLINK brought G2 back. The mirror is now pfet_01v8_lvt 4/1, the detector holds G2 with G through the whole release, and the same bench reads 103.4 to 150.5 mV over the five corners and both supplies, with settling within 1.4 mV (`signoff sim signoff/ldo.toml loadstep --samples 0 --at range=1 --at high=5m --at edge=2.5u --at vdd=1.6,1.95` on the cells as committed).
+After a load release from 5 mA to 10 uA in 2.5 us at ff_hot, 1.95 V the output reached 1.456 V (254.2 mV of overshoot) and then swung between 1.184 and 1.358 V (loadstep bench, range=1, high=5m, edge=2.5u; 155.5 mV against the 12 mV settling row). The detector fired once, for about 0.3 us, and let go with G2 at 1.61 V and G at 1.86 V. Its pmos mirror was pfet_01v8 1/1, and with G that close to VIN the mirror's diode left the device on G no drain-source voltage. That device then carried nothing, the whole tail went to the G2 side, and cout fell as if G2 stood above G. The second segment, 0.34 V below VIN and off the loop's reach behind 13 MOhm, held the output up until RLINK brought G2 back. The mirror is now pfet_01v8_lvt 4/1, the detector holds G2 with G through the whole release, and the same bench reads 109.1 to 161.3 mV over the five corners and both supplies, with settling within 1.4 mV (`signoff sim signoff/ldo.toml loadstep --samples 0 --at range=1 --at high=5m --at edge=2.5u --at vdd=1.6,1.95` on the cells as committed).
 
 Fault release at 5 mA, third round
 ----------------------------------
@@ -472,3 +472,70 @@ The added pull-up buys too little within the 2.7 uA left below 30 uA of quiescen
 psrr_1k_5ma reads 39.34 dB at sf_cold with node I at 0.189 V (psrr bench, range=1, 5 mA), where the amplifier's stacked output sink is at the edge of saturation, as in the 2 mA range's core_gain. The second segment's tail tap at 1:2000 gave 39.85 dB, and at 1:4000 the run read 15.8 dB (psrr bench at sf_cold, 5 mA). More tail tap raises psrr_100k and lowers psrr_1k at 5 mA, and the same row at 2 mA with RANGE high reads 15.90 dB at 100 kHz at sf_cold and 17.00 dB at ss_cold (at least 20 dB), since each segment's tap then sees only half the load. Not tried: node I lifted at the cold corners by a larger driver level shift, a PMOS-input folded output stage.
 
 short_ringing_5ma is met: at most 0.096 mA at ff_hot, 1 Ohm, and 0.017 mA at ff_hot, 100 Ohm (0.112 mA before the foldback).
+
+Figures of the third round
+--------------------------
+
+Runs of `signoff sim signoff/ldo.toml BENCH --samples 0` on the cells as committed, with the `--at` values given, schematic driver, pass device, divider and bias beside the extracted core. The 5 mA rows cover the five corners unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - Bench and point
+     - Before
+     - Now
+   * - Overshoot, 5 mA to 10 uA in 2.5 us (at most 200 mV)
+     - loadstep, range=1, high=5m, edge=2.5u, vdd=1.6,1.95
+     - 254.2 mV at ff_hot, 1.95 V, then a swing of 1.184 to 1.358 V
+     - 109.1 to 161.3 mV (tt, 1.95 V), settling within 1.4 mV
+   * - Output peak after a fault (at most 1.32 V)
+     - short, range=1, rfault=1,100
+     - 1.587 V at ss_cold, 100 Ohm; 7 of 10 points over
+     - 1.233 to 1.306 V, and 1.329 V at sf_cold, 100 Ohm
+   * - Current ripple over the fault's last 10 us (at most 0.1 mA)
+     - the same runs
+     - 0.112 mA at ff_hot, 100 Ohm
+     - 0.095 mA at ff_hot, 1 Ohm
+   * - Current from VIN into 1 Ohm and 100 Ohm (6 to 15 mA)
+     - the same runs
+     - 7.89 to 12.97 mA
+     - 6.44 to 10.27 mA
+   * - Limit's loop in a fault (at least 45 deg)
+     - short_loop, range=1, rfault=1,100
+     -
+     - 51.7 deg at fs_hot, 1 Ohm
+   * - Undershoot, 10 uA to 5 mA in 2.5 us (at most 250 mV)
+     - loadstep, range=1, high=5m, edge=2.5u, vdd=1.6,1.95
+     - 255.5 mV at fs_hot, 1.6 V
+     - 256.4 mV at fs_hot, 1.6 V; 252.6 mV at ff_hot, 1.6 V; 251.9 mV at fs_hot, 1.95 V
+   * - PSRR at 5 mA, 1 kHz (at least 40 dB)
+     - psrr, range=1, iload=5m
+     - 39.3 dB at sf_cold
+     - 39.34 dB at sf_cold, node I at 0.189 V
+   * - Phase margin, 10 uA to 5 mA, both supplies (at least 45 deg)
+     - loop, range=1, 60 points
+     - 45.07 deg at ff_hot, 1.95 V, 10 uA
+     - 45.11 deg at ff_hot, 1.95 V, 10 uA
+   * - Range change at 1 mA and 2 mA (within 60 mV)
+     - range, fs_hot
+     - 40.7 mV entering, 54.8 mV leaving
+     - 42.9 mV entering, 54.8 mV leaving
+   * - Quiescent current (at most 30 uA)
+     - iq, range=1, tt
+     - 26.36 uA
+     - 27.33 uA
+   * - Output from no load to 5 mA (1.17 to 1.23 V)
+     - dc, range=1, iload=0,10u,5m, vdd=1.6,1.95
+     - 1.1990 to 1.2184 V
+     - 1.1990 to 1.2184 V
+   * - Start-up within 2% (at most 20 us)
+     - startup, range=1, iload=10u,2m,5m
+     - 7.28 us
+     - 7.35 us at sf_cold, 10 uA
+   * - Power-up with EN and RANGE on VIN, 5 mA, 1 us ramp (at most 20 us)
+     - powerup, range=1, iload=5m, ramp=1u
+     -
+     - 2.16 us at fs_hot, with 691.7 mV of overshoot (222 mV before the gate pull-up, which the limit trips during the ramp's inrush)
+
+The "before" column of the range change comes from the committed cells of the second round run again with the same command. With RANGE low the same cells read: phase margin at ss_cold and ff_hot, 10 uA and 2 mA, both supplies, at least 45.22 deg (ss_cold, 1.95 V, 2 mA, against 45.31 deg before); undershoot at most 237.5 mV for the locked row (fs_hot, 1.95 V) and 244.4 mV at 1.6 V, against 236.3 and 243.0 mV; psrr_1k 41.51 dB at sf_cold, unchanged; quiescent current 16.58 uA at tt, unchanged; power-up at tt, no load, 1 us ramp, 19.23 us; current into a fault 4.10 to 6.09 mA with a release peak of at most 1.288 V, and the limit's loop at least 62.8 deg. psrr_100k at 2 mA with RANGE high reads 15.90 dB at sf_cold and 17.00 dB at ss_cold, as before this round (row psrr_100k_5ma, at least 20 dB).
