@@ -536,6 +536,6 @@ Runs of `signoff sim signoff/ldo.toml BENCH --samples 0` on the cells as committ
    * - Power-up with EN and RANGE on VIN, 5 mA, 1 us ramp (at most 20 us)
      - powerup, range=1, iload=5m, ramp=1u
      -
-     - 2.16 us at fs_hot, with 691.7 mV of overshoot (222 mV before the gate pull-up, which the limit trips during the ramp's inrush)
+     - 2.16 us at fs_hot, with 691.7 mV of overshoot, a stretch figure (222.3 mV in the run before the gate pull-up went in)
 
 The "before" column of the range change comes from the committed cells of the second round run again with the same command. With RANGE low the same cells read: phase margin at ss_cold and ff_hot, 10 uA and 2 mA, both supplies, at least 45.22 deg (ss_cold, 1.95 V, 2 mA, against 45.31 deg before); undershoot at most 237.5 mV for the locked row (fs_hot, 1.95 V) and 244.4 mV at 1.6 V, against 236.3 and 243.0 mV; psrr_1k 41.51 dB at sf_cold, unchanged; quiescent current 16.58 uA at tt, unchanged; power-up at tt, no load, 1 us ramp, 19.23 us; current into a fault 4.10 to 6.09 mA with a release peak of at most 1.288 V, and the limit's loop at least 62.8 deg. psrr_100k at 2 mA with RANGE high reads 15.90 dB at sf_cold and 17.00 dB at ss_cold, as before this round (row psrr_100k_5ma, at least 20 dB).
