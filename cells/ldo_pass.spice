@@ -76,7 +76,15 @@ XMLKS TAPL SELB fsw VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * stood G2 189 mV above G
 XMLN G SEL link VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLP G SELB link VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLH G2 SEL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLH G2 holdg VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold ramp: SEL high lifts holdg at once, SEL low lets it fall at about 0.19 uA on 1 pF, so that on
+* leaving the range the hold and the detector's reset turn on over some microseconds and the
+* segment's current fades while the loop takes it up; pulled at once, the segment's half of a 2 mA
+* load left as a 10 ns step and the output fell 76 to 130 mV
+XMHU holdg SELB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHS holdg SELB holds VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHI holds NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XMHC holdg VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRLINK link G2 VSS sky130_fd_pr__res_high_po w=0.35 l=13440
 
 * release detector
@@ -94,12 +102,12 @@ XRLINK link G2 VSS sky130_fd_pr__res_high_po w=0.35 l=13440
 * -20 C, 1.6 V and 5 mA then failed to converge and fell back to a transient one with G2 0.45 V
 * above G (loop bench, 43.2 deg)
 XMCS tails NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCT tailc SEL tails VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCT tailc holdg tails VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1 cd1 G tailc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC2 cout G2 tailc VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC3 cd1 cd1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC4 cout cd1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCR cout SEL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCR cout holdg VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC5 nocut cout VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC6 nocut NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCUT2 G2 nocut VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
