@@ -61,7 +61,7 @@ model-test: setup
 # model/ldo_tt.svh is generated: the model bench at tt writes it from its block benches
 model-params: setup layout
 	@mkdir -p build
-	signoff sim signoff/ldo.toml model --corner tt --out build/model-params > build/model-params.log
+	$(call signoff_sim,build/model-params,model --corner tt)
 	cp build/model-params/spec/model/tt/ldo_params.svh model/ldo_tt.svh
 
 # every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero

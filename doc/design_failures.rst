@@ -548,3 +548,20 @@ Runs of `signoff sim signoff/ldo.toml BENCH --samples 0` on the cells as committ
      - 2.16 us at fs_hot, with 691.7 mV of overshoot, a stretch figure (222.3 mV in the run before the gate pull-up went in)
 
 The "before" column of the range change comes from the committed cells of the second round run again with the same command. With RANGE low the same cells read: phase margin at ss_cold and ff_hot, 10 uA and 2 mA, both supplies, at least 45.22 deg (ss_cold, 1.95 V, 2 mA, against 45.31 deg before); undershoot at most 237.5 mV for the locked row (fs_hot, 1.95 V) and 244.4 mV at 1.6 V, against 236.3 and 243.0 mV; psrr_1k 41.51 dB at sf_cold, unchanged; quiescent current 16.58 uA at tt, unchanged; power-up at tt, no load, 1 us ramp, 19.23 us; current into a fault 4.10 to 6.09 mA with a release peak of at most 1.288 V, and the limit's loop at least 62.8 deg. psrr_100k at 2 mA with RANGE high reads 15.90 dB at sf_cold and 17.00 dB at ss_cold, as before this round (row psrr_100k_5ma, at least 20 dB).
+
+Leaving the 5 mA range
+----------------------
+
+With the segment joined, RANGE falling pulled G2 to VIN within 100 ns (the hold 1/0.5 on SEL, and the release detector's reset on SEL, which turns XMCUT2 on), so the segment's half of the load moved to the first segment as a 10 ns step. The range bench, with RANGE held high for 300 us so that the segment has joined, read 76 to 130 mV from 1.2 V (limit 60 mV). Attempts, with the range bench at 2 mA at fs_hot, tt and sf_cold, then at 1 mA and 2 mA at the five corners (schematic cells with the extracted core):
+
+1. The hold at 1/4 with its gate on a node that falls at about 0.06 uA on 1 pF after SEL falls: 75 to 81 mV, unchanged, because the detector's reset still turned XMCUT2 on at once.
+2. The detector's tail and reset on the same slow node: 14 to 26 mV, but at 0.06 uA the segment's current was still fading 10 us later, and the output stood 20 to 31 mV off its final value (ss_cold, 1 mA and 2 mA).
+3. The slow node at 0.25 uA: settled within 0.002 mV, but 60.0 mV (fs_hot, 1 mA) and 61.5 mV (ss_cold, 1 mA).
+4. At 0.19 uA (0.75/4 from NB): at most 58.6 mV, settled within 0.002 mV. With the third round's detector it reads 31 to 47 mV.
+
+The cells hold attempt 4. RANGE low and shutdown are unchanged: power-up at tt with no load and a 1 us ramp reads 19.2 us, the shutdown current at fs_hot 1.31 uA.
+
+Relaxation after a supply step with RANGE high
+----------------------------------------------
+
+The range sweep (cells of revision e0f84d5) and a check of the final cells found the output in a relaxation cycle of about 1.5 us, between 0.4 and 1.5 V, for as long as VIN stays high after a 100 ns step from 1.6 to 1.95 V at 2 mA with RANGE high (tt, ss_cold, sf_cold; and fs_hot before the third round). At 5 mA the same step settles. In the waveform at tt the release detector has cut the second segment (G2 near 1.45 V), the first segment carries the load with three quarters of the driver tap switched out, and during each fall of VOUT node I and X rise together, so the recovery path through Cc does not act. It is the state of design review case 49, where the loop has about 31 to 36 deg of margin, driven large. No attempt has been made on it yet; the levers are those of case 49 (a tap switched with the segment's join, a faster rejoin after a cut), and the row supply_step_5ma holds the case at 2 mA.
