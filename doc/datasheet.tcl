@@ -574,7 +574,7 @@ put "The error amplifier (ldo_ea) and the pass device (ldo_pass) form a two-stag
 put ""
 put "Three replica taps of the pass device feed the driver, the buffer's sink and the amplifier's tail a share of the load current, so each stage is biased for the load that it sees. The feedback divider (ldo_div) is 2:1 in res_high_po and draws 4 uA. The bias block (ldo_bias) mirrors IBIAS and decodes EN and RANGE."
 put ""
-put "RANGE high selects the 5 mA range, in which a second pass segment of the same size (2400 um at L = 0.18 um, 160 fingers) shares the gate, so each segment carries half the load and the gate needs to fall only a little further than at 2 mA. The segment has its own taps to the buffer's sink and the amplifier's tail at the first segment's ratios, so every stage sees the same share of the load in both ranges. Its driver tap is 1:20 without a source resistor and feeds a second lvt follower section of 1500 um in ldo_drv. Both segments load the gate, which doubles its capacitance, so the driver's standing pull-up gains 8 uA in this range. The segment's current-limit replica joins the first one and a second reference is switched in, so the limit's threshold doubles. The output capacitor stays 100 pF. With RANGE low the segment's gate is held at VIN and the follower section is switched off the gate."
+put "RANGE high selects the 5 mA range, in which a second pass segment of the same size (2400 um at L = 0.18 um, 160 fingers) joins the first. Its gate follows the live gate through a link of about 13 MOhm (res_high_po), whose corner with the segment's 4 pF of gate lies near 3 kHz. Both segments therefore share the gate at dc and at 1 kHz, while at the loop's crossover the loop sees one segment's gate and gm, as in the 2 mA range. The segment has its own taps to the buffer's sink (1:250) and the amplifier's tail (1:1000), and three quarters of the first segment's driver tap are switched out in this range, so that node I stays as high at 5 mA as at 2 mA. The driver's standing pull-up gains 12 uA. The segment's current-limit replica joins the first one, the limit's threshold rises 2.2 times, a foldback replica cascoded from VOUT brings a fault's current back down, and while the limit acts a further pull-up lifts the gate. A release detector in ldo_pass pulls the segment's gate to VIN when the live gate rises about 50 mV above it (a load release or a fault), and the gate then rejoins through the link. The output capacitor stays 100 pF."
 put ""
 put "Two circuits act only on large disturbances. The buffer carries a recovery sink: part of its follower is sensed through a diode and a mirror, and once the follower starves, because X sits above its rest level after VOUT has fallen fast, an lvt sink pulls X down with VOUT. The path through Cc then acts both ways, so a fast supply edge or a power-up with EN tied to VIN settles instead of throwing the loop into a relaxation oscillation. A current limit senses a 1:320 replica of the pass device whose drain a cascode holds near VOUT. Once the replica's current passes its threshold, the limit lifts node I, and with it the gate, through a follower, so a short or an overload on VOUT draws 4 to 7 mA from VIN."
 put ""
@@ -587,10 +587,10 @@ foreach line {
     { VREF ──► ┌──────────┐ node I ┌──────────┐ gate ┌───────────┐}
     {          │ ldo_ea   ├───┬───►│ ldo_drv  ├─────►│ ldo_pass  ├──┬──► VOUT}
     {   FB ──► │ pmos pair│   │    │ lvt      │◄─────┤ 2400 um,  │  │}
-    {    ▲     │ mirrors  │◄──┼─┐  │ follower,│ tap  │ taps,     │  │}
-    {    │     └──────────┘   │ │  │ second   │      │ second    │  │}
-    {    │                    │ │  │ section  │◄─────┤ 2400 um   │  │}
-    {    │                    │ │  └──────────┘ tap  │ segment,  │  │}
+    {    ▲     │ mirrors  │◄──┼─┐  │ follower │ tap  │ taps,     │  │}
+    {    │     └──────────┘   │ │  │          │      │ second    │  │}
+    {    │                    │ │  │          │      │ 2400 um   │  │}
+    {    │                    │ │  └──────────┘      │ segment,  │  │}
     {    │                    │ │                    │ 100 pF    │  │}
     {    │          Cc 3.6 pF ═ └──── tail taps ─────┤           │  │}
     {    │                    │ X  ┌──────────┐ taps └───────────┘  │}
@@ -600,8 +600,8 @@ foreach line {
     {    └────┤ ldo_div  │◄─────────────────────────────────────────┘}
     {         └──────────┘}
     { EN, RANGE, IBIAS ──► ldo_bias (bias mirrors, enable, shutdown pull-ups, range decode)}
-    {                      SEL, LATE, RAMP ──► ldo_drv (second section, extra pull-up, limit reference, segment gate hold)}
-    {                      SEL, JOIN ──► ldo_pass (segment gate tie and join)}
+    {                      SEL ──► ldo_drv (added pull-up, limit threshold, gate pull-up in a fault)}
+    {                      SEL ──► ldo_pass (segment gate link, hold and release detector, driver tap)}
 } {
     put "   " $line
 }
@@ -636,7 +636,7 @@ put ""
 put "Range change"
 put "------------"
 put ""
-put "SEL is high while EN and RANGE are both high, and LATE follows it about 3 us later on both edges, timed by a 1 pF ramp that ldo_bias charges and discharges at 0.25 uA. When RANGE rises, the second segment's gate is released from VIN and tied to the live gate through about 270 kOhm, so it comes down over a few microseconds while the loop takes up its current. The driver's second section switches in over about 1 us as the ramp rises, and once LATE is high a transmission gate joins the two gates and the extra pull-up and the current limit's second reference are switched in. When RANGE falls, the gates are parted at once and 0.5 uA lifts the segment's gate slowly, so its current passes back to the first segment at a rate that the loop follows. The second section leaves over about 1 us, and once LATE is low the segment's gate is held at VIN and the pull-up and reference are switched out. EN low clears the ramp at once, so with RANGE high the segment joins about 3 us after EN."
+put "SEL is high while EN and RANGE are both high. When RANGE rises, the second segment's gate is released from VIN and comes down to the live gate through its link, with a time constant of about 50 us, while the loop takes up the segment's current; the segment carries its full share about 150 us after RANGE or EN rises, and a load above 2 mA should wait that long. Until then the first segment carries the load with three quarters of its driver tap switched out, where the loop has less margin (pending list, phase_margin_joining). When RANGE falls, the link opens and the segment's gate is lifted to VIN by a hold whose gate falls at about 0.19 uA on 1 pF, so its current fades over some microseconds while the first segment takes it up. EN low pulls the segment's gate to VIN at once."
 put ""
 set changes {}
 foreach {name edge} {range_enter_peak "the segment joins" range_exit_peak "it leaves"} {
