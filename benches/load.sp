@@ -23,7 +23,8 @@ save v(vout) i(vsense_vin) i(vsense_ibias) i(v.xload.vsense)
 * 500 Newton iterations a point: with the 50 of the default, a few points of the extracted core
 * fell back to a transient operating point, which landed off the regulating solution
 option itl2=500
-dc v.xload.vlevel 0 2.01m 10u
+* 20 uA steps from 10 uA: the rows read 10 uA and 2 mA, and 2 mA lies midway between two points
+dc v.xload.vlevel 10u 2.01m 20u
 let iload = i(v.xload.vsense)
 let ground = i(vsense_vin) + i(vsense_ibias) - iload
 

@@ -4,8 +4,8 @@
 .param vdd=1.8 iload=10u ramp=10u
 .param range=0
 .param from_end={ramp > 20u ? 1 : 0}
-* the record runs 50 us past the ramp's end, at least 60 us
-.param stop={max(60u, 51u + ramp)}
+* the record runs 40 us past the ramp's end, at least 60 us
+.param stop={max(60u, 41u + ramp)}
 .csparam stop={stop}
 
 vin vin 0 pwl(0 0 1u 0 {1u+ramp} {vdd})

@@ -38,11 +38,12 @@ XMRA TAPA G VIN VIN sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.78 as=2.78 pd=19.7
 * drain voltage (5.3 to 7.6 uA at 2 mA); with its drain on the limit's diode (0.64 V) it read 1.8
 * to 3 times more per mA in regulation than in a short, which left no room between 2 mA and 10 mA.
 * In a short FB falls to VSS and the drain to about 0.9 V.
-* The cascode is 4/0.35: at 1/0.35 it needed 0.95 V at ss, -20 C while the first segment carried a
+* The cascode is 2/0.35: at 1/0.35 it needed 0.95 V at ss, -20 C while the first segment carried a
 * 100 Ohm overload alone (G2 still 0.25 V up on its link), which left the replica 60 mV across it,
-* so the limit never tripped and the overload's release was a 12 mA load step (1.587 V)
+* so the limit never tripped and the overload's release was a 12 mA load step (1.587 V); at 4/0.35
+* the operating point at sf, -20 C, 1.6 V and 2 mA converged only by the transient fallback
 XMRL dr G VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 ps=15.58
-XMLK TAPL FB dr dr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLK TAPL FB dr dr sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second segment, for the 5 mA range
 * buffer and limit taps at the first segment's ratios. The tail tap is 1:1000: at 1:250 the

@@ -565,3 +565,8 @@ Relaxation after a supply step with RANGE high
 ----------------------------------------------
 
 The range sweep (cells of revision e0f84d5) and a check of the final cells found the output in a relaxation cycle of about 1.5 us, between 0.4 and 1.5 V, for as long as VIN stays high after a 100 ns step from 1.6 to 1.95 V at 2 mA with RANGE high (tt, ss_cold, sf_cold; and fs_hot before the third round). At 5 mA the same step settles. In the waveform at tt the release detector has cut the second segment (G2 near 1.45 V), the first segment carries the load with three quarters of the driver tap switched out, and during each fall of VOUT node I and X rise together, so the recovery path through Cc does not act. It is the state of design review case 49, where the loop has about 31 to 36 deg of margin, driven large. No attempt has been made on it yet; the levers are those of case 49 (a tap switched with the segment's join, a faster rejoin after a cut), and the row supply_step_5ma holds the case at 2 mA.
+
+Operating point of the limit's cascode
+--------------------------------------
+
+With the first replica's cascode (ldo_pass, XMLK) at 4/0.35 and the limit's follower at 28 um, the operating point at sf_cold and ss_cold with 2 mA converged only by ngspice's transient fallback in the dc, noise, psrr, reenable, supply, range and short_loop benches (the CI run of revision a6895f3), which the finding on operating points forbids. Either device at its earlier size (1/0.35, or 20 um) converged directly. The follower at 24 um still fell back. The cascode is now 2/0.35, which converges directly at both cold corners in both ranges; the release after a 100 Ohm overload with RANGE high then reads 1.408 V at sf_cold and 1.326 V at ss_cold (1.329 V and below with 4/0.35), on the pending list.

@@ -42,7 +42,7 @@ let level = @vi[dc]
 let tap = @itb[dc]
 set level_low = "$&level"
 set tap_low = "$&tap"
-dc vfb 0.5 0.7 0.5m
+dc vfb 0.5 0.7 1m
 meas dc fb_low find v(fb) when i(vi)=0
 meas dc x_low find v(xcore.x) when i(vi)=0
 let vos_low = fb_low - 0.6
@@ -55,7 +55,7 @@ set tap = "$&tap"
 alter vi dc = $level
 alter itb dc = $tap
 alter ita dc = $tap
-dc vfb 0.5 0.7 0.5m
+dc vfb 0.5 0.7 1m
 meas dc fb_mid find v(fb) when i(vi)=0
 meas dc x_mid find v(xcore.x) when i(vi)=0
 let vos_mid = fb_mid - 0.6
@@ -68,7 +68,7 @@ set tap = "$&tap"
 alter vi dc = $level
 alter itb dc = $tap
 alter ita dc = $tap
-dc vfb 0.5 0.7 0.5m
+dc vfb 0.5 0.7 1m
 meas dc fb_high find v(fb) when i(vi)=0
 meas dc x_high find v(xcore.x) when i(vi)=0
 let vos_high = fb_high - 0.6
@@ -78,7 +78,7 @@ print vos_high shift_high
 * node I at the edge of dropout, at 2 mA and at 5 mA in the 5 mA range: FB 1% low,
 * and node I down where the output stage can sink no more
 alter vfb dc = 0.594
-dc vi 0 0.6 0.5m
+dc vi 0 0.6 1m
 meas dc vi_dropout find v(in) when i(vi)=0
 print vi_dropout
 let tap = @vbufferwide[dc]
@@ -87,7 +87,7 @@ alter itb dc = $tap
 let tap = @vtailwide[dc]
 set tap = "$&tap"
 alter ita dc = $tap
-dc vi 0 0.6 0.5m
+dc vi 0 0.6 1m
 meas dc vi_dropout_5m find v(in) when i(vi)=0
 print vi_dropout_5m
 alter vfb dc = 0.6

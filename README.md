@@ -108,39 +108,11 @@ The drawn core passes Magic and KLayout DRC, netgen LVS and extraction (`signoff
 
 ## The 5 mA range
 
-RANGE high joins a second pass segment (2400 um at L = 0.18 um, 160 fingers, in ldo_pass) to the first one's gate. The segment carries its own taps to the buffer's sink and the amplifier's tail at the first segment's ratios, its own current-limit replica with a cascode from FB, and a 1:20 tap without a source resistor that feeds a second follower section (1500 um of pfet_01v8_lvt) in the driver. The output capacitor stays 100 pF. With RANGE high the driver's standing pull-up gains 8 uA and the current limit's threshold doubles.
+RANGE high joins a second pass segment of the same size (2400 um at L = 0.18 um, 160 fingers, in ldo_pass) to the first. Its gate G2 follows the live gate through a link of about 13 MOhm of res_high_po, whose corner with the segment's 4 pF of gate lies near 3 kHz. At dc and at 1 kHz both segments share the gate, and at the loop's crossover the loop sees one segment, as in the 2 mA range (doc/frequency_plan.rst). The segment has its own taps to the buffer's sink (1:250), the amplifier's tail (1:1000) and the current limit, and with RANGE high three quarters of the first segment's driver tap are switched out, so node I sits as high at 5 mA as at 2 mA. The driver's standing pull-up gains 12 uA. The current limit's threshold rises 2.2 times, a foldback replica cascoded from VOUT brings a fault's current back down, and a pull-up lifts the gate while the limit acts. A release detector pulls G2 to VIN when the live gate rises about 50 mV above it, on a load release or after a fault, and G2 then rejoins through the link. The output capacitor stays 100 pF.
 
-ldo_bias decodes SEL (EN and RANGE) with transistor inverters and makes LATE, which follows SEL about 3 us late on both edges, from a 1 pF ramp charged and discharged at 0.25 uA. The sequence, all on chip:
+ldo_bias decodes SEL, EN and RANGE both high, with transistor inverters. When RANGE rises, G2 comes down from VIN through the link with a time constant of about 50 us, and the loop takes up the segment's current as it comes; a load above 2 mA should wait about 150 us. When RANGE falls, the link opens and a weak hold, whose gate falls at about 0.19 uA on 1 pF, lifts G2 to VIN over some microseconds. EN low holds G2 at VIN whatever RANGE is.
 
-| Event | Entering the 5 mA range | Leaving it |
-|---|---|---|
-| SEL changes | the segment's gate is released from VIN and tied to G through about 270 kOhm, so it comes down over a few microseconds | the transmission gate between the two gates opens, and 0.5 uA lifts the segment's gate |
-| the ramp moves | the follower section's drain switch and its source switch close over about 1 us | they open over about 1 us |
-| LATE changes | the transmission gate joins the gates, the extra pull-up and the limit's second reference switch in | the segment's gate is held at VIN, the extra pull-up and reference switch out |
-
-With EN low SEL is low whatever RANGE is, the ramp is cleared and the segment's gate is pulled to VIN.
-
-Figures of the first cut, each from `signoff sim signoff/ldo.toml BENCH --samples 0` with the `--at` values given, at the five corners, with the schematic driver, pass device, divider and bias beside the extracted core:
-
-| Row (limit) | Bench and point | Worst | Where | Verdict |
-|---|---|---|---|---|
-| Output at 1.6 V and 5 mA (at least 1.15 V) | dc, range=1, vdd=1.6, iload=5m | 1.1981 V | sf_cold | met |
-| Phase margin, 10 uA to 5 mA, 1.6 V and 1.95 V (at least 45 deg) | loop, range=1 | 36.3 deg; 17 of 60 points below 45 deg, all from 10 uA to 1 mA; at 5 mA at least 48.3 deg | ss_cold, 1.6 V, 50 uA | missed |
-| Undershoot, 10 uA to 5 mA in 2.5 us (at most 250 mV) | step, range=1, ihigh=5m, edge=2.5u, both supplies | 274.2 mV; 242.4 mV at best | ss_cold, 1.6 V | missed |
-| Settling within 12 mV, 10 us after the step | the same runs | below 0.001 mV | every corner | met |
-| PSRR at 1 kHz, 5 mA (at least 40 dB) | psrr, range=1, iload=5m | 26.8 dB; 44.3 dB at ss_cold, above 65 dB elsewhere | sf_cold | missed |
-| PSRR at 100 kHz, 5 mA (at least 20 dB) | the same runs | 23.1 dB | sf_cold | met |
-| Output, no load to 5 mA (1.17 to 1.23 V) | dc, range=1, iload=0, 10u, 5m, both supplies | 1.299 V at no load; 1.2251 V at ff_hot; 1.1981 to 1.2118 V from 10 uA | fs_hot, 1.95 V, no load | missed |
-| Start-up within 2% (at most 20 us) | startup, range=1, iload=10u, 5m | 8.05 us | sf_cold, 10 uA | met |
-| Quiescent current (at most 30 uA) | iq, range=1, tt | 27.46 uA | tt | met |
-| Current from VIN into 1 Ohm and 100 Ohm (6 to 15 mA) | short, range=1, iload=10u | 7.83 to 13.47 mA | fs_hot 100 Ohm; sf_cold 1 Ohm | met |
-| Output peak after the fault (at most 1.32 V) | the same runs | 1.428 V | fs_hot, 1 Ohm | missed at 7 of 10 points |
-| Range change, within 60 mV of 1.2 V | range, iload=1m, 2m | 77.0 mV entering at 1 mA; 44.9 to 52.8 mV entering at 2 mA; at most 18.3 mV leaving | fs_hot, 1 mA | missed at 1 mA |
-| Range change, back within 12 mV from 10 us on | the same runs | 0.42 mV | fs_hot, 1 mA, leaving | met |
-| Input step 1.6 to 1.95 V and back in 100 ns, 5 mA (informative) | supply, range=1, iload=5m, edge=100n | overshoot 167.1 to 201.9 mV, dip 204.2 to 303.7 mV, 0 mV peak-to-peak over the last 10 us at both levels | sf_cold (dip) | settles |
-| Load step 10 uA to 5 mA in 100 ns (informative) | step, range=1, ihigh=5m, edge=100n | 1194 to 1305 mV: the output falls to ground before the loop answers, then settles within 0.0001 mV | fs_hot | recovers |
-
-With RANGE low the cells now carry the follower section behind its switches and a 14 uA standing pull-up (8 uA before), which the section's capacitance on G made necessary for the locked undershoot. Spot checks with range=0 at the five corners: phase margin at 10 uA and 2 mA, both supplies, at least 46.1 deg (ff_hot, 1.95 V, 10 uA); undershoot at most 239.0 mV (fs_hot) and 246.8 mV at 1.6 V (fs_hot), settling below 0.001 mV; psrr_1k at least 40.9 dB and psrr_100k at least 20.5 dB (sf_cold); output at 1.6 V and 2 mA at least 1.1989 V (sf_cold) and at no load at most 1.2091 V (fs_hot, 1.95 V); current into a 1 Ohm or 100 Ohm fault 4.38 to 6.77 mA with a release peak of at most 1.298 V; and quiescent current 21.18 uA at tt, which misses the 15 uA goal by more than before. The results table above is from the whole sign-off run of the earlier cells and has not been rerun. The misses, their causes and the attempts on them are in the design failure notes, and the frequency plan of both ranges is in the notes titled Frequency plan, in doc/
+The rows of the 5 mA range are project rows of signoff/ldo.toml (names ending in _5ma, range_enter and range_exit, and phase_margin_joining); the points that they keep come from `make range-sweep`, recorded in doc/range_sweep.rst. Their figures are in the results table below. The frequency plan of both ranges is in doc/frequency_plan.rst, and the attempts on every miss in the design failure notes.
 
 ## Ports
 
