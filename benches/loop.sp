@@ -18,8 +18,8 @@ xrange range 0 ldo_en_source delay=0 level={range*vdd} start={range*vdd}
 * the leaf cells of ldo, with the probe between the driver and the pass device
 xbias vin 0 en ibias pb gd ea_out enb range g2 sel selb ldo_bias
 xcore vin 0 pb ibias enb vref fb vout tapb tapa ea_out ldo_core
-xdrv vin 0 pb en ea_out gd tapl ibias enb sel selb ldo_drv
-xpass vin vout gp gd tapb tapa 0 tapl fb g2 sel selb ibias ldo_pass
+xdrv vin 0 pb en ea_out gd tapl ibias enb sel selb vlb ldo_drv
+xpass vin vout gp gd tapb tapa 0 tapl fb g2 sel selb ibias vlb ldo_pass
 xdiv vout fb 0 ldo_div
 
 * probe: series voltage from the driver side gd to the pass side gp, shunt current into gp

@@ -1,6 +1,6 @@
 * ldo_drv: gate driver, pmos source follower from the amplifier output
 
-.subckt ldo_drv VIN VSS PB EN IN G TAPL NB ENB SEL SELB
+.subckt ldo_drv VIN VSS PB EN IN G TAPL NB ENB SEL SELB VLB
 
 * standing pull-up
 * 8 uA: 4 uA kept the follower pole above 5 MHz at light load, but the gate then slewed
@@ -43,12 +43,18 @@ XML3 lp PB VIN VIN sky130_fd_pr__pfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=
 XML3B limit2 PB VIN VIN sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XML3S lp SELB limit2 VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the excess through the diode lp is mirrored 2:1 onto vl, which 0.25 uA from NB holds at VSS; vl
-* integrates the excess on 1 pF, the dominant pole of the limit's loop, and ENB clears it in shutdown
+* integrates the excess on 1 pF, the dominant pole of the limit's loop, and ENB clears it in shutdown.
+* The capacitor sits behind about 25 kOhm, whose zero near 6 MHz holds the limit's loop with the
+* second segment held off while the limit acts (ldo_pass, XMVH): the first segment alone then
+* carries the fault at a higher gm, and 1 pF alone left 39.7 deg at fs, 85 C and 1 Ohm with RANGE
+* high. 2 pF alone gave 48.8 deg there but let a 100 ns short release to 1.76 V at tt (vl rose too
+* slowly to start the gate pull-up), and 100 kOhm put the crossover near 50 MHz at 19 deg
 XML4 lp lp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML5 vl lp VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML6 vl NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLR vl ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC vl VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XMLC vlc VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRLC vl vlc VSS sky130_fd_pr__res_high_po w=0.35 l=25
 * follower from vl onto node I: it sources only once vl has risen a threshold above node I, so the
 * limit does nothing until the excess has lasted, and it then holds node I at low impedance against
 * the railed amplifier; a current into node I instead made node I an integrator of its own, which
@@ -60,13 +66,14 @@ XMLC vl VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMLF VIN vl IN G sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * gate pull-up while the limit acts, 5 mA range
+* VLB also holds the second segment off in ldo_pass
 * once vl has risen about 0.4 V, XMV3 adds about 0.1 mA to G, and it stays on while vl runs down
 * after the fault is removed, so G rises ahead of node I on the release (100 Ohm: 1.363 V at
 * sf, -20 C and 1.325 V at fs, 85 C without it). XMV1 is lvt 4/0.5 because vl stops near 0.47 V at
 * sf, -20 C, where a 100 Ohm overload leaves node I at its floor
-XMV1 vlb vl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMV2 vlb PB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMV3 gu vlb VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMV1 VLB vl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMV2 VLB PB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV3 gu VLB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV4 G SELB gu VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads

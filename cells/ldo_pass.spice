@@ -1,6 +1,6 @@
 * ldo_pass: pass device, replica taps and output capacitor
 
-.subckt ldo_pass VIN VOUT G TAPD TAPB TAPA VSS TAPL FB G2 SEL SELB NB
+.subckt ldo_pass VIN VOUT G TAPD TAPB TAPA VSS TAPL FB G2 SEL SELB NB VLB
 
 * pass device
 * L = 0.18 um: at L = 0.15 um it leaks more than the divider current at ff, 85 C with the gate at VIN;
@@ -112,6 +112,36 @@ XMCR cout holdg VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMC5 nocut cout VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC6 nocut NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCUT2 G2 nocut VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* rejoin detector
+* the mirror of the release detector: once G2 stands about 50 mV above G (the pair's 4:1 ratio),
+* the pmos stage lifts jon and closes a switch that puts about 1 MOhm beside RLINK, so a segment
+* whose gate a supply edge or a cut has left well above G joins again in a few microseconds
+* instead of tens. Without it G2 stood 0.2 to 0.3 V above G after a 100 ns supply step at 2 mA,
+* and the loop, with the first segment alone on a quarter of the driver tap, fell into a
+* relaxation cycle (ss, -20 C: 0.55 to 1.38 V for as long as VIN stayed high); it ends that cycle
+* on the schematic, not with the extracted core, whose cycle is faster than the rejoin. A current sink on
+* G2 in place of the switch pulled G2 below G through RLINK at dc, and the operating point at
+* ss, -20 C, 1.6 V and 2 mA then stopped with G2 near G plus the offset (37.9 deg); the switch
+* only ever pulls G2 towards G, so G2 = G is its one rest point. Off with holdg, like the release
+* detector; its tail is the only current it draws at rest
+XMJS tailj NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJT tailjc holdg tailj VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJ1 jd1 G tailjc VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMJ2 jout G2 tailjc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJ3 jd1 jd1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMJ4 jout jd1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMJ5 jon jout VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMJ6 jon NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMJP G2 jon jr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRJ jr G VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+* segment hold while the limit acts
+* VLB (ldo_drv) falls once the limit's vl has risen, and the segment is held off, so the first
+* segment alone carries the fault and alone must turn off when it is removed; the rejoin detector
+* brings G2 back afterwards. With both segments at full drive a 100 Ohm overload released to
+* 1.55 V at tt once the segment had joined, and 1.58 V after a 150 us overload on the cells
+* without the rejoin detector, whose 20 us overload had seen the segment only partly joined
+XMVH G2 VLB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output capacitor, 100 pF
 * four schematic blocks; the kit's generator draws at most 30 um a side, so a layout tiles them

@@ -564,7 +564,33 @@ The cells hold attempt 4. RANGE low and shutdown are unchanged: power-up at tt w
 Relaxation after a supply step with RANGE high
 ----------------------------------------------
 
-The range sweep (cells of revision e0f84d5) and a check of the final cells found the output in a relaxation cycle of about 1.5 us, between 0.4 and 1.5 V, for as long as VIN stays high after a 100 ns step from 1.6 to 1.95 V at 2 mA with RANGE high (tt, ss_cold, sf_cold; and fs_hot before the third round). At 5 mA the same step settles. In the waveform at tt the release detector has cut the second segment (G2 near 1.45 V), the first segment carries the load with three quarters of the driver tap switched out, and during each fall of VOUT node I and X rise together, so the recovery path through Cc does not act. It is the state of design review case 49, where the loop has about 31 to 36 deg of margin, driven large. No attempt has been made on it yet; the levers are those of case 49 (a tap switched with the segment's join, a faster rejoin after a cut), and the row supply_step_5ma holds the case at 2 mA.
+The range sweep (cells of revision e0f84d5) and a check of the final cells found the output in a relaxation cycle of about 1.5 us, between 0.4 and 1.5 V, for as long as VIN stays high after a 100 ns step from 1.6 to 1.95 V at 2 mA with RANGE high (tt, ss_cold, sf_cold; and fs_hot before the third round). At 5 mA the same step settles. On the schematic the cells of revision 6a9a89f cycle at ss_cold (0.59 to 1.38 V, 799 mV peak-to-peak 40 to 50 us after the edge) and sf_cold (702 mV), and settle at tt.
+
+Cause, from the waveform at ss_cold (supply bench, range=1, iload=2m, all nodes saved): the edge lifts G2 with VIN through the segment's gate capacitance, the release detector then cuts G2 up to the peak that G reaches during the edge (1.23 V), and when the loop brings G back to about 1.1 V, G2 is left 0.2 to 0.3 V above it, with only the 13 MOhm link (about 15 nA) to bring it down over some 50 us. Meanwhile the first segment carries the load with three quarters of its driver tap switched out, the state of design review case 49 (about 33 deg at 2 mA), and the loop swings 0.55 to 1.38 V every 0.4 us with node I and X moving together, so the recovery path through Cc does not act.
+
+Attempts, each with the supply bench at 2 mA, range=1, 100 ns edges on the whole schematic (`signoff sim signoff/ldo.toml supply --schematic --at range=1 --at iload=2m --at edge=100n`), then the range-high benches at the five corners:
+
+1. The switched three quarters of the driver tap back in while G2 stands more than about 50 mV above G (a detector, the mirror of the release detector, driving a NOR with SELB): still cycling at ss_cold (825 mV) and sf_cold (769 mV); the joining state's margin rose (ss_cold: 37.5 deg at 1.95 V and 5 mA, 43.5 deg at 2 mA, from 30.4 and 33.2 deg), but the 10 uA to 5 mA step at fs_hot, 1.6 V read 252.2 mV of undershoot (from 239.8 mV) and 153.1 mV of release overshoot (from 109.6 mV), because the tap is a pull-up on G that the step must overcome while G2 trails.
+2. The same detector pulling G2 down at 1 uA: every supply step settles (high_pp at most 0.007 mV at tt, ss_cold and sf_cold), but the release after a 100 Ohm overload rose to 1.551 V at tt and 1.595 V at sf_cold (from 1.318 and 1.394 V), and after 300 Ohm to 1.718 V at tt. At 0.12 uA the supply steps still settled, the releases were as bad (1.484 V at tt, 100 Ohm), and the sink pulled G2 below G through the link at dc, so the operating point at ss_cold, 1.6 V and 2 mA stopped with G2 near G plus the offset (loop bench: 37.9 deg, against 65.3 deg).
+3. The detector closing a switch that puts about 1 MOhm of res_high_po beside the link, so that it pulls G2 only towards G and G2 = G stays its one rest point: every supply step settles at the five corners (high_pp at most 0.007 mV), the operating points are as before (65.1 deg at ss_cold, 1.6 V, 2 mA), and after RANGE rises at tt and 2 mA, G2 comes from VIN to about 70 mV above G in 13 us, where the link takes over.
+
+With the extracted core attempt 3 does not end the cycle (supply bench, range=1, iload=2m, edge=100n at the five corners): 1136.6 mV peak-to-peak 40 to 50 us after the edge at tt, 1300.1 mV at ss_cold, 1263.7 mV at sf_cold and 1357.1 mV at fs_hot, where the cells of revision 6a9a89f had settled; ff_hot settles. In the waveform at tt the cycle is about 3.5 us long, G swings from 0.92 to 1.45 V around G2 (1.30 to 1.48 V), and the release and rejoin detectors take turns, so G2 never joins: the rejoin's time constant (about 4 us) is no shorter than the cycle. Not tried: a faster rejoin (a smaller resistor keeps G2 = G as the one rest point, but must not join the segment within a load step), and a compensation switched with the joining state.
+
+The cells hold attempt 3, with the fault-release change of the next section. Attempt 2's releases showed that the short bench's 20 us overload had seen the segment only partly joined: on the cells of revision 6a9a89f a 150 us overload of 100 Ohm at tt released to 1.577 V, against 1.318 V after 20 us.
+
+Fault release at 5 mA, fourth round
+-----------------------------------
+
+With the segment fully joined, a fault's release with RANGE high is that of two segments at full drive on a pull-up sized for one. Attempts, short and short_loop benches with RANGE high at the five corners on the whole schematic (`signoff sim signoff/ldo.toml short short_loop --schematic --at range=1`), with attempt 3 of the previous section in place:
+
+1. G2 held at VIN while the limit acts (ldo_pass, XMVH on VLB, which ldo_drv now brings out): 100 Ohm releases 1.254 to 1.260 V at tt, ss_cold, ff_hot and fs_hot, 1.388 V at sf_cold, 1 Ohm 1.223 to 1.268 V; but the limit's loop fell to 39.7 deg at fs_hot and 44.0 deg at ff_hot, 1 Ohm (short_limit_margin_5ma, at least 45), since the first segment alone carries the fault at a higher gm.
+2. As 1 with the limit's integrating capacitor at 2 pF (two 22 um tiles): the limit's loop 48.8 deg at fs_hot and 51.9 deg at ff_hot, 1 Ohm, the release peaks as in 1; but a 100 ns short through 1 Ohm with RANGE high released to 1.759 V at tt and 1.951 V at fs_hot (1.238 and 1.441 V with 1 pF), because vl rose too slowly within the pulse to start the gate pull-up.
+3. 1 pF behind a resistor, for a zero in the limit's loop: at 100 kOhm the crossover moved to 46 to 66 MHz with 19 deg at fs_hot and -11.6 deg at tt, 1 Ohm; at 25 kOhm (a zero near 6 MHz) 83 to 110 deg, and the 100 ns short released to 1.238 V at tt and 1.433 V at fs_hot.
+4. As 3 with the hold at 1/4 instead of 1/0.5, to see whether a weaker hold lets the limit's loop close at sf_cold, 100 Ohm (below): it did not, and that release read 1.416 V.
+
+The cells hold attempt 3 at 25 kOhm with the hold at 1/0.5. At sf_cold a 100 Ohm load is barely a fault to the limit: the pass devices at full drive pass 9.93 mA with VOUT near 0.97 V, vl stops near 0.47 V, VLB is only partly low, and the hold lifts G2 only part of the way, so both segments still carry it and its release peaks at 1.387 V (pending, short_release_peak_5ma). A 300 Ohm load (4.2 mA, within the range) releases to 1.58 to 1.74 V (the row overload_release_peak runs it with RANGE low only; 1.51 V at tt on the cells of revision 6a9a89f, before the segment joined within the bench).
+
+The short_loop bench broke the limit's loop at the pass gate, which the hold's path (vl, VLB, XMVH, G2, the second replica, TAPL) bypasses: at sf_cold, 100 Ohm, RANGE high the probe then read |T| = 0.34 at its first frequency and found no crossover, so the row could not be judged. The probe now sits on TAPL, between the replicas and the limit's diode, where every path of the limit's loop passes: 57.7 deg at that point, and 75.4 to 106.3 deg at the other nineteen points of both ranges (101.1 to 131.0 deg with RANGE low on the gate probe, which misses nothing there). Not tried: a pull-up on G2 and G sized with the load (the driver tap's quarter is all there is with RANGE high), a hold keyed to node I at its floor rather than to the limit.
 
 Operating point of the limit's cascode
 --------------------------------------

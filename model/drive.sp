@@ -4,8 +4,8 @@ vin vin 0 {vdd}
 ven en 0 {vdd}
 xibias vin ibias ldo_ibias_source
 xbias vin 0 en ibias pb gate in enb range g2 sel selb ldo_bias
-xdrv vin 0 pb en in gate tapl ibias enb sel selb ldo_drv
-xpass vin vout gate gate tapb tapa 0 tapl fb g2 sel selb ibias ldo_pass
+xdrv vin 0 pb en in gate tapl ibias enb sel selb vlb ldo_drv
+xpass vin vout gate gate tapb tapa 0 tapl fb g2 sel selb ibias vlb ldo_pass
 
 * 1 selects the 5 mA range, with the second pass segment on its link to the gate
 .param range=0

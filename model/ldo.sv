@@ -71,6 +71,11 @@ module ldo_model #(
     // the segment's own gate (the detector pair's 1:4 ratio in ldo_pass)
     parameter real RELEASE_STEP = 0.05,
 
+    // the rejoin detector puts its resistor beside the link once the segment's gate stands
+    // RELEASE_STEP above the gate (the mirrored pair), and the link's time constant falls to this
+    // share of T_LINK: 1000 um of res_high_po beside 13440 um, at the same width (ldo_pass)
+    parameter real REJOIN_SHARE = 1000.0 / 14440.0,
+
     parameter real STEP_NS = 1.0
 ) (
     input real vin,
@@ -241,11 +246,13 @@ module ldo_model #(
 
                 REGULATE: begin
                     // output node; the second segment's gate is held at VIN with RANGE low,
-                    // trails the gate through its link with RANGE high, and is lifted back to
-                    // VIN by the release detector
+                    // trails the gate through its link with RANGE high, is lifted back to VIN by
+                    // the release detector, and comes down faster while the rejoin detector acts
                     vg = gate(vi);
                     if (range !== 1'b1 || vg - vg2 > RELEASE_STEP)
                         vg2 = vin;
+                    else if (vg2 - vg > RELEASE_STEP)
+                        vg2 = vg2 + (vg - vg2) * dt / (T_LINK * REJOIN_SHARE);
                     else
                         vg2 = vg2 + (vg - vg2) * dt / T_LINK;
                     ip = output_current(vg, vg2);

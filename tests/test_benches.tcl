@@ -52,9 +52,10 @@ proc top_level {text} {
 }
 
 # the bench's instances of the top level's cells, with the bench's nets named as the top level's:
-# a port's net by the port's name (VSS on ground) and both sides of the loop probe as the gate
+# a port's net by the port's name (VSS on ground) and both sides of a loop probe as the net it
+# splits: the gate (loop.sp) or the limit's replica current (short_loop.sp)
 proc bench_instances {text ports cells} {
-    set rename [dict create 0 vss gd gate gp gate]
+    set rename [dict create 0 vss gd gate gp gate tld tapl tlp tapl]
     foreach port $ports {
         if {$port ne "vss"} {
             dict set rename $port $port
