@@ -91,14 +91,20 @@ XRLINK link G2 VSS sky130_fd_pr__res_high_po w=0.35 l=13440
 * release detector
 * a load release lifts G faster than G2 can follow through RLINK, and the segment then held the
 * output at VIN (5 mA to 10 uA in 2.5 us). Once G stands about 50 mV above G2 (the pair's 1:4
-* ratio) the pmos stage lets nocut fall, XMCUT2 lifts G2 until it stands level with G or at VIN,
-* and G2 rejoins through RLINK. The pair's low level follows G, so an inverter on cout switched at
-* light load. With RANGE low cout is held at VIN and the tail is open.
+* ratio) the pmos stage lets nocut fall, and XMCUT2 and XMCUT3 tie G2 to G until they stand level,
+* so both segments turn off together. The tie replaced a pull of G2 to VIN: after a 100 ns supply
+* step at 2 mA that pull left G2 above a swinging G with the extracted core, the segment stayed
+* off, and the output cycled by 1.1 to 1.4 V at tt, ss, sf and fs (the rejoin detector below did
+* not end it); with the tie every corner settles. XMCUT3 closes only once tieb has fallen, some
+* microseconds after SEL rises, because the detector's reset leaves nocut low and the tie then
+* dumped G2's charge onto G as the range was entered (76 mV at tt, 2 mA); tieb rises with SEL low.
+* The pair's low level follows G, so an inverter on cout switched at light load. With RANGE low
+* cout is held at VIN and the tail is open.
 * The mirror is lvt 4/1: with pfet_01v8 1/1 the G side stopped conducting once G came near VIN at
 * ff, 85 C, and the cut let go with G2 still 0.25 V below G, so the segment held the output at
 * 1.46 V after a release from 5 mA.
 * 1 uA on nocut and XMCUT2 at 4/0.5 (0.125 uA and 1/0.5 before) cut the segment sooner after a
-* fault: 1.396 V against 1.443 V after 1 Ohm at fs, 85 C. XMCUT2 leaks under 0.1 mV of G2 at fs,
+* fault, when the cut still pulled G2 to VIN: 1.396 V against 1.443 V after 1 Ohm at fs, 85 C. XMCUT2 leaks under 0.1 mV of G2 at fs,
 * 85 C, 1.95 V. A 1:2 pair cut about 20 mV sooner after 100 Ohm, but the operating point at sf,
 * -20 C, 1.6 V and 5 mA then failed to converge and fell back to a transient one with G2 0.45 V
 * above G (loop bench, 43.2 deg)
@@ -111,7 +117,14 @@ XMC4 cout cd1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.5
 XMCR cout holdg VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC5 nocut cout VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC6 nocut NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCUT2 G2 nocut VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCUT2 G2 nocut cutg VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCUT3 cutg tieb G VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tie enable: tieb falls at about 0.19 uA on 1 pF once SEL rises, about 8 us to cross the
+* switch's threshold, and is pulled to VIN at once when SEL falls
+XMTU tieb SEL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTS tieb SEL tis VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTI tis NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XMTC tieb VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * rejoin detector
 * the mirror of the release detector: once G2 stands about 50 mV above G (the pair's 4:1 ratio),

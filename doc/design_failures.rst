@@ -574,9 +574,11 @@ Attempts, each with the supply bench at 2 mA, range=1, 100 ns edges on the whole
 2. The same detector pulling G2 down at 1 uA: every supply step settles (high_pp at most 0.007 mV at tt, ss_cold and sf_cold), but the release after a 100 Ohm overload rose to 1.551 V at tt and 1.595 V at sf_cold (from 1.318 and 1.394 V), and after 300 Ohm to 1.718 V at tt. At 0.12 uA the supply steps still settled, the releases were as bad (1.484 V at tt, 100 Ohm), and the sink pulled G2 below G through the link at dc, so the operating point at ss_cold, 1.6 V and 2 mA stopped with G2 near G plus the offset (loop bench: 37.9 deg, against 65.3 deg).
 3. The detector closing a switch that puts about 1 MOhm of res_high_po beside the link, so that it pulls G2 only towards G and G2 = G stays its one rest point: every supply step settles at the five corners (high_pp at most 0.007 mV), the operating points are as before (65.1 deg at ss_cold, 1.6 V, 2 mA), and after RANGE rises at tt and 2 mA, G2 comes from VIN to about 70 mV above G in 13 us, where the link takes over.
 
-With the extracted core attempt 3 does not end the cycle (supply bench, range=1, iload=2m, edge=100n at the five corners): 1136.6 mV peak-to-peak 40 to 50 us after the edge at tt, 1300.1 mV at ss_cold, 1263.7 mV at sf_cold and 1357.1 mV at fs_hot, where the cells of revision 6a9a89f had settled; ff_hot settles. In the waveform at tt the cycle is about 3.5 us long, G swings from 0.92 to 1.45 V around G2 (1.30 to 1.48 V), and the release and rejoin detectors take turns, so G2 never joins: the rejoin's time constant (about 4 us) is no shorter than the cycle. Not tried: a faster rejoin (a smaller resistor keeps G2 = G as the one rest point, but must not join the segment within a load step), and a compensation switched with the joining state.
+With the extracted core attempt 3 does not end the cycle (supply bench, range=1, iload=2m, edge=100n at the five corners, without `--schematic`): 1136.6 mV peak-to-peak 40 to 50 us after the edge at tt, 1300.1 mV at ss_cold, 1263.7 mV at sf_cold and 1357.1 mV at fs_hot, where the cells of revision 6a9a89f had settled; ff_hot settles. In the waveform at tt the cycle is about 3.5 us long, G swings from 0.92 to 1.45 V around G2 (1.30 to 1.48 V), and the release and rejoin detectors take turns, so G2 never joins. A rejoin resistor of 200 kOhm (0.8 us with the segment's gate) changed nothing (1124.6 mV at tt), nor did a release detector switch of a quarter or a sixteenth of its strength (1098.3 to 1301.0 mV at tt, ss_cold and fs_hot); with the release detector's switch disabled, tt settled. The cut itself keeps the segment off: each time G rises 50 mV past G2 it lifts G2 towards VIN.
 
-The cells hold attempt 3, with the fault-release change of the next section. Attempt 2's releases showed that the short bench's 20 us overload had seen the segment only partly joined: on the cells of revision 6a9a89f a 150 us overload of 100 Ohm at tt released to 1.577 V, against 1.318 V after 20 us.
+4. The release detector ties G2 to G (its switch in series with a second one from G, XMCUT2 and XMCUT3) instead of pulling G2 to VIN, so both segments turn off together on a release and the segment stays joined: every 100 ns supply step at 2 mA settles with the extracted core (tt, ss_cold, sf_cold and fs_hot: high_pp 0.004 to 0.014 mV). The 10 uA to 5 mA step at fs_hot, 1.6 V reads 259.1 mV of undershoot and 152.4 mV of release overshoot (with the rejoin resistor at 200 kOhm: 174.7 mV). But the detector's reset leaves its switch closed until its pair has settled, so as RANGE rose the tie dumped G2's charge onto G, and the output moved 65.4 to 84.1 mV on entering the range at tt, ff_hot and fs_hot (range bench, 1 mA and 2 mA; at most 60). Holding the detector's output low with RANGE low instead let current through the pair's devices and the reset: iq with RANGE low read 119.3 uA at tt, and 76.4 uA with the mirror's diode held at VIN as well. The tie now closes only once a node that SEL releases has fallen at about 0.19 uA on 1 pF (tieb, about 8 us): 18.9 to 43.1 mV on entering and 5.2 to 16.2 mV on leaving at tt, fs_hot and ss_cold, iq 16.58 uA at tt with RANGE low.
+
+The cells hold attempt 4 with the rejoin detector of attempt 3, and the fault-release change of the next section. Attempt 2's releases showed that the short bench's 20 us overload had seen the segment only partly joined: on the cells of revision 6a9a89f a 150 us overload of 100 Ohm at tt released to 1.577 V, against 1.318 V after 20 us.
 
 Fault release at 5 mA, fourth round
 -----------------------------------
@@ -588,9 +590,22 @@ With the segment fully joined, a fault's release with RANGE high is that of two 
 3. 1 pF behind a resistor, for a zero in the limit's loop: at 100 kOhm the crossover moved to 46 to 66 MHz with 19 deg at fs_hot and -11.6 deg at tt, 1 Ohm; at 25 kOhm (a zero near 6 MHz) 83 to 110 deg, and the 100 ns short released to 1.238 V at tt and 1.433 V at fs_hot.
 4. As 3 with the hold at 1/4 instead of 1/0.5, to see whether a weaker hold lets the limit's loop close at sf_cold, 100 Ohm (below): it did not, and that release read 1.416 V.
 
-The cells hold attempt 3 at 25 kOhm with the hold at 1/0.5. At sf_cold a 100 Ohm load is barely a fault to the limit: the pass devices at full drive pass 9.93 mA with VOUT near 0.97 V, vl stops near 0.47 V, VLB is only partly low, and the hold lifts G2 only part of the way, so both segments still carry it and its release peaks at 1.387 V (pending, short_release_peak_5ma). A 300 Ohm load (4.2 mA, within the range) releases to 1.58 to 1.74 V (the row overload_release_peak runs it with RANGE low only; 1.51 V at tt on the cells of revision 6a9a89f, before the segment joined within the bench).
+The cells hold attempt 3 at 25 kOhm with the hold at 1/0.5. At sf_cold a 100 Ohm load is barely a fault to the limit: the pass devices at full drive pass 9.93 mA with VOUT near 0.97 V, vl stops near 0.47 V, VLB is only partly low, and the hold lifts G2 only part of the way, so both segments still carry it and its release peaks at 1.387 V on the schematic (1.403 V with the extracted core); with the release detector's tie of the previous section, which leaves the driver to lift both gates, it reads 1.541 V with the extracted core (pending, short_release_peak_5ma). Without the hold, the tie alone released 1 Ohm and 100 Ohm to 1.237 to 1.599 V with the extracted core (1.551 to 1.599 V at ss_cold and sf_cold). A 300 Ohm load (4.2 mA, within the range) releases to 1.58 to 1.74 V (the row overload_release_peak runs it with RANGE low only; 1.51 V at tt on the cells of revision 6a9a89f, before the segment joined within the bench).
 
 The short_loop bench broke the limit's loop at the pass gate, which the hold's path (vl, VLB, XMVH, G2, the second replica, TAPL) bypasses: at sf_cold, 100 Ohm, RANGE high the probe then read |T| = 0.34 at its first frequency and found no crossover, so the row could not be judged. The probe now sits on TAPL, between the replicas and the limit's diode, where every path of the limit's loop passes: 57.7 deg at that point, and 75.4 to 106.3 deg at the other nineteen points of both ranges (101.1 to 131.0 deg with RANGE low on the gate probe, which misses nothing there). Not tried: a pull-up on G2 and G sized with the load (the driver tap's quarter is all there is with RANGE high), a hold keyed to node I at its floor rather than to the limit.
+
+Operating points with the segment hold
+--------------------------------------
+
+A sign-off run of revision fbe9c64 (the rejoin detector and the hold, before the tie) noted operating points that converged only by ngspice's transient fallback in the dc bench (tt, 1.6 V, 5 mA, RANGE high), the loop bench (ss_cold and sf_cold with the segment's gate held, 2 mA and 5 mA, 1.6 V; tt, 5 mA, 1.6 V), the supply bench (tt, 5 mA) and the short_loop bench (sf_cold, 1 Ohm), all with RANGE high; revision 6a9a89f converged directly at the same points. With the final cells six of those points were rerun, and two fell back (dc at tt and loop at ss_cold, 5 mA, 1.6 V). Newton's method starts with every node at 0 V: the gates at VSS pass a fault's current, the limit acts, VLB falls and the hold lifts G2, so the first iterations see another circuit. Without the hold (its gate on VIN) all six converge directly. Attempts, each on the same six points:
+
+1. The hold behind two inverters on VLB: six of six fell back.
+2. The hold at 1/4 instead of 1/0.5: four of six.
+3. The hold behind 100 kOhm of res_high_po: four of six.
+4. VLB's pull-up at 4 um instead of 1 um: four of six.
+5. On the dc point's deck alone: itl1 = 1000, gminsteps = 100 and srcsteps = 100 did not converge; a nodeset on VOUT at 1.2 V, or on the gate at 0.8 V, did. Nodesets on VOUT (1.2 V) and node I (0.5 V) in the dc, loop and supply benches then left nine of 390 points of the dc and loop benches at the five corners falling back, some with RANGE low, where none had.
+
+The cells hold the hold at 1/0.5 without nodesets; the points that fall back are listed as open (pending, operating_points). The figures at those points come from the state that the transient fallback settles to, which the benches then run from. Not tried: a hold driven by a mirror of the limit's excess current rather than from VLB, a high-impedance node that Newton's method swings in its first iterations.
 
 Operating point of the limit's cascode
 --------------------------------------

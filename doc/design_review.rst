@@ -255,7 +255,7 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
    * - 49
      - Review of the 5 mA range. While the second segment joins (about 80 us after EN or RANGE rises) or after its release detector has cut it, the first segment carries the load with three quarters of the driver tap already switched out, and the phase margin reads 31.4 deg at ss_cold, 1.95 V and 5 mA (33.9 deg at 2 mA), with the segment's gate held at VIN.
      - high
-     - Shortened, not mended. A rejoin detector in ldo_pass puts about 1 MOhm beside the link while G2 stands more than about 50 mV above G, so the state lasts about 15 us after RANGE rises or a cut (tt, 2 mA) instead of about 80 us. On the whole schematic a 100 ns supply step at 2 mA then no longer leaves the loop in it; with the extracted core it still does, and the output cycles (row supply_step_5ma, pending). The margin in the state is unchanged: the tap switched back in with the join state gave 37.5 deg at 5 mA and cost 12 mV of the 5 mA step's undershoot at fs_hot (design failure notes, Relaxation after a supply step with RANGE high).
+     - Shortened, not mended. A rejoin detector in ldo_pass puts about 1 MOhm beside the link while G2 stands more than about 50 mV above G, so the state lasts about 15 us after RANGE rises or a cut (tt, 2 mA) instead of about 80 us, and the release detector ties G2 to G rather than lifting it to VIN, so a 100 ns supply step at 2 mA no longer leaves the segment off and the output settles at the five corners with the extracted core (row supply_step_5ma, met). The margin in the state is unchanged: the tap switched back in with the join state gave 37.5 deg at 5 mA and cost 12 mV of the 5 mA step's undershoot at fs_hot (design failure notes, Relaxation after a supply step with RANGE high).
      - loop bench with RANGE high and the segment's gate held at VIN (cut = 1), row phase_margin_joining, pending; supply bench with RANGE high at 2 mA, row supply_step_5ma.
    * - 50
      - Review of the 5 mA range. The datasheet's text described the first cut of the range (a 1500 um follower section, a timed join through a transmission gate, a segment joined 3 us after EN), none of which the cells still hold, and gave no wait before the range may be left or the load raised.
@@ -265,5 +265,5 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
    * - 51
      - Review of the relaxation after a supply step with RANGE high. The short bench's 20 us overload left the second segment only partly joined on its link, so the release rows at 5 mA read a segment at part drive: on the cells of revision 6a9a89f a 150 us overload of 100 Ohm at tt released to 1.577 V, against 1.318 V after 20 us, and with the segment joined within the bench (the rejoin detector) 100 Ohm released to 1.551 V at tt and 1.595 V at sf_cold.
      - high
-     - While the limit acts, G2 is held at VIN (ldo_pass, XMVH on VLB from ldo_drv), so the first segment alone carries a fault; the limit's integrating capacitor sits behind 25 kOhm to hold the limit's loop with one segment. 100 Ohm releases to 1.254 to 1.260 V at four corners on the schematic; at sf_cold the 100 Ohm load stays under the limit's threshold, the hold does not act, and it releases to 1.388 V (pending). A 300 Ohm load (4.2 mA, within the range) and a 100 ns short with RANGE high are not rows; they release to 1.58 to 1.74 V and up to 1.43 V on the schematic (design failure notes, Fault release at 5 mA, fourth round).
+     - While the limit acts, G2 is held at VIN (ldo_pass, XMVH on VLB from ldo_drv), so the first segment alone carries a fault; the limit's integrating capacitor sits behind 25 kOhm to hold the limit's loop with one segment. 100 Ohm releases to 1.254 to 1.260 V at four corners on the schematic; at sf_cold the 100 Ohm load stays under the limit's threshold, the hold does not act, and with the release detector's tie it releases to 1.541 V with the extracted core (pending). The hold leaves some operating points with RANGE high to ngspice's transient fallback (pending, operating_points). A 300 Ohm load (4.2 mA, within the range) and a 100 ns short with RANGE high are not rows; they release to 1.58 to 1.74 V and up to 1.43 V on the schematic (design failure notes, Fault release at 5 mA, fourth round; Operating points with the segment hold).
      - short bench with RANGE high at 1 Ohm and 100 Ohm, rows short_release_peak_5ma and short_release_settle_5ma; short_loop bench, row short_limit_margin_5ma.

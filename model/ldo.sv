@@ -67,8 +67,8 @@ module ldo_model #(
     // time constant of the second segment's gate on its link to the first one's, in seconds
     parameter real T_LINK = 2.921e-5,
 
-    // the release detector takes the second segment off once the gate stands this far above
-    // the segment's own gate (the detector pair's 1:4 ratio in ldo_pass)
+    // the release detector ties the second segment's gate to the gate once the gate stands this
+    // far above it (the detector pair's 1:4 ratio in ldo_pass)
     parameter real RELEASE_STEP = 0.05,
 
     // the rejoin detector puts its resistor beside the link once the segment's gate stands
@@ -246,11 +246,13 @@ module ldo_model #(
 
                 REGULATE: begin
                     // output node; the second segment's gate is held at VIN with RANGE low,
-                    // trails the gate through its link with RANGE high, is lifted back to VIN by
+                    // trails the gate through its link with RANGE high, is tied to the gate by
                     // the release detector, and comes down faster while the rejoin detector acts
                     vg = gate(vi);
-                    if (range !== 1'b1 || vg - vg2 > RELEASE_STEP)
+                    if (range !== 1'b1)
                         vg2 = vin;
+                    else if (vg - vg2 > RELEASE_STEP)
+                        vg2 = vg;
                     else if (vg2 - vg > RELEASE_STEP)
                         vg2 = vg2 + (vg - vg2) * dt / (T_LINK * REJOIN_SHARE);
                     else

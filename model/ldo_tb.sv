@@ -11,11 +11,11 @@ module ldo_tb;
     localparam real VOUT_2M = 1.200423;        // dc bench, 2 mA
     localparam real VOUT_1V6_2M = 1.200377;    // dc bench, 1.6 V and 2 mA
     localparam real DROP_2M = 46.982e-3;       // drop bench, node I at the edge of dropout, 2 mA
-    localparam real UNDERSHOOT = 218.466e-3;   // step bench of the model bench, 10 uA to 2 mA in 1 us
-    localparam real STARTUP_10U = 6.1233e3;    // startup bench, 10 uA, in ns
-    localparam real RELEASE = 151.648e-3;      // loadstep bench of the model bench, 2 mA to 10 uA in 1 us
-    localparam real DROP_5M = 52.407e-3;       // drop bench with RANGE high, node I at the edge of dropout, 5 mA
-    localparam real UNDERSHOOT_5MA = 235.837e-3; // loadstep bench of the model bench, RANGE high, 10 uA to 5 mA in 2.5 us
+    localparam real UNDERSHOOT = 218.68e-3;    // step bench of the model bench, 10 uA to 2 mA in 1 us
+    localparam real STARTUP_10U = 6.1815e3;    // startup bench, 10 uA, in ns
+    localparam real RELEASE = 151.72e-3;       // loadstep bench of the model bench, 2 mA to 10 uA in 1 us
+    localparam real DROP_5M = 52.409e-3;       // drop bench with RANGE high, node I at the edge of dropout, 5 mA
+    localparam real UNDERSHOOT_5MA = 238.44e-3;  // loadstep bench of the model bench, RANGE high, 10 uA to 5 mA in 2.5 us
 
     real vin = 1.8;
     real vref = 0.6;

@@ -108,7 +108,7 @@ The drawn core passes Magic and KLayout DRC, netgen LVS and extraction (`signoff
 
 ## The 5 mA range
 
-RANGE high joins a second pass segment of the same size (2400 um at L = 0.18 um, 160 fingers, in ldo_pass) to the first. Its gate G2 follows the live gate through a link of about 13 MOhm of res_high_po, whose corner with the segment's 4 pF of gate lies near 3 kHz. At dc and at 1 kHz both segments share the gate, and at the loop's crossover the loop sees one segment, as in the 2 mA range (doc/frequency_plan.rst). The segment has its own taps to the buffer's sink (1:250), the amplifier's tail (1:1000) and the current limit, and with RANGE high three quarters of the first segment's driver tap are switched out, so node I sits as high at 5 mA as at 2 mA. The driver's standing pull-up gains 12 uA. The current limit's threshold rises 2.2 times, a foldback replica cascoded from VOUT brings a fault's current back down, and a pull-up lifts the gate while the limit acts. A release detector pulls G2 to VIN when the live gate rises about 50 mV above it, on a load release or after a fault, and a rejoin detector, its mirror, puts about 1 MOhm beside the link while G2 stands more than about 50 mV above the live gate (about 4 us with the segment's gate), so that the segment joins within about 15 us of RANGE rising rather than about 80 us. While the current limit acts, G2 is held at VIN, so the first segment alone carries a fault and alone must turn off when it is removed. The output capacitor stays 100 pF.
+RANGE high joins a second pass segment of the same size (2400 um at L = 0.18 um, 160 fingers, in ldo_pass) to the first. Its gate G2 follows the live gate through a link of about 13 MOhm of res_high_po, whose corner with the segment's 4 pF of gate lies near 3 kHz. At dc and at 1 kHz both segments share the gate, and at the loop's crossover the loop sees one segment, as in the 2 mA range (doc/frequency_plan.rst). The segment has its own taps to the buffer's sink (1:250), the amplifier's tail (1:1000) and the current limit, and with RANGE high three quarters of the first segment's driver tap are switched out, so node I sits as high at 5 mA as at 2 mA. The driver's standing pull-up gains 12 uA. The current limit's threshold rises 2.2 times, a foldback replica cascoded from VOUT brings a fault's current back down, and a pull-up lifts the gate while the limit acts. A release detector ties G2 to the live gate when the live gate rises about 50 mV above it, on a load release, so that both segments turn off together, and a rejoin detector, its mirror, puts about 1 MOhm beside the link while G2 stands more than about 50 mV above the live gate (about 4 us with the segment's gate), so that the segment joins within about 15 us of RANGE rising rather than about 80 us. While the current limit acts, G2 is held at VIN, so the first segment alone carries a fault and alone must turn off when it is removed. The output capacitor stays 100 pF.
 
 ldo_bias decodes SEL, EN and RANGE both high, with transistor inverters. When RANGE rises, G2 comes down from VIN through the link and the rejoin detector to within about 70 mV of the live gate in about 15 us (tt, 2 mA, schematic), and the link, with its time constant of about 50 us, closes the rest while the loop takes up the segment's current; a load above 2 mA should wait about 150 us. When RANGE falls, the link opens and a weak hold, whose gate falls at about 0.19 uA on 1 pF, lifts G2 to VIN over some microseconds. EN low holds G2 at VIN whatever RANGE is.
 
