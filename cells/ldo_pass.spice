@@ -154,7 +154,10 @@ XRJ jr G VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 * brings G2 back afterwards. With both segments at full drive a 100 Ohm overload released to
 * 1.55 V at tt once the segment had joined, and 1.58 V after a 150 us overload on the cells
 * without the rejoin detector, whose 20 us overload had seen the segment only partly joined
-XMVH G2 VLB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVH G2 VLB vhs VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the hold only in the 5 mA range, where XMLH does not already hold G2: ungated, it left operating
+* points with RANGE low to ngspice's transient fallback (ss, -20 C, 2 mA, loop bench)
+XMVS vhs SELB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output capacitor, 100 pF
 * four schematic blocks; the kit's generator draws at most 30 um a side, so a layout tiles them

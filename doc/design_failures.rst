@@ -594,10 +594,22 @@ The cells hold attempt 3 at 25 kOhm with the hold at 1/0.5. At sf_cold a 100 Ohm
 
 The short_loop bench broke the limit's loop at the pass gate, which the hold's path (vl, VLB, XMVH, G2, the second replica, TAPL) bypasses: at sf_cold, 100 Ohm, RANGE high the probe then read |T| = 0.34 at its first frequency and found no crossover, so the row could not be judged. The probe now sits on TAPL, between the replicas and the limit's diode, where every path of the limit's loop passes: 57.7 deg at that point, and 75.4 to 106.3 deg at the other nineteen points of both ranges (101.1 to 131.0 deg with RANGE low on the gate probe, which misses nothing there). Not tried: a pull-up on G2 and G sized with the load (the driver tap's quarter is all there is with RANGE high), a hold keyed to node I at its floor rather than to the limit.
 
+Load release with the tie
+-------------------------
+
+The sign-off run of revision d1fd7be, the first with the release detector's tie, read 321.7 mV of overshoot on the release from 5 mA to 10 uA in 2.5 us at sf_cold, 1.6 V, and 281.6 mV at ss_cold, 1.6 V (release_overshoot_5ma, at most 200 mV); with the lift of G2 to VIN the cells had met it. At 1.6 V and 5 mA at the cold corners the gates sit far below VIN, and on the release the driver must lift both of them, about 8 pF, by about 1 V with its 20 uA pull-up and a quarter of its tap, where the lift to VIN had moved G2 by itself. Attempts, each with the loadstep bench at 5 mA with 2.5 us edges at sf_cold, ss_cold and fs_hot, both supplies, and the supply bench at 2 mA with 100 ns edges at tt, ss_cold, sf_cold and fs_hot, all with the extracted core:
+
+1. The lift to VIN back, with a second switch that ties G2 to G while the rejoin detector sees G2 more than 50 mV above G, after a slower tie ramp (about 30 us): release 146.7 mV at sf_cold, 1.6 V, 174.4 mV at fs_hot, but the supply step cycles again at all four corners (1116 to 1307 mV), and the undershoot at fs_hot, 1.95 V read 252.6 mV.
+2. The tie with a 0.1 mA pull-up on G while it is closed: 315.3 mV at sf_cold and 271.9 mV at ss_cold, 1.6 V, and the supply step cycles again at fs_hot (1342.8 mV).
+3. The tie with the whole driver tap switched in while it is closed (the tap's current follows the pass current, so it is large at the start of a release): 326.7 mV at sf_cold and 286.0 mV at ss_cold, 1.6 V, and fs_hot cycles again (1324.1 mV).
+4. The tie through a transmission gate, with an nmos beside the pmos switches whose gate is high while nocut and tieb are both low, since at the cold corners the pmos switches pass G's 0.6 to 1 V with little overdrive and G2 trailed G by 1 us: 150.1 mV at sf_cold and 222.9 mV at ss_cold, 1.6 V, 173.7 mV at fs_hot, but ss_cold cycles again (1300.7 mV), the tie now closing and opening within each cycle.
+
+The cells hold the tie alone (the supply step settles everywhere; release_overshoot_5ma pending). The four attempts that helped the release brought the cycle back because each lets G2 or G rise past where the loop puts them, and the joining state's margin (31 to 36 deg) then lets the loop cycle. Not tried: a lift of G2 that stops at G, a clamp that cannot overshoot it, and a compensation that holds the loop's margin while the segment is off.
+
 Operating points with the segment hold
 --------------------------------------
 
-A sign-off run of revision fbe9c64 (the rejoin detector and the hold, before the tie) noted operating points that converged only by ngspice's transient fallback in the dc bench (tt, 1.6 V, 5 mA, RANGE high), the loop bench (ss_cold and sf_cold with the segment's gate held, 2 mA and 5 mA, 1.6 V; tt, 5 mA, 1.6 V), the supply bench (tt, 5 mA) and the short_loop bench (sf_cold, 1 Ohm), all with RANGE high; revision 6a9a89f converged directly at the same points. With the final cells six of those points were rerun, and two fell back (dc at tt and loop at ss_cold, 5 mA, 1.6 V). Newton's method starts with every node at 0 V: the gates at VSS pass a fault's current, the limit acts, VLB falls and the hold lifts G2, so the first iterations see another circuit. Without the hold (its gate on VIN) all six converge directly. Attempts, each on the same six points:
+A sign-off run of revision fbe9c64 (the rejoin detector and the hold, before the tie) noted operating points that converged only by ngspice's transient fallback in the dc bench (tt, 1.6 V, 5 mA, RANGE high), the loop bench (ss_cold and sf_cold with the segment's gate held, 2 mA and 5 mA, 1.6 V; tt, 5 mA, 1.6 V), the supply bench (tt, 5 mA) and the short_loop bench (sf_cold, 1 Ohm), all with RANGE high; revision 6a9a89f converged directly at the same points. With the cells of revision d1fd7be (the tie) six of those points were rerun, and two fell back (dc at tt and loop at ss_cold, 5 mA, 1.6 V); its sign-off run found thirteen points in the dc, loop, psrr and supply benches, two of them with RANGE low. Newton's method starts with every node at 0 V: the gates at VSS pass a fault's current, the limit acts, VLB falls and the hold lifts G2, so the first iterations see another circuit. Without the hold (its gate on VIN) all six converge directly. Attempts, each on the same six points:
 
 1. The hold behind two inverters on VLB: six of six fell back.
 2. The hold at 1/4 instead of 1/0.5: four of six.
@@ -605,7 +617,9 @@ A sign-off run of revision fbe9c64 (the rejoin detector and the hold, before the
 4. VLB's pull-up at 4 um instead of 1 um: four of six.
 5. On the dc point's deck alone: itl1 = 1000, gminsteps = 100 and srcsteps = 100 did not converge; a nodeset on VOUT at 1.2 V, or on the gate at 0.8 V, did. Nodesets on VOUT (1.2 V) and node I (0.5 V) in the dc, loop and supply benches then left nine of 390 points of the dc and loop benches at the five corners falling back, some with RANGE low, where none had.
 
-The cells hold the hold at 1/0.5 without nodesets; the points that fall back are listed as open (pending, operating_points). The figures at those points come from the state that the transient fallback settles to, which the benches then run from. Not tried: a hold driven by a mirror of the limit's excess current rather than from VLB, a high-impedance node that Newton's method swings in its first iterations.
+6. The hold switched off with RANGE low (a pmos on SELB in series), where XMLH holds G2 at VIN anyway: the range-low points that had fallen back in the sign-off run of revision d1fd7be (loop bench at ss_cold, 2 mA, both supplies) converge directly, and three of the six points above still fall back.
+
+The cells hold attempt 6 without nodesets; the points that fall back are listed as open (pending, operating_points). The figures at those points come from the state that the transient fallback settles to, which the benches then run from. Not tried: a hold driven by a mirror of the limit's excess current rather than from VLB, a high-impedance node that Newton's method swings in its first iterations.
 
 Operating point of the limit's cascode
 --------------------------------------

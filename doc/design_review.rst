@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Cases 29 to 37 carry the findings of the reviews of the finished specification and of the plan for recovery, and cases 38 to 42 come from a review of the recovery sink and the current limit by simulation on the schematic. Cases 43 to 47 carry the findings of the review of the plan for the 5 mA range, cases 48 to 50 come from a review of the 5 mA range by simulation, and case 51 from the work on the relaxation after a supply step with RANGE high. Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
+The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Cases 29 to 37 carry the findings of the reviews of the finished specification and of the plan for recovery, and cases 38 to 42 come from a review of the recovery sink and the current limit by simulation on the schematic. Cases 43 to 47 carry the findings of the review of the plan for the 5 mA range, cases 48 to 50 come from a review of the 5 mA range by simulation, and cases 51 and 52 from the work on the relaxation after a supply step with RANGE high. Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,8 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - high
      - While the limit acts, G2 is held at VIN (ldo_pass, XMVH on VLB from ldo_drv), so the first segment alone carries a fault; the limit's integrating capacitor sits behind 25 kOhm to hold the limit's loop with one segment. 100 Ohm releases to 1.254 to 1.260 V at four corners on the schematic; at sf_cold the 100 Ohm load stays under the limit's threshold, the hold does not act, and with the release detector's tie it releases to 1.541 V with the extracted core (pending). The hold leaves some operating points with RANGE high to ngspice's transient fallback (pending, operating_points). A 300 Ohm load (4.2 mA, within the range) and a 100 ns short with RANGE high are not rows; they release to 1.58 to 1.74 V and up to 1.43 V on the schematic (design failure notes, Fault release at 5 mA, fourth round; Operating points with the segment hold).
      - short bench with RANGE high at 1 Ohm and 100 Ohm, rows short_release_peak_5ma and short_release_settle_5ma; short_loop bench, row short_limit_margin_5ma.
+   * - 52
+     - Review of the tie. With the release detector tying G2 to G instead of lifting it to VIN, the driver lifts both gates on a load release, and the release from 5 mA to 10 uA in 2.5 us overshoots 321.7 mV at sf_cold, 1.6 V (the sign-off run of revision d1fd7be).
+     - high
+     - Not mended. The lift to VIN, a pull-up on G, the whole driver tap during the tie and a tie through a transmission gate each helped the release but brought back the cycle after a supply step at one corner or more (design failure notes, Load release with the tie).
+     - loadstep bench with RANGE high, row release_overshoot_5ma, pending; supply bench with RANGE high, row supply_step_5ma.

@@ -49,6 +49,6 @@ The second segment's gate G2 is tied to G through RLINK (res_high_po, 0.35 um by
 
 The driver has no second follower section. The segment's own buffer tap is 1:250 like the first's, its tail tap 1:1000, since a tail tap at 1:250 on both segments doubles the amplifier's output current at 5 mA and leaves it short of gain with node I near 0.19 V.
 
-The link is slow for large signals. Entering the 5 mA range is the RC move of G2 from VIN to G, and the loop takes the segment's current as it comes. In the 2 mA range, on leaving it and with EN low, G2 is held at VIN directly. A detector in ldo_pass lifts G2 when G stands about 50 mV above it, which happens on a load release or after a fault, until G2 stands level with G or reaches VIN, and G2 then rejoins through the link. The detector and the current limit's foldback conduct nothing in regulation. The leakage of every device on G2 must stay far below 1 nA at 85 C, since 1 nA stands G2 13 mV above G.
+The link is slow for large signals. Entering the 5 mA range is the RC move of G2 from VIN to G, and the loop takes the segment's current as it comes. In the 2 mA range, on leaving it and with EN low, G2 is held at VIN directly. A release detector in ldo_pass ties G2 to G when G stands about 50 mV above it, which happens on a load release, so both segments turn off together; a rejoin detector puts about 1 MOhm beside the link while G2 stands more than about 50 mV above G; and while the current limit acts G2 is held at VIN. The detectors' switches, the hold and the current limit's foldback conduct nothing in regulation, so the loop at its crossover sees the link alone. The leakage of every device on G2 must stay far below 1 nA at 85 C, since 1 nA stands G2 13 mV above G.
 
 Margins from the loop bench (`signoff sim signoff/ldo.toml loop --samples 0 --at range=1`, 10 uA to 5 mA at both supplies and the five corners, schematic driver, pass device, divider and bias beside the extracted core) are in the design failure notes, section Second segment on a resistor link, with the attempts that led to the link's size.
