@@ -590,7 +590,7 @@ With the segment fully joined, a fault's release with RANGE high is that of two 
 3. 1 pF behind a resistor, for a zero in the limit's loop: at 100 kOhm the crossover moved to 46 to 66 MHz with 19 deg at fs_hot and -11.6 deg at tt, 1 Ohm; at 25 kOhm (a zero near 6 MHz) 83 to 110 deg, and the 100 ns short released to 1.238 V at tt and 1.433 V at fs_hot.
 4. As 3 with the hold at 1/4 instead of 1/0.5, to see whether a weaker hold lets the limit's loop close at sf_cold, 100 Ohm (below): it did not, and that release read 1.416 V.
 
-The cells hold attempt 3 at 25 kOhm with the hold at 1/0.5. At sf_cold a 100 Ohm load is barely a fault to the limit: the pass devices at full drive pass 9.93 mA with VOUT near 0.97 V, vl stops near 0.47 V, VLB is only partly low, and the hold lifts G2 only part of the way, so both segments still carry it and its release peaks at 1.387 V on the schematic (1.403 V with the extracted core); with the release detector's tie of the previous section, which leaves the driver to lift both gates, it reads 1.541 V with the extracted core (pending, short_release_peak_5ma). Without the hold, the tie alone released 1 Ohm and 100 Ohm to 1.237 to 1.599 V with the extracted core (1.551 to 1.599 V at ss_cold and sf_cold). A 300 Ohm load (4.2 mA, within the range) releases to 1.58 to 1.74 V (the row overload_release_peak runs it with RANGE low only; 1.51 V at tt on the cells of revision 6a9a89f, before the segment joined within the bench).
+The cells hold attempt 3 at 25 kOhm with the hold at 1/0.5. At sf_cold a 100 Ohm load is barely a fault to the limit: the pass devices at full drive pass 9.93 mA with VOUT near 0.97 V, vl stops near 0.47 V, VLB is only partly low, and the hold lifts G2 only part of the way, so both segments still carry it and its release peaks at 1.387 V on the schematic (1.403 V with the extracted core); with the release detector's tie of the previous section, which leaves the driver to lift both gates, it reads 1.541 V with the extracted core, and 1.549 V with the hold switched off with RANGE low (the sign-off run of revision 8b013f9; pending, short_release_peak_5ma). Without the hold, the tie alone released 1 Ohm and 100 Ohm to 1.237 to 1.599 V with the extracted core (1.551 to 1.599 V at ss_cold and sf_cold). A 300 Ohm load (4.2 mA, within the range) releases to 1.58 to 1.74 V (the row overload_release_peak runs it with RANGE low only; 1.51 V at tt on the cells of revision 6a9a89f, before the segment joined within the bench).
 
 The short_loop bench broke the limit's loop at the pass gate, which the hold's path (vl, VLB, XMVH, G2, the second replica, TAPL) bypasses: at sf_cold, 100 Ohm, RANGE high the probe then read |T| = 0.34 at its first frequency and found no crossover, so the row could not be judged. The probe now sits on TAPL, between the replicas and the limit's diode, where every path of the limit's loop passes: 57.7 deg at that point, and 75.4 to 106.3 deg at the other nineteen points of both ranges (101.1 to 131.0 deg with RANGE low on the gate probe, which misses nothing there). Not tried: a pull-up on G2 and G sized with the load (the driver tap's quarter is all there is with RANGE high), a hold keyed to node I at its floor rather than to the limit.
 
@@ -617,7 +617,7 @@ A sign-off run of revision fbe9c64 (the rejoin detector and the hold, before the
 4. VLB's pull-up at 4 um instead of 1 um: four of six.
 5. On the dc point's deck alone: itl1 = 1000, gminsteps = 100 and srcsteps = 100 did not converge; a nodeset on VOUT at 1.2 V, or on the gate at 0.8 V, did. Nodesets on VOUT (1.2 V) and node I (0.5 V) in the dc, loop and supply benches then left nine of 390 points of the dc and loop benches at the five corners falling back, some with RANGE low, where none had.
 
-6. The hold switched off with RANGE low (a pmos on SELB in series), where XMLH holds G2 at VIN anyway: the range-low points that had fallen back in the sign-off run of revision d1fd7be (loop bench at ss_cold, 2 mA, both supplies) converge directly, and three of the six points above still fall back.
+6. The hold switched off with RANGE low (a pmos on SELB in series), where XMLH holds G2 at VIN anyway: the range-low points that had fallen back in the sign-off run of revision d1fd7be (loop bench at ss_cold, 2 mA, both supplies) converge directly, and three of the six points above still fall back. The sign-off run of revision 8b013f9, with attempt 6, still noted thirteen points: ten with RANGE high and three with RANGE low at ss_cold, 2 mA (ground, psrr and noise benches).
 
 The cells hold attempt 6 without nodesets; the points that fall back are listed as open (pending, operating_points). The figures at those points come from the state that the transient fallback settles to, which the benches then run from. Not tried: a hold driven by a mirror of the limit's excess current rather than from VLB, a high-impedance node that Newton's method swings in its first iterations.
 

@@ -265,7 +265,7 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
    * - 51
      - Review of the relaxation after a supply step with RANGE high. The short bench's 20 us overload left the second segment only partly joined on its link, so the release rows at 5 mA read a segment at part drive: on the cells of revision 6a9a89f a 150 us overload of 100 Ohm at tt released to 1.577 V, against 1.318 V after 20 us, and with the segment joined within the bench (the rejoin detector) 100 Ohm released to 1.551 V at tt and 1.595 V at sf_cold.
      - high
-     - While the limit acts, G2 is held at VIN (ldo_pass, XMVH on VLB from ldo_drv), so the first segment alone carries a fault; the limit's integrating capacitor sits behind 25 kOhm to hold the limit's loop with one segment. 100 Ohm releases to 1.254 to 1.260 V at four corners on the schematic; at sf_cold the 100 Ohm load stays under the limit's threshold, the hold does not act, and with the release detector's tie it releases to 1.541 V with the extracted core (pending). The hold leaves some operating points with RANGE high to ngspice's transient fallback (pending, operating_points). A 300 Ohm load (4.2 mA, within the range) and a 100 ns short with RANGE high are not rows; they release to 1.58 to 1.74 V and up to 1.43 V on the schematic (design failure notes, Fault release at 5 mA, fourth round; Operating points with the segment hold).
+     - While the limit acts, G2 is held at VIN (ldo_pass, XMVH on VLB from ldo_drv), so the first segment alone carries a fault; the limit's integrating capacitor sits behind 25 kOhm to hold the limit's loop with one segment. 100 Ohm releases to 1.254 to 1.260 V at four corners on the schematic; at sf_cold the 100 Ohm load stays under the limit's threshold, the hold does not act, and with the release detector's tie it releases to 1.549 V with the extracted core (pending). The hold leaves some operating points with RANGE high to ngspice's transient fallback (pending, operating_points). A 300 Ohm load (4.2 mA, within the range) and a 100 ns short with RANGE high are not rows; they release to 1.58 to 1.74 V and up to 1.43 V on the schematic (design failure notes, Fault release at 5 mA, fourth round; Operating points with the segment hold).
      - short bench with RANGE high at 1 Ohm and 100 Ohm, rows short_release_peak_5ma and short_release_settle_5ma; short_loop bench, row short_limit_margin_5ma.
    * - 52
      - Review of the tie. With the release detector tying G2 to G instead of lifting it to VIN, the driver lifts both gates on a load release, and the release from 5 mA to 10 uA in 2.5 us overshoots 321.7 mV at sf_cold, 1.6 V (the sign-off run of revision d1fd7be).

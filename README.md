@@ -1,6 +1,6 @@
 # natron-ldo
 
-natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 16.6 uA at no load (tt, sign-off run of revision 777985a). An input RANGE adds a second pass segment for a 5 mA range, which is a first cut with open rows (section The 5 mA range).
+natron-ldo is a capless 1.2 V low-dropout regulator, hard IP on SKY130, for the always-on crystal and wake-up domain of a low-power radio. It takes 1.6 to 1.95 V, delivers up to 2 mA from -20 to 85 C with all of its capacitance on chip, and draws 16.6 uA at no load (tt, sign-off run of revision 8b013f9). An input RANGE adds a second pass segment for a 5 mA range, which is a first cut with open rows (section The 5 mA range).
 
 The error amplifier and the pass device form a two-stage Miller loop. The compensation capacitor Cc is driven by an NMOS follower that senses VOUT, so Cc carries the feedback current but no feedforward current. This removes the right-half-plane zero at gm/Cc and leaves a left-half-plane zero at 1/(Ro Cc) (Lecture X: RHP Zero, section Actual Implementation of Buffer-Based Zero Cancellation). A PMOS follower drives the wide pass gate, so the Miller node stays small.
 
@@ -26,85 +26,57 @@ Two circuits act only on large disturbances. Part of the buffer's follower is se
 
 ## Results
 
-Figures from the whole sign-off run of revision 777985a (`signoff run signoff/ldo.toml`, which `make check` runs; the run of 2026-12-25 21:11 UTC in a fresh clone that the datasheet names), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every transistor row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. The model column gives the real-number model's figure at tt, from the model bench of the same run, which takes its parameters from block benches at that corner, or for the output voltages from `make model-test` with the parameters that bench wrote.
+Figures from the whole sign-off run of revision 8b013f9 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make check`; its `signoff run signoff/ldo.toml` and `signoff run signoff/ldo_core.toml` of 2026-12-26 06:24 UTC, the run that the datasheet names), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every transistor row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. Each cell gives the worst figure over the corners, loads and supplies of its row, and where it occurs; the RANGE high column gives the row of the same name with the suffix _5ma (or _range_high), which runs with RANGE high at the loads and supplies named in signoff/ldo.toml. The model rows compare the real-number model with the transistors at tt, from the model bench of the same run.
 
-| Row | Limit | Worst | Where | Model, tt | Source |
-|---|---|---|---|---|---|
-| Quiescent current, no load | at most 30 uA (goal 15 uA) | 16.58 uA, goal missed | tt | | extracted core |
-| Phase margin, 10 uA to 2 mA | at least 45 deg (goal 60 deg) | 46.83 deg | ff_hot, 10 uA | | extracted core |
-| Output at 1.6 V and 2 mA | at least 1.15 V | 1.1989 V | sf_cold | 1.2001 V | extracted core |
-| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 236.1 mV | fs_hot | 218.5 mV (tt: 217.8 mV) | extracted core |
-| Settling, 10 us after the step to the end | at most 12 mV | below 0.001 mV | every corner | | extracted core |
-| PSRR at 1 kHz, 2 mA | at least 40 dB | 41.5 dB | sf_cold | | extracted core |
-| PSRR at 100 kHz, 2 mA | at least 20 dB | 20.7 dB | sf_cold | | extracted core |
-| Output at 1 mA, 30 mismatch samples | 1.17 to 1.23 V | 1.1908 to 1.2095 V | tt | | extracted core |
-| Start-up to within 2% | at most 20 us | 6.78 us | sf_cold, 10 uA | | extracted core |
-| Output at 10 uA and 2 mA | 1.17 to 1.23 V | 1.2004 to 1.2011 V | tt | 1.2011 and 1.2004 V | extracted core |
-| Output at 1 mA | 1.17 to 1.23 V | 1.1993 to 1.2015 V | every corner | | extracted core |
-| Model undershoot against the transistors | at most 20% | 0.33% | tt | | model against extracted core |
-| Core area (stretch, no limit) | reported | 6475.5 um2 | bounding box of ldo_core | | drawn layout |
-| Output at no load and 10 uA | 1.17 to 1.23 V | 1.2003 to 1.2173 V | fs_hot, no load | | extracted core |
-| Overshoot after EN low for 2 us and high again | at most 60 mV | 22.5 mV | ff_hot, 10 uA | | extracted core |
-| Output 33 to 38 us after that restart | 1.17 to 1.23 V | 1.1989 to 1.2038 V | every corner | | extracted core |
-| Phase margin at 1.6 V and 1.95 V, 10 uA to 2 mA | at least 45 deg | 45.99 deg | ss_cold, 1.95 V, 2 mA | | extracted core |
-| Phase margin at no load, both supplies | at least 45 deg | **36.5 deg, unmet** | sf_cold, 1.95 V | | extracted core |
-| Undershoot at 1.6 V and 1.95 V | at most 250 mV | 243.2 mV | fs_hot, 1.6 V | | extracted core |
-| Follower well current against follower current | at most 1% | 0.0002% | fs_hot, 1.95 V, no load | | extracted core |
-| Output peak-to-peak over the dc bench's last 10 us | at most 2 mV | below 0.001 mV | every corner | | extracted core |
-| Dropout at 2 mA, VOUT 1% low | at most 400 mV | 315.5 mV | sf_cold | 47.0 mV (tt: 43.9 mV); model row at most 400 mV, worst 312.5 mV at sf_cold | extracted core |
-| Load regulation, 10 uA to 2 mA | at most 5 mV/mA | 1.14 mV/mA | fs_hot | 0.32 ohm (tt: 0.32 mV/mA) | extracted core |
-| Line regulation, 1.6 to 1.95 V at 2 mA | -6 to 6 mV/V | 1.72 mV/V | sf_cold | | extracted core |
-| Shutdown current, EN low | at most 5 uA | 1.34 uA | ff_hot | | extracted core |
-| Ground current, no load and 10 uA | at most 30 uA | 18.2 uA | ff_hot, 10 uA | | extracted core |
-| Ground current, 200 uA to 2 mA | at most 120 uA | 117.0 uA | ff_hot, 2 mA | | extracted core |
-| Overshoot, 2 mA to 10 uA in 1 us | at most 200 mV | 152.4 mV | ff_hot | | extracted core |
-| Load pulse with 100 ns edges, settling after each edge | at most 12 mV | 0.02 mV | sf_cold | | extracted core |
-| Divider noise, 10 Hz to 100 kHz | 15 to 30 uV | 21.4 to 23.2 uV | every corner | | extracted core |
-| Output after a 1.6 to 1.95 V input step, late peak-to-peak | at most 2 mV | 0 mV | every corner, 10 uA to 2 mA, 100 ns and 1 us edges | | extracted core |
-| The same after the return to 1.6 V | at most 2 mV | 0 mV | every corner | | extracted core |
-| Power-up with EN tied to VIN, to within 2% | at most 20 us | 8.63 us | ss_cold, 10 uA, 10 us ramp | | extracted core |
-| Current from VIN, output shorted (1 Ohm) or overloaded (100 Ohm) | 3 to 10 mA | 4.38 to 6.76 mA | fs_hot, 100 Ohm; sf_cold, 1 Ohm | | extracted core |
-| Output peak after the fault is removed | at most 1.32 V | 1.291 V | fs_hot, 1 Ohm | | extracted core |
-| Fault removed to within 2% | at most 20 us | 1.43 us | fs_hot, 1 Ohm | | extracted core |
-| Current ripple over the fault's last 10 us | at most 0.1 mA | below 0.0001 mA | every corner | | extracted core |
-| Phase margin of the current limit's loop | at least 45 deg | 62.8 deg | ss_cold, 1 Ohm | | extracted core |
-| Amplifier gain, FB to node I, node I at 0.188 V (ldo_core.toml) | at least 48 dB | **36.2 dB, unmet** | fs_hot | | extracted core |
+| Row | Limit | RANGE low (2 mA range) | RANGE high (5 mA range) |
+|---|---|---|---|
+| Quiescent current, no load | at most 30 uA (goal 15 uA) | 16.58 uA, tt | 28.98 uA, ff_hot |
+| Phase margin, 10 uA to full load (locked: 1.8 V) | at least 45 deg | 46.7 deg, ff_hot, 10 uA | (not a row) |
+| Phase margin at 1.6 V and 1.95 V, 10 uA to full load | at least 45 deg | 45.1 deg, ss_cold, 2 mA, 1.95 V | 45.1 deg, ff_hot, 10 uA, 1.95 V |
+| Phase margin at no load | at least 45 deg | 36.3 deg, sf_cold, no load, 1.95 V, **unmet** | (not a row) |
+| Phase margin while the second segment joins (its gate at VIN), 2 mA and 5 mA | at least 45 deg | (not a row) | 31.0 deg, ss_cold, 5 mA, 1.95 V, **unmet** |
+| Output at 1.6 V and full load | at least 1.15 V | 1.1989 V, sf_cold, 2 mA, 1.6 V | 1.1990 V, sf_cold, 5 mA, 1.6 V |
+| Undershoot, 10 uA to full load (1 us to 2 mA, 2.5 us to 5 mA) | at most 250 mV | 244.5 mV, fs_hot, 1.6 V | 259.2 mV, fs_hot, 2.5 us edges, 5 mA, 1.6 V, **unmet** |
+| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 237.7 mV, fs_hot | 258.9 mV, fs_hot, 1.6 V, **unmet** |
+| Settling within 10 us of the step | at most 12 mV | below 0.001 mV, ss_cold | 2.5 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V |
+| Overshoot on the release from full load | at most 200 mV | 153.1 mV, ff_hot | 321.7 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V, **unmet** |
+| Settling after each 100 ns load edge | at most 12 mV | 0.022 mV, sf_cold, 100 ns edges | 7.5 mV, sf_cold, 100 ns edges, 5 mA |
+| PSRR at 1 kHz | at least 40 dB | 41.5 dB, sf_cold, 2 mA | 39.3 dB, sf_cold, 5 mA, **unmet** |
+| PSRR at 100 kHz | at least 20 dB | 20.7 dB, sf_cold, 2 mA | 15.9 dB, sf_cold, 2 mA, **unmet** |
+| Start-up from EN to within 2% | at most 20 us | 7.39 us, sf_cold, 10 uA | 7.41 us, sf_cold, 10 uA |
+| Output, no load to full load | 1.17 to 1.23 V | 1.2003 V to 1.2175 V | 1.1990 V to 1.2184 V |
+| Output at 10 uA and 2 mA, tt | 1.17 to 1.23 V | 1.2004 V to 1.2011 V | (not a row) |
+| Output at 1 mA, every corner | 1.17 to 1.23 V | 1.1993 V to 1.2015 V | (not a row) |
+| Output at 1 mA, 30 mismatch samples, tt | 1.17 to 1.23 V | 1.1909 V to 1.2093 V | (not a row) |
+| Dropout at 2 mA, VOUT 1% low | at most 400 mV | 315.5 mV, sf_cold | (not a row) |
+| Load regulation, 10 uA to 2 mA | at most 5 mV/mA | 1.148 mV/mA, fs_hot | (not a row) |
+| Line regulation, 1.6 to 1.95 V at 2 mA | -6 to 6 mV/V | 0.09429 mV/V to 1.723 mV/V | (not a row) |
+| Shutdown current, EN low | at most 5 uA | 1.58 uA, ff_hot | (not a row) |
+| Ground current, no load and 10 uA | at most 30 uA | 18.52 uA, ff_hot, 10 uA | (not a row) |
+| Ground current, 200 uA to 2 mA | at most 120 uA | 118.38 uA, ff_hot, 2 mA | (not a row) |
+| Output late after a 1.6 to 1.95 V input step, peak-to-peak | at most 2 mV | below 0.001 mV, tt, 1 us edges, 500 uA | 0.014 mV, sf_cold, 100 ns edges, 2 mA |
+| The same after the return to 1.6 V | at most 2 mV | below 0.001 mV, tt, 1 us edges, 500 uA | 0.056 mV, sf_cold, 100 ns edges, 5 mA |
+| Power-up with EN (and RANGE) tied to VIN, to within 2% | at most 20 us | 19.19 us, tt, no load, 1 us ramp | 3.88 us, fs_hot, 5 mA, 1 us ramp |
+| Current from VIN into a fault, highest | at most 10 mA; 15 mA with RANGE high | 6.35 mA, sf_cold, 1 Ohm | 10.5 mA, sf_cold, 1 Ohm |
+| Current from VIN into a fault, lowest | at least 3 mA; 6 mA with RANGE high | 4.2 mA, fs_hot, 100 Ohm | 6.65 mA, fs_hot, 100 Ohm |
+| Output peak after a fault is removed | at most 1.32 V | 1.2888 V, fs_hot, 1 Ohm | 1.5493 V, sf_cold, 100 Ohm, **unmet** |
+| Fault removed to within 2% | at most 20 us | 1.44 us, tt, 100 Ohm | 8.17 us, sf_cold, 100 Ohm |
+| Phase margin of the current limit's loop | at least 45 deg | 84.6 deg, ff_hot, 100 Ohm | 54.6 deg, sf_cold, 100 Ohm |
+| Range change at 1 mA and 2 mA, entering: distance from 1.2 V | at most 60 mV | (not a row) | 43.1 mV, fs_hot, 2 mA |
+| Range change, leaving: distance from 1.2 V | at most 60 mV | (not a row) | 16.7 mV, sf_cold, 2 mA |
+| Range change, entering: settling from 10 us after the edge | at most 12 mV | (not a row) | 1.5 mV, ss_cold, 1 mA |
+| Range change, leaving: settling from 10 us after the edge | at most 12 mV | (not a row) | 6.8 mV, ss_cold, 1 mA |
+| Model undershoot against the transistors, tt | at most 20% | 0.05%, tt | 0.13%, tt |
+| Model release overshoot against the transistors, tt | at most 20% | 7.37%, tt | (not a row) |
+| Model undershoot from 200 uA against the transistors, tt | at most 20% | 36.35%, tt, **unmet** | (not a row) |
+| Amplifier gain, FB to node I at its lowest 2 mA level (ldo_core.toml) | at least 48 dB | 44.2 dB, sf_cold, **unmet** | (not a row) |
+| Core area (stretch, no limit) | reported | 6475.5 um2, bounding box of the drawn ldo_core | (not a row) |
 
-The rows from "Model undershoot" up are the specification's; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The datasheet (doc/datasheet.rst) lists every row with its minimum, typical and maximum, and the stretch rows (noise, undershoot from no load and with 100 ns load edges, the supply step's overshoot, the model's own figures). The quiescent current misses its 15 uA goal and the phase margin its 60 degree goal. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
+The rows of the specification are the quiescent current, the locked phase margin, the output at 1.6 V, the locked undershoot and settling, the PSRR rows, the mismatch and start-up rows, the output at 10 uA and 2 mA and at 1 mA, the model's undershoot and the core's area; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The datasheet (doc/datasheet.rst) lists every row with its minimum, typical and maximum in both ranges, and the stretch rows (noise, undershoot from no load and with 100 ns load edges, the supply step's extremes, the model's own figures). The quiescent current misses its 15 uA goal and the phase margin its 60 degree goal. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
 
-Phase margin and undershoot, schematic against extracted core, worst over the five corners:
+The same run noted operating points that converged only by ngspice's transient fallback in the dc, loop, psrr, ground, noise, supply and short_loop benches, thirteen points in all, three of them with RANGE low (ss_cold, 2 mA: ground, psrr and noise); they stand open in signoff/pending as operating_points, with their attempts in the design failure notes (Operating points with the segment hold).
 
-| Row | Schematic | Extracted core |
-|---|---|---|
-| Phase margin, 10 uA to 2 mA (locked) | 47.8 deg, ff_hot, 10 uA | 46.8 deg, ff_hot, 10 uA |
-| Phase margin at 1.6 V and 1.95 V | 45.6 deg, ss_cold, 1.95 V, 2 mA | 46.0 deg, ss_cold, 1.95 V, 2 mA |
-| Phase margin at no load | 36.6 deg, sf_cold, 1.95 V | 36.5 deg, sf_cold, 1.95 V |
-| Undershoot (locked) | 218.4 mV, fs_hot | 236.1 mV, fs_hot |
-| Undershoot at 1.6 V and 1.95 V | 226.0 mV, fs_hot, 1.6 V | 243.2 mV, fs_hot, 1.6 V |
-
-The schematic column comes from `signoff sim signoff/ldo.toml loop --schematic` and `signoff sim signoff/ldo.toml step --schematic` at the five corners, with the same cells; the extracted column from the whole sign-off run above.
-
-The model is also judged off the step it was first compared on, at tt by the rows model_release_agreement and model_step_200u_agreement, with its own figures as stretch rows at every corner. These figures come from the model bench alone (`signoff sim signoff/ldo.toml model --corner C --samples 0`) on the cells of revision 5554ffc, the model against the extracted core:
-
-| Figure | Corner | Model | Transistors | Error |
-|---|---|---|---|---|
-| Overshoot, 2 mA to 10 uA in 1 us | tt | 140.8 mV | 151.4 mV | 7.0% |
-| | ss_cold | 124.9 mV | 141.9 mV | 12.0% |
-| | fs_hot | 152.0 mV | 152.0 mV | 0.02% |
-| Undershoot, 200 uA to 2 mA in 1 us | tt | 63.5 mV | 46.5 mV | **36.7%, unmet** |
-| | ss_cold | 55.7 mV | 42.9 mV | 29.9% |
-| | fs_hot | 73.7 mV | 51.8 mV | 42.4% |
-| Undershoot, 10 uA to 2 mA in 1 us | tt | 218.5 mV | 217.8 mV | 0.33% |
-| | ss_cold | 197.8 mV | 203.2 mV | 2.7% |
-| | fs_hot | 232.5 mV | 236.1 mV | 1.5% |
-
-The row on the step from 200 uA is pending, with its cause and attempts in the design failure notes (Model off its home step).
-
-The supply-step and power-up figures above come from benches with a 20 ns maximum time step. Both benches now run at 1 ns, which resolves a cycle near 14 MHz that an earlier form of the recovery sink showed at the cold corners; with these cells and the extracted core they read the same at every corner (`signoff sim signoff/ldo.toml supply` and `powerup`, 0 mV at all 30 supply points, power-up at most 8.6 us).
-
-At the 24 crossing corners (`make crossings` on the cells of revision 44047ff, recorded in doc/crossings.rst, extracted core), six rows miss, each in signoff/pending: the phase margin at 2 mA reads 44.6 deg at ss, 85 C, 1.95 V, the no-load margin 29.8 deg at fs, -20 C, 1.6 V, the undershoot 253.3 mV at ss, 85 C, 1.6 V with capacitors low, and the ground current at 2 mA 134.9 uA at ff, -20 C, 1.6 V. The supply steps, power-up, current limit and supply rejection hold at every crossing.
-
-The drawn core passes Magic and KLayout DRC, netgen LVS and extraction (`signoff run signoff/ldo_core.toml`), and the planted layout fault mirror_drains_swapped is caught by LVS. Of the two planted circuit faults in signoff/ldo.toml, cc_to_vout (Cc returned to VOUT in the schematic and the layout script) is caught by the phase margin row, and pass_quarter_fingers (the schematic pass device at 40 of its 160 fingers) by the model's dropout row.
+At the 24 crossing corners (`make crossings` on the cells of revision 44047ff, before the 5 mA range, recorded in doc/crossings.rst, extracted core), six rows miss, each in signoff/pending: the phase margin at 2 mA reads 44.6 deg at ss, 85 C, 1.95 V, the no-load margin 29.8 deg at fs, -20 C, 1.6 V, the undershoot 253.3 mV at ss, 85 C, 1.6 V with capacitors low, and the ground current at 2 mA 134.9 uA at ff, -20 C, 1.6 V. The supply steps, power-up, current limit and supply rejection hold at every crossing.
 
 ## The 5 mA range
 
