@@ -618,8 +618,9 @@ A sign-off run of revision fbe9c64 (the rejoin detector and the hold, before the
 5. On the dc point's deck alone: itl1 = 1000, gminsteps = 100 and srcsteps = 100 did not converge; a nodeset on VOUT at 1.2 V, or on the gate at 0.8 V, did. Nodesets on VOUT (1.2 V) and node I (0.5 V) in the dc, loop and supply benches then left nine of 390 points of the dc and loop benches at the five corners falling back, some with RANGE low, where none had.
 
 6. The hold switched off with RANGE low (a pmos on SELB in series), where XMLH holds G2 at VIN anyway: the range-low points that had fallen back in the sign-off run of revision d1fd7be (loop bench at ss_cold, 2 mA, both supplies) converge directly, and three of the six points above still fall back. The sign-off run of revision 8b013f9, with attempt 6, still noted thirteen points: ten with RANGE high and three with RANGE low at ss_cold, 2 mA (ground, psrr and noise benches).
+7. The hold moved onto the existing weak hold XMLH: ldo_drv brings out vl instead of VLB, an lvt nmos on vl pulls the hold's gate holdg low during a fault (its pull-up XMHU weakened to 0.42/8 so that the nmos wins), and a pmos on holdg keeps the tie open meanwhile, so that every control starts off from Newton's zero first guess: the three RANGE-low points at ss_cold, 2 mA (ground, psrr, noise) converge directly, but four of the six RANGE-high points fall back. Not kept, for lack of a sign-off run of it.
 
-The cells hold attempt 6 without nodesets; the points that fall back are listed as open (pending, operating_points). The figures at those points come from the state that the transient fallback settles to, which the benches then run from. Not tried: a hold driven by a mirror of the limit's excess current rather than from VLB, a high-impedance node that Newton's method swings in its first iterations.
+The cells hold attempt 6 without nodesets; the points that fall back are listed as open (pending, operating_points). The figures at those points come from the state that the transient fallback settles to, which the benches then run from. Not tried: a hold driven by a mirror of the limit's excess current rather than from a high-impedance node that Newton's method swings in its first iterations; the range-high points of attempts 6 and 7 fall back in the loop bench with the segment's gate held at VIN (cut = 1), where the rejoin detector's switch also conducts, so the detectors are suspects as well.
 
 Operating point of the limit's cascode
 --------------------------------------
