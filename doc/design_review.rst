@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Cases 29 to 37 carry the findings of the reviews of the finished specification and of the plan for recovery, and cases 38 to 42 come from a review of the recovery sink and the current limit by simulation on the schematic. Cases 43 to 47 carry the findings of the review of the plan for the 5 mA range, cases 48 to 50 come from a review of the 5 mA range by simulation, and cases 51 and 52 from the work on the relaxation after a supply step with RANGE high. Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
+The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Cases 29 to 37 carry the findings of the reviews of the finished specification and of the plan for recovery, and cases 38 to 42 come from a review of the recovery sink and the current limit by simulation on the schematic. Cases 43 to 47 carry the findings of the review of the plan for the 5 mA range, cases 48 to 50 come from a review of the 5 mA range by simulation, cases 51 and 52 from the work on the relaxation after a supply step with RANGE high, and case 53 from the range sweep. Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - high
      - Not mended. The lift to VIN, a pull-up on G, the whole driver tap during the tie and a tie through a transmission gate each helped the release but brought back the cycle after a supply step at one corner or more (design failure notes, Load release with the tie).
      - loadstep bench with RANGE high, row release_overshoot_5ma, pending; supply bench with RANGE high, row supply_step_5ma.
+   * - 53
+     - Range sweep of revision 8b013f9, outside the points that CI runs: the phase margin with RANGE high reads 43.2 deg at sf_cold, 200 uA, 1.8 V; the 100 ns load edges at 5 mA settle to 105.2 mV at sf_cold, 1.95 V; power-up with RANGE high and no load takes 27.0 us at fs_hot, 1.95 V; leaving the range at 10 uA settles to 14.2 mV at ss_cold; and the rejection at 100 kHz with RANGE high reads 7.7 to 11.1 dB at 200 uA.
+     - medium
+     - Not mended; no attempt yet. The rows keep the loads and supplies of their definitions, and the points stand on the pending list under range_sweep.
+     - make range-sweep, recorded in the range sweep record (section Last run).
