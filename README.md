@@ -76,7 +76,7 @@ The rows of the specification are the quiescent current, the locked phase margin
 
 The same run noted operating points that converged only by ngspice's transient fallback in the dc, loop, psrr, ground, noise, supply and short_loop benches, thirteen points in all, three of them with RANGE low (ss_cold, 2 mA: ground, psrr and noise); they stand open in signoff/pending as operating_points, with their attempts in the design failure notes (Operating points with the segment hold).
 
-At the 24 crossing corners (`make crossings` on the cells of revision 44047ff, before the 5 mA range, recorded in doc/crossings.rst, extracted core), six rows miss, each in signoff/pending: the phase margin at 2 mA reads 44.6 deg at ss, 85 C, 1.95 V, the no-load margin 29.8 deg at fs, -20 C, 1.6 V, the undershoot 253.3 mV at ss, 85 C, 1.6 V with capacitors low, and the ground current at 2 mA 134.9 uA at ff, -20 C, 1.6 V. The supply steps, power-up, current limit and supply rejection hold at every crossing.
+At the 24 crossing corners (`make crossings` on the cells of revision 8b013f9, every row of both ranges, recorded in doc/crossings.rst, extracted core), 17 rows miss, each in signoff/pending under crossings. The 2 mA range misses as at revision 44047ff, by a little more (phase margin 43.7 deg at ss, 85 C, 1.95 V, 2 mA; undershoot 254.3 mV at ss, 85 C, 1.6 V, capacitors low; ground current 135.6 uA at ff, -20 C, 1.6 V; the no-load margin), and power-up with no load and a 1 us ramp takes up to 26.7 us at 1.95 V and 85 C. With RANGE high the rows miss where they miss at the locked corners, by more at ss, 85 C, and 88 runs of the range started from a transient operating point, among them a supply rejection of 3.7 dB at tt, 85 C, 1.6 V, 5 mA that is not trusted. The range sweep (`make range-sweep`, doc/range_sweep.rst) found five rows missing outside the points that CI runs, listed under range_sweep.
 
 ## The 5 mA range
 
