@@ -576,7 +576,7 @@ Attempts, each with the supply bench at 2 mA, range=1, 100 ns edges on the whole
 
 With the extracted core attempt 3 does not end the cycle (supply bench, range=1, iload=2m, edge=100n at the five corners, without `--schematic`): 1136.6 mV peak-to-peak 40 to 50 us after the edge at tt, 1300.1 mV at ss_cold, 1263.7 mV at sf_cold and 1357.1 mV at fs_hot, where the cells of revision 6a9a89f had settled; ff_hot settles. In the waveform at tt the cycle is about 3.5 us long, G swings from 0.92 to 1.45 V around G2 (1.30 to 1.48 V), and the release and rejoin detectors take turns, so G2 never joins. A rejoin resistor of 200 kOhm (0.8 us with the segment's gate) changed nothing (1124.6 mV at tt), nor did a release detector switch of a quarter or a sixteenth of its strength (1098.3 to 1301.0 mV at tt, ss_cold and fs_hot); with the release detector's switch disabled, tt settled. The cut itself keeps the segment off: each time G rises 50 mV past G2 it lifts G2 towards VIN.
 
-4. The release detector ties G2 to G (its switch in series with a second one from G, XMCUT2 and XMCUT3) instead of pulling G2 to VIN, so both segments turn off together on a release and the segment stays joined: every 100 ns supply step at 2 mA settles with the extracted core (tt, ss_cold, sf_cold and fs_hot: high_pp 0.004 to 0.014 mV). The 10 uA to 5 mA step at fs_hot, 1.6 V reads 259.1 mV of undershoot and 152.4 mV of release overshoot (with the rejoin resistor at 200 kOhm: 174.7 mV). But the detector's reset leaves its switch closed until its pair has settled, so as RANGE rose the tie dumped G2's charge onto G, and the output moved 65.4 to 84.1 mV on entering the range at tt, ff_hot and fs_hot (range bench, 1 mA and 2 mA; at most 60). Holding the detector's output low with RANGE low instead let current through the pair's devices and the reset: iq with RANGE low read 119.3 uA at tt, and 76.4 uA with the mirror's diode held at VIN as well. The tie now closes only once a node that SEL releases has fallen at about 0.19 uA on 1 pF (tieb, about 8 us): 18.9 to 43.1 mV on entering and 5.2 to 16.2 mV on leaving at tt, fs_hot and ss_cold, iq 16.58 uA at tt with RANGE low.
+4. The release detector ties G2 to G (its switch in series with a second one from G, XMCUT2 and XMCUT3) instead of pulling G2 to VIN, so both segments turn off together on a release and the segment stays joined: every 100 ns supply step at 2 mA settles with the extracted core (tt, ss_cold, sf_cold and fs_hot: high_pp 0.004 to 0.014 mV). The 10 uA to 5 mA step at fs_hot, 1.6 V reads 259.1 mV of undershoot and 152.4 mV of release overshoot (with the rejoin resistor at 200 kOhm: 259.0 mV and 174.7 mV). But the detector's reset leaves its switch closed until its pair has settled, so as RANGE rose the tie dumped G2's charge onto G, and the output moved 65.4 to 84.1 mV on entering the range at tt, ff_hot and fs_hot (range bench, 1 mA and 2 mA; at most 60). Holding the detector's output low with RANGE low instead let current through the pair's devices and the reset: iq with RANGE low read 119.3 uA at tt, and 76.4 uA with the mirror's diode held at VIN as well. The tie now closes only once a node that SEL releases has fallen at about 0.19 uA on 1 pF (tieb, about 8 us): 18.9 to 43.1 mV on entering and 5.2 to 16.2 mV on leaving at tt, fs_hot and ss_cold, iq 16.58 uA at tt with RANGE low.
 
 The cells hold attempt 4 with the rejoin detector of attempt 3, and the fault-release change of the next section. Attempt 2's releases showed that the short bench's 20 us overload had seen the segment only partly joined: on the cells of revision 6a9a89f a 150 us overload of 100 Ohm at tt released to 1.577 V, against 1.318 V after 20 us.
 
