@@ -6,7 +6,7 @@ The run
 
 ``make crossings`` runs ``signoff run signoff/crossings.toml``. That configuration includes signoff/ldo.toml, so every locked and project row is judged at the five locked corners and at 24 crossing corners, with the extracted core (drawn by ``make layout``, extracted by Magic) beside the schematic driver, pass device, divider and bias. The crossing corners, typed out by signoff/crossings.tcl, are every combination of process (tt, ss, ff, sf, fs), supply (1.6 V, 1.95 V) and temperature (-20 C, 85 C) that the locked corners do not hold, with resistors and capacitors high for ss and sf, low for ff and fs and both ways for tt, and four corners with the passives set against the transistors: ss at -20 C and 85 C, 1.6 V, capacitors low and resistors high (``x_ss_cold_lo_rhigh_clow``, ``x_ss_hot_lo_rhigh_clow``), and ff at -20 C and 85 C, 1.95 V, capacitors high and resistors low. A name reads process, temperature, supply (``lo`` 1.6 V, ``hi`` 1.95 V) and passives.
 
-The figures below come from the run of 2026-12-26 (started 06:24 UTC, 77 min for its spec check, beside a range sweep) on the cells and benches of revision 8b013f9, the final cells of the 5 mA range: every row of signoff/ldo.toml, those with RANGE high among them, at all 29 corners. Every figure is from simulation with the extracted core beside the schematic driver, pass device, divider and bias, except the model rows, which come from the model at each corner. The spec check passed 52 of 69 rows; the misses are listed in signoff/pending under ``crossings:spec:ROW``, and the run was not repeated with those rows in place. Its fault runs (the planted faults at every corner) were stopped after 80 minutes, before they ended, so the run has no verdict line; the faults are judged at the five locked corners in CI.
+The figures below come from the run of 2026-12-26 (started 06:24 UTC, 77 min for its spec check, beside a range sweep) on the cells and benches of revision 8b013f9, the final cells of the 5 mA range: every row of signoff/ldo.toml, those with RANGE high among them, at all 29 corners. Every figure is from simulation with the extracted core beside the schematic driver, pass device, divider and bias, except the model rows, which come from the model at each corner. The spec check passed 52 of 69 rows; the misses are listed in signoff/pending under ``crossings:spec:ROW``, and the run was not repeated with those rows in place. Its fault runs (the planted faults at every corner) were stopped after about 40 minutes, before they ended, so the run has no verdict line; the faults are judged at the five locked corners in CI.
 
 In 94 of its 3308 runs an operating point converged only by ngspice's transient fallback: 88 with RANGE high (dc 28, loop 31, supply 17, psrr 12, short_loop 2) and 6 with RANGE low (ground, psrr and noise at ss_cold and x_ss_cold_lo_rhigh_clow, 2 mA). The figures of those runs start from the state that the fallback settles to, which need not be the regulating one: at x_tt_hot_lo_high, 5 mA, RANGE high the loop bench reads 99.2 deg and the psrr bench 17.4 dB at 1 kHz and 3.7 dB at 100 kHz, against 59.8 to 66.1 deg and 59.7 and 18.2 dB at 2 mA at the same corner. The open item is operating_points in signoff/pending.
 
