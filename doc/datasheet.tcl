@@ -708,6 +708,7 @@ if {[dict get $ldo_run source] eq "extracted core"} {
     put "Every regulator row of this run comes from the schematics, since the core was not extracted."
 }
 put "Rows whose source is the model come from the real-number model, and the area comes from the drawn layout."
+put "Beyond these five corners, ``make crossings`` ran every row of both ranges at 24 crossing corners on the cells of revision 8b013f9 (the run of 2026-12-26, started 06:24 UTC, extracted core). 17 rows miss there, each on the pending list. The Crossings record gives their worst figures, and it names the 94 runs whose operating point converged only by ngspice's transient fallback, whose figures are not trusted."
 put ""
 put "The main characteristics of both ranges follow. Each cell gives the worst figure of its rows over the five corners and their loads and supplies, where it occurs, and whether the rows meet their limit. Full load is 2 mA with RANGE low and 5 mA with RANGE high. The rated load step rises from 10 uA at 2 mA/us, to 2 mA in 1 us or to 5 mA in 2.5 us. Its settling is read from 10 us after the step, and with RANGE high from 10 us after each edge of the step and its release. With RANGE high the output at 1.6 V and the PSRR rows also hold at 2 mA, and the quiescent current runs at every corner, where the specification's row with RANGE low runs at tt alone."
 put ""

@@ -26,51 +26,51 @@ Two circuits act only on large disturbances. Part of the buffer's follower is se
 
 ## Results
 
-Figures from the whole sign-off run of revision 8b013f9 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make check`; its `signoff run signoff/ldo.toml` and `signoff run signoff/ldo_core.toml` of 2026-12-26 06:24 UTC, the run that the datasheet names), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every transistor row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. Each cell gives the worst figure over the corners, loads and supplies of its row, and where it occurs; the RANGE high column gives the row of the same name with the suffix _5ma (or _range_high), which runs with RANGE high at the loads and supplies named in signoff/ldo.toml. The model rows compare the real-number model with the transistors at tt, from the model bench of the same run.
+Figures from the whole sign-off run of revision 8b013f9 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make check`; its `signoff run signoff/ldo.toml` and `signoff run signoff/ldo_core.toml` of 2026-12-26 06:24 UTC, the run that the datasheet names), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every transistor row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. Each cell gives the worst figure over the corners, loads and supplies of its row, and where it occurs, and the Source column says whether it comes from the extracted core (with the schematic driver, pass device, divider and bias), the model or the drawn layout; the RANGE high column gives the row of the same name with the suffix _5ma (or _range_high), which runs with RANGE high at the loads and supplies named in signoff/ldo.toml. The model rows compare the real-number model with the transistors at tt, from the model bench of the same run.
 
-| Row | Limit | RANGE low (2 mA range) | RANGE high (5 mA range) |
-|---|---|---|---|
-| Quiescent current, no load | at most 30 uA (goal 15 uA) | 16.58 uA, tt | 28.98 uA, ff_hot |
-| Phase margin, 10 uA to full load (locked: 1.8 V) | at least 45 deg | 46.7 deg, ff_hot, 10 uA | (not a row) |
-| Phase margin at 1.6 V and 1.95 V, 10 uA to full load | at least 45 deg | 45.1 deg, ss_cold, 2 mA, 1.95 V | 45.1 deg, ff_hot, 10 uA, 1.95 V |
-| Phase margin at no load | at least 45 deg | 36.3 deg, sf_cold, no load, 1.95 V, **unmet** | (not a row) |
-| Phase margin while the second segment joins (its gate at VIN), 2 mA and 5 mA | at least 45 deg | (not a row) | 31.0 deg, ss_cold, 5 mA, 1.95 V, **unmet** |
-| Output at 1.6 V and full load | at least 1.15 V | 1.1989 V, sf_cold, 2 mA, 1.6 V | 1.1990 V, sf_cold, 5 mA, 1.6 V |
-| Undershoot, 10 uA to full load (1 us to 2 mA, 2.5 us to 5 mA) | at most 250 mV | 244.5 mV, fs_hot, 1.6 V | 259.2 mV, fs_hot, 2.5 us edges, 5 mA, 1.6 V, **unmet** |
-| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 237.7 mV, fs_hot | 258.9 mV, fs_hot, 1.6 V, **unmet** |
-| Settling within 10 us of the step | at most 12 mV | below 0.001 mV, ss_cold | 2.5 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V |
-| Overshoot on the release from full load | at most 200 mV | 153.1 mV, ff_hot | 321.7 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V, **unmet** |
-| Settling after each 100 ns load edge | at most 12 mV | 0.022 mV, sf_cold, 100 ns edges | 7.5 mV, sf_cold, 100 ns edges, 5 mA |
-| PSRR at 1 kHz | at least 40 dB | 41.5 dB, sf_cold, 2 mA | 39.3 dB, sf_cold, 5 mA, **unmet** |
-| PSRR at 100 kHz | at least 20 dB | 20.7 dB, sf_cold, 2 mA | 15.9 dB, sf_cold, 2 mA, **unmet** |
-| Start-up from EN to within 2% | at most 20 us | 7.39 us, sf_cold, 10 uA | 7.41 us, sf_cold, 10 uA |
-| Output, no load to full load | 1.17 to 1.23 V | 1.2003 V to 1.2175 V | 1.1990 V to 1.2184 V |
-| Output at 10 uA and 2 mA, tt | 1.17 to 1.23 V | 1.2004 V to 1.2011 V | (not a row) |
-| Output at 1 mA, every corner | 1.17 to 1.23 V | 1.1993 V to 1.2015 V | (not a row) |
-| Output at 1 mA, 30 mismatch samples, tt | 1.17 to 1.23 V | 1.1909 V to 1.2093 V | (not a row) |
-| Dropout at 2 mA, VOUT 1% low | at most 400 mV | 315.5 mV, sf_cold | (not a row) |
-| Load regulation, 10 uA to 2 mA | at most 5 mV/mA | 1.148 mV/mA, fs_hot | (not a row) |
-| Line regulation, 1.6 to 1.95 V at 2 mA | -6 to 6 mV/V | 0.09429 mV/V to 1.723 mV/V | (not a row) |
-| Shutdown current, EN low | at most 5 uA | 1.58 uA, ff_hot | (not a row) |
-| Ground current, no load and 10 uA | at most 30 uA | 18.52 uA, ff_hot, 10 uA | (not a row) |
-| Ground current, 200 uA to 2 mA | at most 120 uA | 118.38 uA, ff_hot, 2 mA | (not a row) |
-| Output late after a 1.6 to 1.95 V input step, peak-to-peak | at most 2 mV | below 0.001 mV, tt, 1 us edges, 500 uA | 0.014 mV, sf_cold, 100 ns edges, 2 mA |
-| The same after the return to 1.6 V | at most 2 mV | below 0.001 mV, tt, 1 us edges, 500 uA | 0.056 mV, sf_cold, 100 ns edges, 5 mA |
-| Power-up with EN (and RANGE) tied to VIN, to within 2% | at most 20 us | 19.19 us, tt, no load, 1 us ramp | 3.88 us, fs_hot, 5 mA, 1 us ramp |
-| Current from VIN into a fault, highest | at most 10 mA; 15 mA with RANGE high | 6.35 mA, sf_cold, 1 Ohm | 10.5 mA, sf_cold, 1 Ohm |
-| Current from VIN into a fault, lowest | at least 3 mA; 6 mA with RANGE high | 4.2 mA, fs_hot, 100 Ohm | 6.65 mA, fs_hot, 100 Ohm |
-| Output peak after a fault is removed | at most 1.32 V | 1.2888 V, fs_hot, 1 Ohm | 1.5493 V, sf_cold, 100 Ohm, **unmet** |
-| Fault removed to within 2% | at most 20 us | 1.44 us, tt, 100 Ohm | 8.17 us, sf_cold, 100 Ohm |
-| Phase margin of the current limit's loop | at least 45 deg | 84.6 deg, ff_hot, 100 Ohm | 54.6 deg, sf_cold, 100 Ohm |
-| Range change at 1 mA and 2 mA, entering: distance from 1.2 V | at most 60 mV | (not a row) | 43.1 mV, fs_hot, 2 mA |
-| Range change, leaving: distance from 1.2 V | at most 60 mV | (not a row) | 16.7 mV, sf_cold, 2 mA |
-| Range change, entering: settling from 10 us after the edge | at most 12 mV | (not a row) | 1.5 mV, ss_cold, 1 mA |
-| Range change, leaving: settling from 10 us after the edge | at most 12 mV | (not a row) | 6.8 mV, ss_cold, 1 mA |
-| Model undershoot against the transistors, tt | at most 20% | 0.05%, tt | 0.13%, tt |
-| Model release overshoot against the transistors, tt | at most 20% | 7.37%, tt | (not a row) |
-| Model undershoot from 200 uA against the transistors, tt | at most 20% | 36.35%, tt, **unmet** | (not a row) |
-| Amplifier gain, FB to node I at its lowest 2 mA level (ldo_core.toml) | at least 48 dB | 44.2 dB, sf_cold, **unmet** | (not a row) |
-| Core area (stretch, no limit) | reported | 6475.5 um2, bounding box of the drawn ldo_core | (not a row) |
+| Row | Limit | RANGE low (2 mA range) | RANGE high (5 mA range) | Source |
+|---|---|---|---|---|
+| Quiescent current, no load | at most 30 uA (goal 15 uA) | 16.58 uA, tt | 28.98 uA, ff_hot | extracted core |
+| Phase margin, 10 uA to full load (locked: 1.8 V) | at least 45 deg | 46.7 deg, ff_hot, 10 uA | (not a row) | extracted core |
+| Phase margin at 1.6 V and 1.95 V, 10 uA to full load | at least 45 deg | 45.1 deg, ss_cold, 2 mA, 1.95 V | 45.1 deg, ff_hot, 10 uA, 1.95 V | extracted core |
+| Phase margin at no load | at least 45 deg | 36.3 deg, sf_cold, no load, 1.95 V, **unmet** | (not a row) | extracted core |
+| Phase margin while the second segment joins (its gate at VIN), 2 mA and 5 mA | at least 45 deg | (not a row) | 31.0 deg, ss_cold, 5 mA, 1.95 V, **unmet** | extracted core |
+| Output at 1.6 V and full load | at least 1.15 V | 1.1989 V, sf_cold, 2 mA, 1.6 V | 1.1990 V, sf_cold, 5 mA, 1.6 V | extracted core |
+| Undershoot, 10 uA to full load (1 us to 2 mA, 2.5 us to 5 mA) | at most 250 mV | 244.5 mV, fs_hot, 1.6 V | 259.2 mV, fs_hot, 2.5 us edges, 5 mA, 1.6 V, **unmet** | extracted core |
+| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 237.7 mV, fs_hot | 258.9 mV, fs_hot, 1.6 V, **unmet** | extracted core |
+| Settling within 10 us of the step | at most 12 mV | below 0.001 mV, ss_cold | 2.5 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V | extracted core |
+| Overshoot on the release from full load | at most 200 mV | 153.1 mV, ff_hot | 321.7 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V, **unmet** | extracted core |
+| Settling after each 100 ns load edge | at most 12 mV | 0.022 mV, sf_cold, 100 ns edges | 7.5 mV, sf_cold, 100 ns edges, 5 mA | extracted core |
+| PSRR at 1 kHz | at least 40 dB | 41.5 dB, sf_cold, 2 mA | 39.3 dB, sf_cold, 5 mA, **unmet** | extracted core |
+| PSRR at 100 kHz | at least 20 dB | 20.7 dB, sf_cold, 2 mA | 15.9 dB, sf_cold, 2 mA, **unmet** | extracted core |
+| Start-up from EN to within 2% | at most 20 us | 7.39 us, sf_cold, 10 uA | 7.41 us, sf_cold, 10 uA | extracted core |
+| Output, no load to full load | 1.17 to 1.23 V | 1.2003 V to 1.2175 V | 1.1990 V to 1.2184 V | extracted core |
+| Output at 10 uA and 2 mA, tt | 1.17 to 1.23 V | 1.2004 V to 1.2011 V | (not a row) | extracted core |
+| Output at 1 mA, every corner | 1.17 to 1.23 V | 1.1993 V to 1.2015 V | (not a row) | extracted core |
+| Output at 1 mA, 30 mismatch samples, tt | 1.17 to 1.23 V | 1.1909 V to 1.2093 V | (not a row) | extracted core |
+| Dropout at 2 mA, VOUT 1% low | at most 400 mV | 315.5 mV, sf_cold | (not a row) | extracted core |
+| Load regulation, 10 uA to 2 mA | at most 5 mV/mA | 1.148 mV/mA, fs_hot | (not a row) | extracted core |
+| Line regulation, 1.6 to 1.95 V at 2 mA | -6 to 6 mV/V | 0.09429 mV/V to 1.723 mV/V | (not a row) | extracted core |
+| Shutdown current, EN low | at most 5 uA | 1.58 uA, ff_hot | (not a row) | extracted core |
+| Ground current, no load and 10 uA | at most 30 uA | 18.52 uA, ff_hot, 10 uA | (not a row) | extracted core |
+| Ground current, 200 uA to 2 mA | at most 120 uA | 118.38 uA, ff_hot, 2 mA | (not a row) | extracted core |
+| Output late after a 1.6 to 1.95 V input step, peak-to-peak | at most 2 mV | below 0.001 mV, tt, 1 us edges, 500 uA | 0.014 mV, sf_cold, 100 ns edges, 2 mA | extracted core |
+| The same after the return to 1.6 V | at most 2 mV | below 0.001 mV, tt, 1 us edges, 500 uA | 0.056 mV, sf_cold, 100 ns edges, 5 mA | extracted core |
+| Power-up with EN (and RANGE) tied to VIN, to within 2% | at most 20 us | 19.19 us, tt, no load, 1 us ramp | 3.88 us, fs_hot, 5 mA, 1 us ramp | extracted core |
+| Current from VIN into a fault, highest | at most 10 mA; 15 mA with RANGE high | 6.35 mA, sf_cold, 1 Ohm | 10.5 mA, sf_cold, 1 Ohm | extracted core |
+| Current from VIN into a fault, lowest | at least 3 mA; 6 mA with RANGE high | 4.2 mA, fs_hot, 100 Ohm | 6.65 mA, fs_hot, 100 Ohm | extracted core |
+| Output peak after a fault is removed | at most 1.32 V | 1.2888 V, fs_hot, 1 Ohm | 1.5493 V, sf_cold, 100 Ohm, **unmet** | extracted core |
+| Fault removed to within 2% | at most 20 us | 1.44 us, tt, 100 Ohm | 8.17 us, sf_cold, 100 Ohm | extracted core |
+| Phase margin of the current limit's loop | at least 45 deg | 84.6 deg, ff_hot, 100 Ohm | 54.6 deg, sf_cold, 100 Ohm | extracted core |
+| Range change at 1 mA and 2 mA, entering: distance from 1.2 V | at most 60 mV | (not a row) | 43.1 mV, fs_hot, 2 mA | extracted core |
+| Range change, leaving: distance from 1.2 V | at most 60 mV | (not a row) | 16.7 mV, sf_cold, 2 mA | extracted core |
+| Range change, entering: settling from 10 us after the edge | at most 12 mV | (not a row) | 1.5 mV, ss_cold, 1 mA | extracted core |
+| Range change, leaving: settling from 10 us after the edge | at most 12 mV | (not a row) | 6.8 mV, ss_cold, 1 mA | extracted core |
+| Model undershoot against the transistors, tt | at most 20% | 0.05%, tt | 0.13%, tt | model against extracted core |
+| Model release overshoot against the transistors, tt | at most 20% | 7.37%, tt | (not a row) | model against extracted core |
+| Model undershoot from 200 uA against the transistors, tt | at most 20% | 36.35%, tt, **unmet** | (not a row) | model against extracted core |
+| Amplifier gain, FB to node I at its lowest 2 mA level (ldo_core.toml) | at least 48 dB | 44.2 dB, sf_cold, **unmet** | (not a row) | extracted core (ldo_core.toml) |
+| Core area (stretch, no limit) | reported | 6475.5 um2, bounding box of the drawn ldo_core | (not a row) | drawn layout |
 
 The rows of the specification are the quiescent current, the locked phase margin, the output at 1.6 V, the locked undershoot and settling, the PSRR rows, the mismatch and start-up rows, the output at 10 uA and 2 mA and at 1 mA, the model's undershoot and the core's area; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The datasheet (doc/datasheet.rst) lists every row with its minimum, typical and maximum in both ranges, and the stretch rows (noise, undershoot from no load and with 100 ns load edges, the supply step's extremes, the model's own figures). The quiescent current misses its 15 uA goal and the phase margin its 60 degree goal. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
 
