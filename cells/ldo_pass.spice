@@ -104,10 +104,10 @@ XRLINK link G2 VSS sky130_fd_pr__res_high_po w=0.35 l=13440
 * ff, 85 C, and the cut let go with G2 still 0.25 V below G, so the segment held the output at
 * 1.46 V after a release from 5 mA.
 * 1 uA on nocut and XMCUT2 at 4/0.5 (0.125 uA and 1/0.5 before) cut the segment sooner after a
-* fault, when the cut still pulled G2 to VIN: 1.396 V against 1.443 V after 1 Ohm at fs, 85 C. XMCUT2 leaks under 0.1 mV of G2 at fs,
-* 85 C, 1.95 V. A 1:2 pair cut about 20 mV sooner after 100 Ohm, but the operating point at sf,
-* -20 C, 1.6 V and 5 mA then failed to converge and fell back to a transient one with G2 0.45 V
-* above G (loop bench, 43.2 deg)
+* fault, when the cut still pulled G2 to VIN: 1.396 V against 1.443 V after 1 Ohm at fs, 85 C.
+* XMCUT2 leaks under 0.1 mV of G2 at fs, 85 C, 1.95 V. A 1:2 pair cut about 20 mV sooner after
+* 100 Ohm, but the operating point at sf, -20 C, 1.6 V and 5 mA then failed to converge and fell
+* back to a transient one with G2 0.45 V above G (loop bench, 43.2 deg)
 XMCS tails NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCT tailc holdg tails VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1 cd1 G tailc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -132,8 +132,8 @@ XMTC tieb VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * whose gate a supply edge or a cut has left well above G joins again in a few microseconds
 * instead of tens. Without it G2 stood 0.2 to 0.3 V above G after a 100 ns supply step at 2 mA,
 * and the loop, with the first segment alone on a quarter of the driver tap, fell into a
-* relaxation cycle (ss, -20 C: 0.55 to 1.38 V for as long as VIN stayed high); it ends that cycle
-* on the schematic, not with the extracted core, whose cycle is faster than the rejoin. A current sink on
+* relaxation cycle (ss, -20 C: 0.55 to 1.38 V for as long as VIN stayed high). Alone it ended that
+* cycle on the schematic only; with the extracted core the tie above ends it. A current sink on
 * G2 in place of the switch pulled G2 below G through RLINK at dc, and the operating point at
 * ss, -20 C, 1.6 V and 2 mA then stopped with G2 near G plus the offset (37.9 deg); the switch
 * only ever pulls G2 towards G, so G2 = G is its one rest point. Off with holdg, like the release
@@ -155,8 +155,9 @@ XRJ jr G VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 * 1.55 V at tt once the segment had joined, and 1.58 V after a 150 us overload on the cells
 * without the rejoin detector, whose 20 us overload had seen the segment only partly joined
 XMVH G2 VLB vhs VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the hold only in the 5 mA range, where XMLH does not already hold G2: ungated, it left operating
-* points with RANGE low to ngspice's transient fallback (ss, -20 C, 2 mA, loop bench)
+* the hold only in the 5 mA range, where XMLH does not already hold G2: ungated, it left the loop
+* bench's operating point at ss, -20 C, 2 mA with RANGE low to ngspice's transient fallback. The
+* ground, psrr and noise benches there still fall back (pending, operating_points)
 XMVS vhs SELB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output capacitor, 100 pF
