@@ -38,6 +38,11 @@ set model_rows {
     model_release_overshoot loadstep.release_overshoot_mv
 }
 
+# rows whose bench does not resolve the event, printed without their figures
+set withdrawn {
+    load_edge_undershoot "The loadstep bench's 20 ns maximum time step does not resolve a 100 ns edge and reads the dip too shallow."
+}
+
 # main characteristics in both ranges: a line's 2 mA rows and 5 mA rows of signoff/ldo.toml;
 # a side of several rows shows the figure nearest its limit
 set range_lines {
@@ -574,9 +579,9 @@ put "The error amplifier (ldo_ea) and the pass device (ldo_pass) form a two-stag
 put ""
 put "Three replica taps of the pass device feed the driver, the buffer's sink and the amplifier's tail a share of the load current, so each stage is biased for the load that it sees. The feedback divider (ldo_div) is 2:1 in res_high_po and draws 4 uA. The bias block (ldo_bias) mirrors IBIAS and decodes EN and RANGE."
 put ""
-put "RANGE high selects the 5 mA range, in which a second pass segment of the same size (2400 um at L = 0.18 um, 160 fingers) joins the first. Its gate follows the live gate through a link of about 13 MOhm (res_high_po), whose corner with the segment's 4 pF of gate lies near 3 kHz. Both segments therefore share the gate at dc and at 1 kHz, while at the loop's crossover the loop sees one segment's gate and gm, as in the 2 mA range. The segment has its own taps to the buffer's sink (1:250) and the amplifier's tail (1:1000), and three quarters of the first segment's driver tap are switched out in this range, so that node I stays as high at 5 mA as at 2 mA. The driver's standing pull-up gains 12 uA. The segment's current-limit replica joins the first one, the limit's threshold rises 2.2 times, a foldback replica cascoded from VOUT brings a fault's current back down, and while the limit acts a further pull-up lifts the gate. A release detector in ldo_pass ties the segment's gate to the live gate when the live gate rises about 50 mV above it (a load release), so that both segments turn off together, and a rejoin detector, its mirror, puts about 1 MOhm beside the link while the segment's gate stands more than about 50 mV above the live gate (about 4 us with the segment's gate), so that the segment joins within about 15 us of RANGE rising rather than about 80 us. While the limit acts, the segment's gate is held at VIN, so the first segment alone carries a fault and alone must turn off when it is removed. The output capacitor stays 100 pF."
+put "RANGE high selects the 5 mA range, in which a second pass segment of the same size (2400 um at L = 0.18 um, 160 fingers) joins the first. Its gate follows the live gate through a link of about 13 MOhm (res_high_po), whose corner with the segment's 4 pF of gate lies near 3 kHz. Both segments therefore share the gate at dc and at 1 kHz, while at the loop's crossover the loop sees one segment's gate and gm, as in the 2 mA range. The segment has its own taps to the buffer's sink (1:250) and the amplifier's tail (1:1000), and three quarters of the first segment's driver tap are switched out in this range, so that node I stays as high at 5 mA as at 2 mA. The driver's standing pull-up gains 12 uA. The segment's current-limit replica joins the first one, the limit's threshold rises 2.2 times, a foldback replica cascoded from VOUT brings a fault's current back down, and while the limit acts a further pull-up lifts the gate. A release detector in ldo_pass ties the segment's gate to the live gate when the live gate rises about 50 mV above it (a load release), so that both segments turn off together, and a rejoin detector, its mirror, puts about 1 MOhm beside the link while the segment's gate stands more than about 50 mV above the live gate (about 4 us with the segment's gate), so that the segment joins within about 15 us of RANGE rising rather than about 80 us. While the limit acts, the segment's gate is held at VIN, so the first segment alone carries a fault and alone must turn off when it is removed. The output capacitor stays 100 pF. Because the driver lifts both gates on a load release, the release at 1.6 V overshoots past its 200 mV limit at the cold corners (pending list, release_overshoot_5ma). There a release from 2 mA in 1 us overshoots further than the release from 5 mA in 2.5 us that the row runs, and the output then falls well below 1.2 V before it settles."
 put ""
-put "Two circuits act only on large disturbances. The buffer carries a recovery sink: part of its follower is sensed through a diode and a mirror, and once the follower starves, because X sits above its rest level after VOUT has fallen fast, an lvt sink pulls X down with VOUT. The path through Cc then acts both ways, so a fast supply edge or a power-up with EN tied to VIN settles instead of throwing the loop into a relaxation oscillation. A current limit senses a 1:320 replica of the pass device whose drain a cascode holds near VOUT. Once the replica's current passes its threshold, the limit lifts node I, and with it the gate, through a follower, so a short or an overload on VOUT draws 4 to 7 mA from VIN."
+put "Two circuits act only on large disturbances. The buffer carries a recovery sink: part of its follower is sensed through a diode and a mirror, and once the follower starves, because X sits above its rest level after VOUT has fallen fast, an lvt sink pulls X down with VOUT. The path through Cc then acts both ways. This ends the oscillation that a fast supply edge or a power-up with EN tied to VIN once set off, which lasted as long as the input stayed high. A 100 ns input edge at full load still throws the output into a ring of many cycles, between the lowest and highest outputs of rows supply_step_lowest and supply_step_highest, for a few microseconds before it settles. A current limit senses a 1:320 replica of the pass device whose drain a cascode holds near VOUT. Once the replica's current passes its threshold, the limit lifts node I, and with it the gate, through a follower, so a short or an overload on VOUT draws 4 to 7 mA from VIN."
 put ""
 put "Block diagram"
 put "-------------"
@@ -689,7 +694,7 @@ foreach {parameter minimum typical maximum unit note} {
 put ""
 put "VREF and IBIAS are not generated inside the regulator. The output accuracy below is untrimmed and includes the amplifier's offset but not the error of VREF, which appears at VOUT doubled."
 put ""
-put "EN may be tied to VIN. A power-up with input ramps from 1 us to 100 us, and input steps between 1.6 V and 1.95 V with edges of 100 ns or 1 us, settle at every corner and load up to 2 mA (rows power_up, supply_step and supply_step_return). A short or an overload on VOUT is held between 3 mA and 10 mA from VIN, and the output returns without overshoot past 1.32 V (short rows)."
+put "EN may be tied to VIN. A power-up with input ramps from 1 us to 100 us, and input steps between 1.6 V and 1.95 V with edges of 100 ns or 1 us, settle at every corner and load up to 2 mA (rows power_up, supply_step and supply_step_return). At full load a 100 ns rising edge first sets off the ring described under Description. A short or an overload on VOUT is held between 3 mA and 10 mA from VIN, and the output returns without overshoot past 1.32 V (short rows)."
 put ""
 put "RANGE may be tied to VIN together with EN (row power_up_5ma). With RANGE high the current limit's threshold doubles, and a fault is held between 6 mA and 15 mA (rows short_current_min_5ma and short_current_max_5ma). RANGE may change only while the load is at most 2 mA, which the 2 mA range carries. The range rows judge a change in either direction at 1 mA and 2 mA, through which the output must stay within 60 mV of 1.2 V and, from 10 us after the edge, within 12 mV of its settled level."
 put ""
@@ -756,11 +761,23 @@ put ""
 foreach column {Parameter Conditions Min Typ Max Unit Limit Model Source Status} {
     put [expr {$column eq "Parameter" ? "   * - " : "     - "}] $column
 }
+foreach name [dict keys $withdrawn] {
+    if {![dict exists $rows ldo:$name]} {
+        fail "signoff/ldo.toml has no row $name, whose figures the datasheet withdraws"
+    }
+    if {[status_text [dict get $rows ldo:$name Status]] ne "reported"} {
+        fail "row $name has a limit, so its figures can't be withdrawn"
+    }
+}
 set unmet {}
 set previous ""
 dict for {key row} $rows {
     set unit [dict get $row Unit]
     set status [status_text [dict get $row Status]]
+    set figures_withdrawn [expr {[dict get $row config] eq "ldo" && [dict exists $withdrawn [dict get $row name]]}]
+    if {$figures_withdrawn} {
+        set status "figures withdrawn"
+    }
     if {$status eq "**unmet**"} {
         lappend unmet $row
     }
@@ -778,7 +795,7 @@ dict for {key row} $rows {
     }
 
     # a goal on the figures of the row before it takes one line
-    if {$stretch && $previous ne "" && [lines_of $previous] eq $lines && [dict get $row values] ne {}} {
+    if {$stretch && !$figures_withdrawn && $previous ne "" && [lines_of $previous] eq $lines && [dict get $row values] ne {}} {
         set all {}
         dict for {condition pairs} $lines {
             foreach pair $pairs {
@@ -811,7 +828,9 @@ dict for {key row} $rows {
                 lappend typical $value
             }
         }
-        if {$all eq {}} {
+        if {$figures_withdrawn} {
+            lassign {"" "" ""} low middle high
+        } elseif {$all eq {}} {
             lassign {"not measured" "not measured" "not measured"} low middle high
         } elseif {[string match *.area_um2 [dict get $row figure]]} {
             lassign [list "" [number [lindex $all 0] $unit] ""] low middle high
@@ -844,6 +863,10 @@ dict for {key row} $rows {
     }
 }
 put ""
+dict for {name reason} $withdrawn {
+    put "The figures of the row " [dict get $rows ldo:$name about] " are withdrawn. " $reason
+    put ""
+}
 if {$unmet ne {}} {
     put "These rows miss their limit at one or more corners in this run and stand on the project's pending list, so the regulator is not signed off:"
     put ""
@@ -867,7 +890,7 @@ foreach {image caption} {
     psrr.png "Supply rejection against frequency at tt, 1.8 V, extracted core (psrr bench at 10 uA, 200 uA and 2 mA). The specification's limits hold at 2 mA. At light load the amplifier's tail runs at its standing current, so the rejection at 100 kHz is lower."
     startup.png "Start-up from EN at tt, 1.8 V, extracted core (startup bench at 10 uA and 2 mA). EN rises at 5 us with the supply already up."
     load.png "Output against load at tt, extracted core, from the dc bench run at nine loads from no load to 2 mA at each of 1.6, 1.8 and 1.95 V (the output averaged over the last 10 us of a 40 us transient)."
-    supply.png "Input step from 1.6 V to 1.95 V and back with 100 ns edges at tt and 2 mA, extracted core (supply bench). The recovery sink settles the output within about 1 us of the rising edge; without it the loop fell into a 2 V relaxation oscillation that lasted as long as the input stayed high."
+    supply.png "Input step from 1.6 V to 1.95 V and back with 100 ns edges at tt and 2 mA, extracted core (supply bench). After the rising edge the output rings between about 0.4 V and 1.55 V for about 3 us, and then settles."
     loadstep_5ma.png "Load step with RANGE high at tt, 1.8 V, extracted core. The loadstep bench steps the load from 10 uA to 5 mA and back with 2.5 us edges, the rated 2 mA/us of the 2 mA range."
     loop_5ma.png "Loop gain and phase with RANGE high at tt, 1.8 V, extracted core, with the loop broken at the gate that both segments share (loop bench at 10 uA and 5 mA)."
     psrr_5ma.png "Supply rejection against frequency with RANGE high at tt, 1.8 V and 5 mA, extracted core (psrr bench). The limits of the 5 mA rows are those of the 2 mA range."

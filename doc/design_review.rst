@@ -181,7 +181,7 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - Review of the finished specification, finding 21. A load step of 10 uA to 2 mA in 100 ns undershoots by 371 to 724 mV.
      - informative
      - None required. The recovery is held, and the undershoot is printed.
-     - loadstep bench with 100 ns edges, row load_edge_settling (0.02 mV, both edges, every corner), load_edge_undershoot (stretch, 422 to 553 mV) and load_edge_overshoot (stretch, 193 to 232 mV), extracted core.
+     - loadstep bench with 100 ns edges, row load_edge_settling (0.02 mV, both edges, every corner), load_edge_undershoot (stretch, whose figures are withdrawn because the bench's 20 ns step reads the dip too shallow) and load_edge_overshoot (stretch, 193 to 232 mV), extracted core.
    * - 35
      - Review of the finished specification, finding 22. The planted patch pass_quarter_fingers said that the pass device is drawn, while it edits the schematic.
      - low
@@ -277,3 +277,8 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - medium
      - Not mended; no attempt yet. The rows keep the loads and supplies of their definitions, and the points stand on the pending list under range_sweep.
      - make range-sweep, recorded in the range sweep record (section Last run).
+   * - 54
+     - The documents said a 100 ns supply edge at full load settles within 1 us, read 100 ns load-edge undershoots with a 20 ns step, and understated the release with RANGE high.
+     - medium
+     - Corrected, figures withdrawn.
+     - Datasheet, README, pending list.

@@ -22,7 +22,7 @@ The error amplifier and the pass device form a two-stage Miller loop. The compen
 
 ldo_ea, ldo_cbuf and Cc make up ldo_core, the drawn block (layout/ldo_core.tcl, plotted in doc/ldo_core.png). The pass device carries three replica taps. They give the follower, the buffer's sink and the amplifier's tail a share of the load current, so each of them is biased for the load it sees.
 
-Two circuits act only on large disturbances. Part of the buffer's follower is sensed through a diode and a 1:8 mirror, and once the follower starves (X above its rest level after VOUT has fallen fast) an lvt sink pulls X down with VOUT, so the path through Cc acts in both directions and a fast supply edge, or a power-up with EN tied to VIN, settles. A current limit senses a 1:320 replica of the pass device, whose drain a cascode from FB holds near VOUT, and lifts node I through a follower once the replica passes its threshold; a short or an overload on VOUT draws 4 to 7 mA.
+Two circuits act only on large disturbances. Part of the buffer's follower is sensed through a diode and a 1:8 mirror, and once the follower starves (X above its rest level after VOUT has fallen fast) an lvt sink pulls X down with VOUT, so the path through Cc acts in both directions. This ends the oscillation that a fast supply edge or a power-up with EN tied to VIN once set off, which lasted as long as the input stayed high. A 100 ns input edge at full load still throws the output into a ring of many cycles, between the lowest and highest outputs that the datasheet gives for the input step, for a few microseconds before it settles. A current limit senses a 1:320 replica of the pass device, whose drain a cascode from FB holds near VOUT, and lifts node I through a follower once the replica passes its threshold; a short or an overload on VOUT draws 4 to 7 mA.
 
 ## Results
 
@@ -39,7 +39,7 @@ Figures from the whole sign-off run of revision 8b013f9 (`bash .ci/run` in a fre
 | Undershoot, 10 uA to full load (1 us to 2 mA, 2.5 us to 5 mA) | at most 250 mV | 244.5 mV, fs_hot, 1.6 V | 259.2 mV, fs_hot, 2.5 us edges, 5 mA, 1.6 V, **unmet** | extracted core |
 | Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 237.7 mV, fs_hot | 258.9 mV, fs_hot, 1.6 V, **unmet** | extracted core |
 | Settling within 10 us of the step | at most 12 mV | below 0.001 mV, ss_cold | 2.5 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V | extracted core |
-| Overshoot on the release from full load | at most 200 mV | 153.1 mV, ff_hot | 321.7 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V, **unmet** | extracted core |
+| Overshoot on the release from full load | at most 200 mV | 153.1 mV, ff_hot | 321.7 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V, **unmet**; at 1.6 V at the cold corners a release from 2 mA in 1 us (not a row) overshoots further, and the output then falls well below 1.2 V before it settles | extracted core |
 | Settling after each 100 ns load edge | at most 12 mV | 0.022 mV, sf_cold, 100 ns edges | 7.5 mV, sf_cold, 100 ns edges, 5 mA | extracted core |
 | PSRR at 1 kHz | at least 40 dB | 41.5 dB, sf_cold, 2 mA | 39.3 dB, sf_cold, 5 mA, **unmet** | extracted core |
 | PSRR at 100 kHz | at least 20 dB | 20.7 dB, sf_cold, 2 mA | 15.9 dB, sf_cold, 2 mA, **unmet** | extracted core |
@@ -72,7 +72,7 @@ Figures from the whole sign-off run of revision 8b013f9 (`bash .ci/run` in a fre
 | Amplifier gain, FB to node I at its lowest 2 mA level (ldo_core.toml) | at least 48 dB | 44.2 dB, sf_cold, **unmet** | (not a row) | extracted core (ldo_core.toml) |
 | Core area (stretch, no limit) | reported | 6475.5 um2, bounding box of the drawn ldo_core | (not a row) | drawn layout |
 
-The rows of the specification are the quiescent current, the locked phase margin, the output at 1.6 V, the locked undershoot and settling, the PSRR rows, the mismatch and start-up rows, the output at 10 uA and 2 mA and at 1 mA, the model's undershoot and the core's area; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The datasheet (doc/datasheet.rst) lists every row with its minimum, typical and maximum in both ranges, and the stretch rows (noise, undershoot from no load and with 100 ns load edges, the supply step's extremes, the model's own figures). The quiescent current misses its 15 uA goal and the phase margin its 60 degree goal. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
+The rows of the specification are the quiescent current, the locked phase margin, the output at 1.6 V, the locked undershoot and settling, the PSRR rows, the mismatch and start-up rows, the output at 10 uA and 2 mA and at 1 mA, the model's undershoot and the core's area; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The datasheet (doc/datasheet.rst) lists every row with its minimum, typical and maximum in both ranges, and the stretch rows (noise, undershoot from no load, overshoot with 100 ns load edges, the supply step's extremes, the model's own figures). It withdraws the figures of the undershoot with 100 ns load edges, because the loadstep bench's 20 ns maximum time step does not resolve the edge and reads the dip too shallow. The quiescent current misses its 15 uA goal and the phase margin its 60 degree goal. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
 
 The same run noted operating points that converged only by ngspice's transient fallback in the dc, loop, psrr, ground, noise, supply and short_loop benches, thirteen points in all, three of them with RANGE low (ss_cold, 2 mA: ground, psrr and noise); they stand open in signoff/pending as operating_points, with their attempts in the design failure notes (Operating points with the segment hold).
 
