@@ -2,7 +2,7 @@
 
 .subckt ldo_core VIN VSS PB NB ENB VREF FB VOUT TAPB TAPA OUT
 XEA VIN VSS PB VREF FB TAPA OUT ldo_ea
-XBUF VIN VSS VOUT NB TAPB ENB X ldo_cbuf
+XBUF VIN VSS VOUT NB PB TAPB ENB X ldo_cbuf
 
 * Cc, bottom plate on the buffer side
 * 3.6 pF; the buffer passes its feedback current and blocks the feedforward path.

@@ -17,13 +17,16 @@ set sizes {
     XMB     5  0.5   1
     XMSEN  10  1     2
     XMF     1  2     1
-    XMPD  2.5  2     1
     XMR1    2  1     1
     XMR2    2  1     1
     XMS     1  0.15  1
     XMD     1  0.5   1
     XMM     8  0.5   1
     XMK     4  0.35  1
+    XMNS 0.42  18    1
+    XMND 0.42  8     1
+    XMPX  1.4  1     1
+    XCN     8  8     1
     XCC    21  21    4
 }
 foreach {name w l n} $sizes {
@@ -402,7 +405,7 @@ ring pmos nsd
 ring_tap pmos XM7XM8.s
 well pmos
 
-# compensation buffer: follower halves side by side, sink floor, recovery pull-down,
+# compensation buffer: follower halves side by side, sink floor,
 # load-tracking mirror and shutdown clamp
 set buffer {
     XMR1  TAPB   VSS  TAPB
@@ -411,7 +414,6 @@ set buffer {
     XMF   X      VSS  NB
     XMB   VIN    X    VOUT
     XMSEN sense  X    VOUT
-    XMPD  pull   VSS  NB
 }
 set gates {VOUT NB TAPB ENB}
 set pad 0
@@ -444,7 +446,7 @@ foreach {name drain source gate} $buffer {
 ring buffer psd
 ring_tap buffer VSS
 
-# recovery mirror, right of the pull-down, side by side in one well on VIN
+# recovery mirror, right of the buffer, side by side in one well on VIN
 # Each device is one finger, as in the schematic. In unit fingers of 0.5 or 1 um, XMM falls in
 # another model bin, and the sink then misses a 100 ns supply edge at fs_hot and 2 mA.
 # The diode's drain is tied to its gate over the contact, and a strap above the output's
@@ -491,10 +493,41 @@ well sink
 # after a supply edge. sense is one row, and pull joins its two rows over the sink.
 set trunk(pull) [field XMK x]
 
+# boosted pull-down, below the buffer: the bias source in a well of its own on VIN, and the diode
+# and its mirror onto pull in a ring on VSS, all on one baseline. Rows below the narrow devices are
+# reached down their strips; pull joins its trunk, nbp and the supplies run to channel B.
+set low_top [expr {min([ring_edge buffer bottom], [ring_edge mirror bottom] - 0.18, \
+    [ring_edge sink bottom] - 0.18)}]
+lassign $size(XMPX) w l n
+set pad [expr {double($w) / $n / 2.0 + 0.275}]
+set y [expr {$low_top - 0.18 - $group_gap - $ring_width - $margin - ($pad + 0.55 + 0.16)}]
+row boost nbp.drain nbp [expr {$y - 1.05}]
+row boost VSS.boost VSS [expr {$y - 0.45}]
+row boost pull.boost pull [expr {$y - 1.65}]
+row boost gate.nbp nbp [expr {$y + $pad + 0.55}]
+row bias VIN.bias VIN [expr {$y - 2.25}]
+row bias gate.PB PB [expr {$y + 0.53 + 0.55}]
+share bias nbp.drain
+lassign $size(XMNS) w l n
+set x [expr {$left + $ring_width + $margin + [half_width $n $l]}]
+single bias pfet_01v8 XMNS $x $y nbp.drain VIN.bias gate.PB
+ring bias nsd
+ring_tap bias VIN.bias
+well bias
+set x [expr {[ring_edge bias right] + 0.18 + $group_gap + $ring_width + $margin}]
+foreach {name drain source} {XMND nbp.drain VSS.boost XMPX pull.boost VSS.boost} {
+    lassign $size($name) w l n
+    set half [half_width $n $l]
+    single boost nfet_01v8 $name [expr {$x + $half}] $y $drain $source gate.nbp
+    set x [expr {$x + 2 * $half + $device_gap}]
+}
+ring boost psd
+ring_tap boost VSS.boost
+
 # channel B, right of the middle column
 set x [expr {max([ring_edge pmos right] + 0.18, [ring_edge nmos right], \
-    [ring_edge sink right] + 0.18) + 1.0}]
-foreach net {dp OUT VIN VSS TAPB VOUT NB ENB} {
+    [ring_edge sink right] + 0.18, [ring_edge boost right]) + 1.0}]
+foreach net {dp OUT VIN VSS TAPB VOUT NB ENB nbp} {
     set trunk($net) $x
     set x [expr {$x + $trunk_pitch}]
 }
@@ -549,6 +582,30 @@ rect m4 $trunk(OUT) [expr {$strap - 0.5}] [expr {$middle + 0.5}] [expr {$strap +
 via 3 $trunk(OUT) $strap
 set reach(OUT) $strap
 
+# coupling capacitor over the buffer: bottom plate on sense, reached from its row by a via,
+# top plate strapped in metal4 over the tile's top edge to the nbp trunk, clear of the
+# bottom plate's contact on the right
+lassign $size(XCN) w l n
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCN w $w l $l
+set cell [instance list celldef]
+delete
+set x [expr {$left + $ring_width + $margin + $w / 2.0 + 0.93}]
+set y [row_y sense]
+getcell $cell child 0 0 parent [um $x] [um $y]
+identify XCN
+rect m3 [expr {$x - $w / 2.0 - 0.93}] [expr {$y - $l / 2.0 - 0.2}] [expr {$x + $w / 2.0 + 0.93}] \
+    [expr {$y + $l / 2.0 + 0.2}]
+set contact [expr {$x + $w / 2.0}]
+via 2 $contact $y
+lappend row_x(sense) $contact
+set middle [expr {$x - 0.73}]
+set strap [expr {$y + $l / 2.0 + 1.5}]
+rect m4 [expr {$middle - 0.5}] $y [expr {$middle + 0.5}] [expr {$strap + 0.5}]
+rect m4 [expr {$middle - 0.5}] [expr {$strap - 0.5}] $trunk(nbp) [expr {$strap + 0.5}]
+via 3 $trunk(nbp) $strap
+lappend reach(nbp) $strap
+
 # rows to their trunks, where the net has one
 foreach id [array names row] {
     lassign $row($id) net y
@@ -563,7 +620,8 @@ foreach id [array names row] {
 
 # trunks, with the ports run down to pins along the bottom edge
 set ports {VIN VSS PB NB ENB VREF FB VOUT TAPB TAPA OUT}
-set pin [expr {[ring_edge pair bottom] - 0.18 - 1.0}]
+set pin [expr {min([ring_edge pair bottom], [ring_edge bias bottom] - 0.18, \
+    [ring_edge boost bottom]) - 0.18 - 1.0}]
 foreach port $ports {
     lappend reach($port) $pin
 }
