@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Cases 29 to 37 carry the findings of the reviews of the finished specification and of the plan for recovery, and cases 38 to 42 come from a review of the recovery sink and the current limit by simulation on the schematic. Cases 43 to 47 carry the findings of the review of the plan for the 5 mA range, cases 48 to 50 come from a review of the 5 mA range by simulation, cases 51 and 52 from the work on the relaxation after a supply step with RANGE high, and case 53 from the range sweep. Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
+The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Cases 29 to 37 carry the findings of the reviews of the finished specification and of the plan for recovery, and cases 38 to 42 come from a review of the recovery sink and the current limit by simulation on the schematic. Cases 43 to 47 carry the findings of the review of the plan for the 5 mA range, cases 48 to 50 come from a review of the 5 mA range by simulation, cases 51 and 52 from the work on the relaxation after a supply step with RANGE high, case 53 from the range sweep, case 54 from a reading of the documents against the runs, and case 55 from runs at loads between the rated ones. Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,8 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - medium
      - Corrected, figures withdrawn.
      - Datasheet, README, pending list.
+   * - 55
+     - At ss, -20 C, 1.95 V, a 1 us power-up or 100 ns input step with 1.0 to 1.2 mA left the output oscillating; the recovery sink tripped late.
+     - high
+     - Pull-down boosted from the sense node.
+     - Rows power_up_mid_load and supply_step_mid_load.
