@@ -637,12 +637,12 @@ The cycle, from the waveform at 1.0 mA: once VOUT has overshot, the amplifier li
 Attempts, each an ngspice run of the powerup and supply decks that `signoff sim` wrote at ss_cold, with the extracted netlist of the core edited as named (1 us ramp at 1.95 V and 100 ns steps, 0.6 mA to 2 mA), and where named the loop bench at the five corners:
 
 1. The steady pull-down at 1.5 and 2 times its current (XMPD at 3.75 um and 5 um): ends the oscillation from 0.6 mA to 2 mA at ss_cold and from 1 mA to 1.5 mA at the other corners, but the sink's gate then rests within a threshold of X with no load, and the sink conducts up to 90 nA (tt, 1.6 V, at 1.5 times). The phase margin with RANGE high at tt, 1.95 V and 10 uA reads 44.9 deg (row phase_margin_5ma, at least 45), and the margin with no load falls by 11 deg at tt.
-2. The same trip level with the mirror widened to keep the gate's level at rest: 1.5 times the pull-down against 1:12 or 1:10, or 1.25 times against 1:8, moves the oscillation to 1.2 mA or 1.3 mA. Against 1:9 it ends it from 0.5 mA to 2 mA at every corner, but phase_margin_5ma reads 42.8 deg at tt, 1.6 V and 10 uA, and the margin with no load falls by 12 deg at 1.6 V.
+2. The same trip level with the mirror widened to keep the gate's level at rest: 1.5 times the pull-down against 1:12 or 1:10, or 1.25 times against 1:8, moves the oscillation to 1.2 mA or 1.3 mA. Against 1:9 it ends it at ss_cold from 0.5 mA to 2 mA and at the other corners from 0.8 mA to 1.5 mA, but phase_margin_5ma reads 42.8 deg at tt, 1.6 V and 10 uA, and the margin with no load falls by 12 deg at 1.6 V.
 3. A pull-down from the buffer's tap (1:8 of the tap's diode): the tap falls with the pass current as the pass device turns off, so the pull-down is gone when it is needed, and 1.1 mA and 1.2 mA still oscillate.
 4. The buffer's tap onto X at 1:2: ends it at 1 mA to 1.2 mA, but the ratio scales the path from the gate through the tap to X, which cost the locked margin at ff_hot and 10 uA in attempt 6 of Relaxation oscillation after a fast supply step.
 5. A weaker sink (XMK at 1 um or 2 um) or a 1:4 mirror: still oscillating, or moved to 1.2 mA.
 6. Half of the pull-down boosted through a capacitor from X (50 fF or 100 fF, with an ideal 2 MOhm bias): ends it, but the capacitor loads X, and phase_margin_supply reads 44.8 deg at ss_cold, 1.95 V and 2 mA.
-7. A pull-down boosted by the rate at which VOUT falls (200 fF into the source of a common-gate device): worse, the oscillation spreads over 1.0 mA to 1.3 mA.
+7. A pull-down boosted by the rate at which VOUT falls (200 fF into the source of a common-gate device): worse: 1.0 mA and 1.1 mA still oscillate, and the power-up at 1.2 mA and 1.3 mA settles only after 13.3 us and 8.8 us.
 8. Half of the pull-down boosted through a capacitor from the sense node, which rises as the follower starves (50 fF, ideal 2 MOhm bias): ends it with no phase margin lost; 1 MOhm still holds and 500 kOhm lets the oscillation through.
 
 The cells hold attempt 8 in drawn form. The steady pull-down is gone, and the whole pull-down is a mirror (1.4/1) of a diode (0.42/8) on nbp, which a narrow, long pfet (0.42/18) feeds with 35 nA to 55 nA from PB, so that nbp sits 0.55 MOhm to 1.2 MOhm from ground; a cap_mim_m3_1 of 8 by 8 um over the buffer couples the sense node to nbp. With no load the pull-down rests at 0.48 uA (ff_hot, 1.6 V) to 0.87 uA (ss_cold, 1.95 V), against 0.83 uA to 1.06 uA for the steady one, and the sink draws 4 pA at rest at ss_cold and 1.6 V, against 8 pA before (operating points of the extracted netlist at the five corners). Two drawn versions came first. A 0.5 uA steady half beside a 1.5/2 mirror settled RANGE low, but RANGE high still oscillated at 1.0 mA to 1.3 mA on the power-up above. The boosted pull-down alone at 1.6/1 settled both ranges, but in the whole sign-off run the power-up with no load and a 10 us ramp took 20.9 us at ss_cold (row power_up, at most 20 us; 18.6 us with the earlier cells), with node I wound 50 mV further (1.49 V against 1.44 V) while VOUT fell back from its overshoot, and the sink tripping later. At 1.4/1 it reads 18.9 us. In the whole sign-off run of these cells (revision 99516dc, `make check` in the working tree, started 2026-12-26 19:45 UTC, extracted core), rows power_up_mid_load and supply_step_mid_load hold (0.84 us at most, and 0 mV), the lowest output after a 100 ns input step is at least 1.199 V from 1 mA to 1.5 mA and 1.180 V at 2 mA, the worst power-up stays at tt with no load and a 1 us ramp (19.5 us, 19.2 us before), and the locked margin reads 47.1 deg, phase_margin_supply 45.3 deg, the ground current at 2 mA 117.8 uA and the quiescent current 16.31 uA at tt. One point of phase_margin_5ma, tt, 1.6 V, 5 mA, RANGE high, reads 44.2 deg (57.8 deg before, at least 45); its operating point converges only by ngspice's transient fallback there, before and now, so the figure is not trusted either way, and the row stands on the pending list. Not tried: a bias resistor in place of the diode, whose 1 MOhm would take about 500 squares of res_xhigh_po.
