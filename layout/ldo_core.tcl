@@ -505,10 +505,10 @@ row boost nbp.drain nbp [expr {$y - 1.05}]
 row boost VSS.boost VSS [expr {$y - 0.45}]
 row boost pull.boost pull [expr {$y - 1.65}]
 row boost gate.nbp nbp [expr {$y + $pad + 0.55}]
-row bias VIN.bias VIN [expr {$y - 2.25}]
-row bias gate.PB PB [expr {$y + 0.53 + 0.55}]
-share bias nbp.drain
 lassign $size(XMNS) w l n
+row bias VIN.bias VIN [expr {$y - 2.25}]
+row bias gate.PB PB [expr {$y + double($w) / $n / 2.0 + 0.32 + 0.55}]
+share bias nbp.drain
 set x [expr {$left + $ring_width + $margin + [half_width $n $l]}]
 single bias pfet_01v8 XMNS $x $y nbp.drain VIN.bias gate.PB
 ring bias nsd
