@@ -5,7 +5,7 @@ module ldo_model #(
 
     // divider
     parameter real BETA = 0.5,
-    parameter real R_DIV = 3.002e5,
+    parameter real R_DIV = 2.674e5,
 
     // pass device: source-gate voltage at 12 uA, 200 uA and 2 mA
     parameter real VSG_LOW = 0.5071,

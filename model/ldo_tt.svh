@@ -1,7 +1,7 @@
 // parameters of ldo_model at tt, written by model/params.tcl from the block benches of the model bench
 `define LDO_PARAMETERS \
     .BETA(0.5), \
-    .R_DIV(300197), \
+    .R_DIV(267417), \
     .VSG_LOW(0.507083), \
     .VI_LOW(1.20192), \
     .VG_LOW(1.29292), \
