@@ -646,3 +646,20 @@ Attempts, each an ngspice run of the powerup and supply decks that `signoff sim`
 8. Half of the pull-down boosted through a capacitor from the sense node, which rises as the follower starves (50 fF, ideal 2 MOhm bias): ends it with no phase margin lost; 1 MOhm still holds and 500 kOhm lets the oscillation through.
 
 The cells hold attempt 8 in drawn form. The steady pull-down is gone, and the whole pull-down is a mirror (1.4/1) of a diode (0.42/8) on nbp, which a narrow, long pfet (0.42/18) feeds with 35 nA to 55 nA from PB, so that nbp sits 0.55 MOhm to 1.2 MOhm from ground; a cap_mim_m3_1 of 8 by 8 um over the buffer couples the sense node to nbp. With no load the pull-down rests at 0.48 uA (ff_hot, 1.6 V) to 0.87 uA (ss_cold, 1.95 V), against 0.83 uA to 1.06 uA for the steady one, and the sink draws 4 pA at rest at ss_cold and 1.6 V, against 8 pA before (operating points of the extracted netlist at the five corners). Two drawn versions came first. A 0.5 uA steady half beside a 1.5/2 mirror settled RANGE low, but RANGE high still oscillated at 1.0 mA to 1.3 mA on the power-up above. The boosted pull-down alone at 1.6/1 settled both ranges, but in the whole sign-off run the power-up with no load and a 10 us ramp took 20.9 us at ss_cold (row power_up, at most 20 us; 18.6 us with the earlier cells), with node I wound 50 mV further (1.49 V against 1.44 V) while VOUT fell back from its overshoot, and the sink tripping later. At 1.4/1 it reads 18.9 us. In the whole sign-off run of these cells (revision 99516dc, `make check` in the working tree, started 2026-12-26 19:45 UTC, extracted core), rows power_up_mid_load and supply_step_mid_load hold (0.84 us at most, and 0 mV), the lowest output after a 100 ns input step is at least 1.199 V from 1 mA to 1.5 mA and 1.180 V at 2 mA, the worst power-up stays at tt with no load and a 1 us ramp (19.5 us, 19.2 us before), and the locked margin reads 47.1 deg, phase_margin_supply 45.3 deg, the ground current at 2 mA 117.8 uA and the quiescent current 16.31 uA at tt. One point of phase_margin_5ma, tt, 1.6 V, 5 mA, RANGE high, reads 44.2 deg (57.8 deg before, at least 45); its operating point converges only by ngspice's transient fallback there, before and now, so the figure is not trusted either way, and the row stands on the pending list. Not tried: a bias resistor in place of the diode, whose 1 MOhm would take about 500 squares of res_xhigh_po.
+
+Power-up with no load at tt, -20 C and 1.95 V
+---------------------------------------------
+
+With EN tied to VIN, no load and a 1 us ramp to 1.95 V at tt and -20 C, with typical resistors and capacitors, the output took 20.22 us to come within 2% (limit 20 us), where the cells of revision 8ecfbd3 took 19.80 us. The locked corners run tt only at 1.8 V and 27 C, so the row power_up_tt_cold now runs this point. Its first run, on the cells of revision d2df96f with the extracted core (`signoff sim signoff/ldo.toml powerup --corner tt --at temp=-20 --at vdd=1.95 --at iload=0 --at ramp=1u`), read 20.22 us; at 1.95 V and tt the same deck read 21.7 us at 27 C and at 85 C.
+
+The cause, from the waveforms of that run: VOUT follows VIN through the ramp and peaks at 1.772 V at 2.3 us. With no load it then falls back only at the divider current over the output capacitance, about 35 mV/us, while node I and the gate sit at VIN. Node I leaves the rail only as VOUT passes 1.2 V, near 16 us, and the amplifier, whose tail at no load is its standing 1.5 uA, needs about 130 mV of error before it brings node I down the 0.75 V to where the pass device conducts, so VOUT dips to 1.08 V and re-enters the band at 21.7 us. The boosted pull-down of the recovery sink raised the peak from 1.750 V: after the ramp the sink holds X while the amplifier lifts node I, so Cc loads node I and the pass device turns off later. With the sink removed from the same deck the peak is 1.737 V and the figure 18.4 us; the pull-down's capacitor at 72 fF, its mirror at 1.2/1 and the sink at 1 um to 3 um wide each move it by at most 0.1 us.
+
+Attempts, each an ngspice run of the powerup deck of that run with the extracted netlist edited as named, and the loop bench (`signoff sim signoff/ldo.toml loop --at iload=10u,50u`, five corners, both supplies and ranges) where named:
+
+1. The amplifier's standing tail at 1.75 uA (XMT 7/2): 19.56 us, but phase_margin_5ma reads 44.5 deg at ff_hot, 1.6 V and 10 uA (at least 45; 45.2 deg before).
+2. The standing tail at 2 uA (XMT 8/2): 18.84 us, peak 1.738 V, but the locked phase margin reads 44.96 deg at fs_hot and 50 uA.
+3. The divider from 4 uA to 4.5 uA (segments of 46.2 um instead of 52 um), which speeds the fall from the overshoot: 18.43 us, and at 1.95 V and tt 19.68 us at 27 C and 19.60 us at 85 C.
+
+A clamp of node I does not serve: an ideal one at VIN less 0.35 V or 0.5 V gave 18.9 us and 18.1 us, but with no load node I regulates within 0.1 V of VIN at ff and fs, 85 C and 1.95 V (1.855 V and 1.895 V), so no fixed level fits every corner. A larger divider settles faster (17.8 us at 4.7 uA, 17.5 us at 4.8 uA), but which operating points converge only by ngspice's transient fallback moves with it: the whole sign-off run at 4.7 uA (`make check` in the working tree) had fifteen such points, eleven of them at ss_cold, against eight at 4 uA, and at 4.8 uA the loop bench's point at sf_cold, 1.95 V, 2 mA with RANGE high fell back onto a false state with VOUT at 0.44 V and the limit acting. Every deck of that run except the line bench, cut after its first analysis and rerun with 4.5 uA, fell back at seven points, the seven that the whole run of the cells below then showed.
+
+The cells hold attempt 3. In the whole sign-off run of these cells (revision 78d6363, `.ci/run` in a clean clone, started 2026-12-27 00:35 UTC, extracted core), power_up_tt_cold reads 18.43 us, the worst of power_up 17.79 us (tt, no load, 1 us ramp; 19.54 us before), and power_up_mid_load and the supply rows with 100 ns edges hold as before. The divider costs 0.52 uA of quiescent current at tt (16.83 uA) and brings iq_5ma to 29.08 uA at ff_hot and the ground current at 2 mA to 118.39 uA there (limits 30 uA and 120 uA). The locked phase margin reads 47.1 deg, phase_margin_supply 45.2 deg, phase_margin_5ma 45.6 deg, and the no-load margin 37.7 deg at sf_cold, 1.95 V (36.3 deg before, still unmet). The unloaded output at fs_hot, 1.95 V falls from 1.2175 V to 1.2142 V. The crossings were not run again, so the power-up at their 1.95 V points is not known for these cells.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Cases 29 to 37 carry the findings of the reviews of the finished specification and of the plan for recovery, and cases 38 to 42 come from a review of the recovery sink and the current limit by simulation on the schematic. Cases 43 to 47 carry the findings of the review of the plan for the 5 mA range, cases 48 to 50 come from a review of the 5 mA range by simulation, cases 51 and 52 from the work on the relaxation after a supply step with RANGE high, case 53 from the range sweep, case 54 from a reading of the documents against the runs, and case 55 from runs at loads between the rated ones. Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
+The architecture (Architecture of the capless 1.2 V regulator) was reviewed against the specification before the first circuit, and again in a second reading (cases 8 and 9). The changes that the first circuits made to it were reviewed in the same way by hand, without simulation (cases 11 to 16). The drawn core was reviewed afresh with simulations at the worst corners (cases 25 to 28). Cases 29 to 37 carry the findings of the reviews of the finished specification and of the plan for recovery, and cases 38 to 42 come from a review of the recovery sink and the current limit by simulation on the schematic. Cases 43 to 47 carry the findings of the review of the plan for the 5 mA range, cases 48 to 50 come from a review of the 5 mA range by simulation, cases 51 and 52 from the work on the relaxation after a supply step with RANGE high, case 53 from the range sweep, case 54 from a reading of the documents against the runs, case 55 from runs at loads between the rated ones, and case 56 from a power-up at a supply and temperature that the locked corners do not pair. Each failing case below names the bench and row that cover it and, where a figure exists, the worst figure of the whole sign-off run on the schematic (tt, ss_cold and ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,8 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
    * - 19
      - Review of the first circuits, finding 10. Output 1.2467 V at fs_hot with no load, the gate stopping at VIN less 0.19 V.
      - high
-     - The divider draws 4 uA, so the pass device leaks less than the divider current with the gate at VIN less 0.22 V. No standing load was added.
-     - dc bench, project row regulation_light at no load and 10 uA, every corner: worst 1.2192 V at fs_hot with the extracted core; 1.2116 V at the worst crossing.
+     - The divider draws 4.5 uA, more than the pass device leaks with the gate at VIN less 0.22 V. No standing load was added.
+     - dc bench, project row regulation_light at no load and 10 uA, every corner: worst 1.2142 V at fs_hot with the extracted core (revision 78d6363); 1.2116 V at the worst crossing, on earlier cells.
    * - 20
      - Review of the first circuits, finding 11. Phase margin at the other supply (44.1 deg at ss, -20 C, 1.95 V, 2 mA) and at no load (33.7 to 37 deg).
      - high
@@ -287,3 +287,8 @@ The architecture (Architecture of the capless 1.2 V regulator) was reviewed agai
      - high
      - Pull-down boosted from the sense node.
      - Rows power_up_mid_load and supply_step_mid_load.
+   * - 56
+     - Power-up with no load, 1 us ramp, tt, -20 C, 1.95 V: 20.2 us.
+     - low
+     - Divider from 4 uA to 4.5 uA, so the output falls back faster.
+     - Row power_up_tt_cold: 18.43 us.

@@ -26,59 +26,60 @@ Two circuits act only on large disturbances. Part of the buffer's follower is se
 
 ## Results
 
-Figures from the whole sign-off run of revision 99516dc (`make check` in the working tree, whose `signoff run signoff/ldo.toml` started 2026-12-26 19:45 UTC, and `signoff run signoff/ldo_core.toml` run after it at 20:22 UTC, since `make check` stops at the first configuration that fails; the run that the datasheet names), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every transistor row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. Each cell gives the worst figure over the corners, loads and supplies of its row, and where it occurs, and the Source column says whether it comes from the extracted core (with the schematic driver, pass device, divider and bias), the model or the drawn layout; the RANGE high column gives the row of the same name with the suffix _5ma (or _range_high), which runs with RANGE high at the loads and supplies named in signoff/ldo.toml. The model rows compare the real-number model with the transistors at tt, from the model bench of the same run.
+Figures from the whole sign-off run of revision 78d6363 (`.ci/run` in a clean clone, started 2026-12-27 00:35 UTC, whose `make check` ran `signoff run` on signoff/ldo.toml and then on signoff/ldo_core.toml; the run that the datasheet names), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.95 V, 85 C, low), sf_cold (sf, 1.6 V, -20 C, high) and fs_hot (fs, 1.95 V, 85 C, low). Every transistor row runs with the extracted core (ldo_core drawn by `make layout` and extracted by Magic) beside the schematic driver, pass device, divider and bias. signoff's own table labels these "on the schematic", since four of the five cells have no layout; its run folders show the extracted ldo_core in each deck's cells. Each cell gives the worst figure over the corners, loads and supplies of its row, and where it occurs, and the Source column says whether it comes from the extracted core (with the schematic driver, pass device, divider and bias), the model or the drawn layout; the RANGE high column gives the row of the same name with the suffix _5ma (or _range_high), which runs with RANGE high at the loads and supplies named in signoff/ldo.toml. The model rows compare the real-number model with the transistors at tt, from the model bench of the same run.
 
 | Row | Limit | RANGE low (2 mA range) | RANGE high (5 mA range) | Source |
 |---|---|---|---|---|
-| Quiescent current, no load | at most 30 uA (goal 15 uA) | 16.31 uA, tt | 28.46 uA, ff_hot | extracted core |
-| Phase margin, 10 uA to full load (locked: 1.8 V) | at least 45 deg | 47.1 deg, ff_hot, 10 uA | (not a row) | extracted core |
-| Phase margin at 1.6 V and 1.95 V, 10 uA to full load | at least 45 deg | 45.3 deg, ss_cold, 2 mA, 1.95 V | 44.2 deg, tt, 5 mA, 1.6 V, **unmet**, at a point whose operating point converges only by the transient fallback; elsewhere at least 45.2 deg, tt, 10 uA, 1.95 V | extracted core |
-| Phase margin at no load | at least 45 deg | 36.3 deg, sf_cold, no load, 1.95 V, **unmet** | (not a row) | extracted core |
+| Quiescent current, no load | at most 30 uA (goal 15 uA) | 16.83 uA, tt | 29.08 uA, ff_hot | extracted core |
+| Phase margin, 10 uA to full load (locked: 1.8 V) | at least 45 deg | 47.1 deg, fs_hot, 50 uA | (not a row) | extracted core |
+| Phase margin at 1.6 V and 1.95 V, 10 uA to full load | at least 45 deg | 45.2 deg, ss_cold, 2 mA, 1.95 V | 45.6 deg, tt, 10 uA, 1.95 V | extracted core |
+| Phase margin at no load | at least 45 deg | 37.7 deg, sf_cold, no load, 1.95 V, **unmet** | (not a row) | extracted core |
 | Phase margin while the second segment joins (its gate at VIN), 2 mA and 5 mA | at least 45 deg | (not a row) | 31.2 deg, ss_cold, 5 mA, 1.95 V, **unmet** | extracted core |
 | Output at 1.6 V and full load | at least 1.15 V | 1.1989 V, sf_cold, 2 mA, 1.6 V | 1.1990 V, sf_cold, 5 mA, 1.6 V | extracted core |
-| Undershoot, 10 uA to full load (1 us to 2 mA, 2.5 us to 5 mA) | at most 250 mV | 244.8 mV, fs_hot, 1.6 V | 259.2 mV, fs_hot, 2.5 us edges, 5 mA, 1.6 V, **unmet** | extracted core |
-| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 237.7 mV, fs_hot | 258.9 mV, fs_hot, 1.6 V, **unmet** | extracted core |
-| Settling within 10 us of the step | at most 12 mV | below 0.001 mV, ss_cold | 2.5 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V | extracted core |
-| Overshoot on the release from full load | at most 200 mV | 158.8 mV, fs_hot | 321.8 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V, **unmet**; at 1.6 V at the cold corners a release from 2 mA in 1 us (not a row) overshoots further, and the output then falls well below 1.2 V before it settles | extracted core |
-| Settling after each 100 ns load edge | at most 12 mV | 0.021 mV, sf_cold, 100 ns edges | 7.5 mV, sf_cold, 100 ns edges, 5 mA | extracted core |
+| Undershoot, 10 uA to full load (1 us to 2 mA, 2.5 us to 5 mA) | at most 250 mV | 242.4 mV, fs_hot, 1.6 V | 256.7 mV, fs_hot, 2.5 us edges, 5 mA, 1.6 V, **unmet** | extracted core |
+| Undershoot, 10 uA to 2 mA in 1 us | at most 250 mV | 235.2 mV, fs_hot | 256.4 mV, fs_hot, 1.6 V, **unmet** | extracted core |
+| Settling within 10 us of the step | at most 12 mV | below 0.001 mV, ss_cold | 2.6 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V | extracted core |
+| Overshoot on the release from full load | at most 200 mV | 157.0 mV, fs_hot | 321.6 mV, sf_cold, 2.5 us edges, 5 mA, 1.6 V, **unmet**; at 1.6 V at the cold corners a release from 2 mA in 1 us (not a row) overshoots further, and the output then falls well below 1.2 V before it settles | extracted core |
+| Settling after each 100 ns load edge | at most 12 mV | 0.017 mV, sf_cold, 100 ns edges | 6.2 mV, sf_cold, 100 ns edges, 5 mA | extracted core |
 | PSRR at 1 kHz | at least 40 dB | 41.5 dB, sf_cold, 2 mA | 39.3 dB, sf_cold, 5 mA, **unmet** | extracted core |
 | PSRR at 100 kHz | at least 20 dB | 20.7 dB, sf_cold, 2 mA | 15.9 dB, sf_cold, 2 mA, **unmet** | extracted core |
 | Start-up from EN to within 2% | at most 20 us | 7.41 us, sf_cold, 10 uA | 7.44 us, sf_cold, 10 uA | extracted core |
-| Output, no load to full load | 1.17 to 1.23 V | 1.2003 V to 1.2175 V | 1.1990 V to 1.2184 V | extracted core |
+| Output, no load to full load | 1.17 to 1.23 V | 1.2003 V to 1.2142 V | 1.1990 V to 1.2150 V | extracted core |
 | Output at 10 uA and 2 mA, tt | 1.17 to 1.23 V | 1.2004 V to 1.2010 V | (not a row) | extracted core |
 | Output at 1 mA, every corner | 1.17 to 1.23 V | 1.1993 V to 1.2015 V | (not a row) | extracted core |
-| Output at 1 mA, 30 mismatch samples, tt | 1.17 to 1.23 V | 1.1937 V to 1.2080 V | (not a row) | extracted core |
+| Output at 1 mA, 30 mismatch samples, tt | 1.17 to 1.23 V | 1.1937 V to 1.2081 V | (not a row) | extracted core |
 | Dropout at 2 mA, VOUT 1% low | at most 400 mV | 315.5 mV, sf_cold | (not a row) | extracted core |
-| Load regulation, 10 uA to 2 mA | at most 5 mV/mA | 1.148 mV/mA, fs_hot | (not a row) | extracted core |
+| Load regulation, 10 uA to 2 mA | at most 5 mV/mA | 1.096 mV/mA, fs_hot | (not a row) | extracted core |
 | Line regulation, 1.6 to 1.95 V at 2 mA | -6 to 6 mV/V | 0.09429 mV/V to 1.723 mV/V | (not a row) | extracted core |
-| Shutdown current, EN low | at most 5 uA | 1.58 uA, ff_hot | (not a row) | extracted core |
-| Ground current, no load and 10 uA | at most 30 uA | 17.98 uA, ff_hot, 10 uA | (not a row) | extracted core |
-| Ground current, 200 uA to 2 mA | at most 120 uA | 117.82 uA, ff_hot, 2 mA | (not a row) | extracted core |
-| Output late after a 1.6 to 1.95 V input step, peak-to-peak | at most 2 mV | 0 mV at every point | 0.014 mV, sf_cold, 100 ns edges, 2 mA | extracted core |
+| Shutdown current, EN low | at most 5 uA | 1.59 uA, ff_hot | (not a row) | extracted core |
+| Ground current, no load and 10 uA | at most 30 uA | 18.57 uA, ff_hot, 10 uA | (not a row) | extracted core |
+| Ground current, 200 uA to 2 mA | at most 120 uA | 118.39 uA, ff_hot, 2 mA | (not a row) | extracted core |
+| Output late after a 1.6 to 1.95 V input step, peak-to-peak | at most 2 mV | 0 mV at every point | 0.013 mV, sf_cold, 100 ns edges, 2 mA | extracted core |
 | The same after the return to 1.6 V | at most 2 mV | 0 mV at every point | 0.056 mV, sf_cold, 100 ns edges, 5 mA | extracted core |
 | The same at 1 mA to 1.5 mA, 100 ns edges | at most 2 mV | 0 mV at every point | (not a row) | extracted core |
-| Power-up with EN (and RANGE) tied to VIN, to within 2% | at most 20 us | 19.54 us, tt, no load, 1 us ramp | 0.78 us, sf_cold, 5 mA, 1 us ramp | extracted core |
-| The same at 1 mA to 1.2 mA, ss_cold, 1.95 V, 1 us ramp | at most 20 us | 0.84 us, 1 mA | (not a row) | extracted core |
+| Power-up with EN (and RANGE) tied to VIN, to within 2% | at most 20 us | 17.79 us, tt, no load, 1 us ramp | 0.74 us, sf_cold, 5 mA, 1 us ramp | extracted core |
+| The same at 1 mA to 1.2 mA, ss_cold, 1.95 V, 1 us ramp | at most 20 us | 0.86 us, 1 mA | (not a row) | extracted core |
+| The same with no load at tt, -20 C, 1.95 V, 1 us ramp | at most 20 us | 18.43 us | (not a row) | extracted core |
 | Current from VIN into a fault, highest | at most 10 mA; 15 mA with RANGE high | 6.35 mA, sf_cold, 1 Ohm | 10.5 mA, sf_cold, 1 Ohm | extracted core |
 | Current from VIN into a fault, lowest | at least 3 mA; 6 mA with RANGE high | 4.2 mA, fs_hot, 100 Ohm | 6.65 mA, fs_hot, 100 Ohm | extracted core |
-| Output peak after a fault is removed | at most 1.32 V | 1.2888 V, fs_hot, 1 Ohm | 1.5643 V, sf_cold, 100 Ohm, **unmet** | extracted core |
-| Fault removed to within 2% | at most 20 us | 1.36 us, fs_hot, 1 Ohm | 8.27 us, sf_cold, 100 Ohm | extracted core |
-| Phase margin of the current limit's loop | at least 45 deg | 85.3 deg, ff_hot, 100 Ohm | 54.7 deg, sf_cold, 100 Ohm | extracted core |
+| Output peak after a fault is removed | at most 1.32 V | 1.2868 V, fs_hot, 1 Ohm | 1.5629 V, sf_cold, 100 Ohm, **unmet** | extracted core |
+| Fault removed to within 2% | at most 20 us | 1.32 us, tt, 100 Ohm | 8.03 us, sf_cold, 100 Ohm | extracted core |
+| Phase margin of the current limit's loop | at least 45 deg | 85.3 deg, ff_hot, 100 Ohm | 55.1 deg, sf_cold, 100 Ohm | extracted core |
 | Range change at 1 mA and 2 mA, entering: distance from 1.2 V | at most 60 mV | (not a row) | 43.2 mV, fs_hot, 2 mA | extracted core |
 | Range change, leaving: distance from 1.2 V | at most 60 mV | (not a row) | 16.7 mV, sf_cold, 2 mA | extracted core |
 | Range change, entering: settling from 10 us after the edge | at most 12 mV | (not a row) | 1.5 mV, ss_cold, 1 mA | extracted core |
-| Range change, leaving: settling from 10 us after the edge | at most 12 mV | (not a row) | 6.9 mV, ss_cold, 1 mA | extracted core |
-| Model undershoot against the transistors, tt | at most 20% | 0.07%, tt | 0.32%, tt | model against extracted core |
-| Model release overshoot against the transistors, tt | at most 20% | 8.26%, tt | (not a row) | model against extracted core |
-| Model undershoot from 200 uA against the transistors, tt | at most 20% | 36.31%, tt, **unmet** | (not a row) | model against extracted core |
+| Range change, leaving: settling from 10 us after the edge | at most 12 mV | (not a row) | 6.8 mV, ss_cold, 1 mA | extracted core |
+| Model undershoot against the transistors, tt | at most 20% | 0.14%, tt | 0.29%, tt | model against extracted core |
+| Model release overshoot against the transistors, tt | at most 20% | 7.84%, tt | (not a row) | model against extracted core |
+| Model undershoot from 200 uA against the transistors, tt | at most 20% | 36.55%, tt, **unmet** | (not a row) | model against extracted core |
 | Amplifier gain, FB to node I at its lowest 2 mA level (ldo_core.toml) | at least 48 dB | 44.2 dB, sf_cold, **unmet** | (not a row) | extracted core (ldo_core.toml) |
 | Core area (stretch, no limit) | reported | 6754.4 um2, bounding box of the drawn ldo_core | (not a row) | drawn layout |
 
 The rows of the specification are the quiescent current, the locked phase margin, the output at 1.6 V, the locked undershoot and settling, the PSRR rows, the mismatch and start-up rows, the output at 10 uA and 2 mA and at 1 mA, the model's undershoot and the core's area; the rest are the project's own (signoff/ldo.toml, signoff/ldo_core.toml). The datasheet (doc/datasheet.rst) lists every row with its minimum, typical and maximum in both ranges, and the stretch rows (noise, undershoot from no load, overshoot with 100 ns load edges, the supply step's extremes, the model's own figures). It withdraws the figures of the undershoot with 100 ns load edges, because the loadstep bench's 20 ns maximum time step does not resolve the edge and reads the dip too shallow. The quiescent current misses its 15 uA goal and the phase margin its 60 degree goal. Each unmet row is in signoff/pending with its best figure, and the attempts made on it are in the notes titled Design failures, in doc/. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: everything that failed is pending, so the regulator is not signed off.
 
-The same run noted operating points that converged only by ngspice's transient fallback in the loop, psrr and noise benches, eight points in all, three of them with RANGE low (ss_cold, 2 mA: loop, psrr and noise); they stand open in signoff/pending as operating_points, with their attempts in the design failure notes (Operating points with the segment hold). One of them, tt, 1.6 V, 5 mA with RANGE high, gives the phase margin of 44.2 deg that misses phase_margin_5ma; the same fallback read 57.8 deg there with the cells before the boosted pull-down, and neither figure is trusted.
+The same run noted operating points that converged only by ngspice's transient fallback at seven points, six with RANGE high (dc at tt, 1.6 V, 5 mA; loop at tt, 1.6 V, 1 mA and 5 mA, and at sf_cold, 1.6 V, 5 mA with the segment's gate at VIN; short_loop at sf_cold, 100 Ohm; supply at tt, 5 mA, 100 ns edges) and one with RANGE low (ground at sf_cold, 2 mA). They stand open in signoff/pending as operating_points, with their attempts in the design failure notes (Operating points with the segment hold), and the figures of those runs are not trusted.
 
-The crossings and the range sweep below ran on earlier cells and were not run again after the recovery sink's pull-down changed. At the 24 crossing corners (`make crossings` on the cells of revision 8b013f9, every row of both ranges, recorded in doc/crossings.rst, extracted core), 17 rows miss, each in signoff/pending under crossings. The 2 mA range misses as at revision 44047ff, by a little more (phase margin 43.7 deg at ss, 85 C, 1.95 V, 2 mA; undershoot 254.3 mV at ss, 85 C, 1.6 V, capacitors low; ground current 135.6 uA at ff, -20 C, 1.6 V; the no-load margin), and power-up with no load and a 1 us ramp takes up to 26.7 us at 1.95 V and 85 C. With RANGE high the rows miss where they miss at the locked corners, by more at ss, 85 C, and 88 runs of the range started from a transient operating point, among them a supply rejection of 3.7 dB at tt, 85 C, 1.6 V, 5 mA that is not trusted. The range sweep (`make range-sweep`, doc/range_sweep.rst) found five rows missing outside the points that CI runs, listed under range_sweep.
+The crossings and the range sweep below ran on earlier cells and were not run again after the recovery sink's pull-down and the divider changed. At the 24 crossing corners (`make crossings` on the cells of revision 8b013f9, every row of both ranges, recorded in doc/crossings.rst, extracted core), 17 rows miss, each in signoff/pending under crossings. The 2 mA range misses as at revision 44047ff, by a little more (phase margin 43.7 deg at ss, 85 C, 1.95 V, 2 mA; undershoot 254.3 mV at ss, 85 C, 1.6 V, capacitors low; ground current 135.6 uA at ff, -20 C, 1.6 V; the no-load margin), and power-up with no load and a 1 us ramp takes up to 26.7 us at 1.95 V and 85 C. With RANGE high the rows miss where they miss at the locked corners, by more at ss, 85 C, and 88 runs of the range started from a transient operating point, among them a supply rejection of 3.7 dB at tt, 85 C, 1.6 V, 5 mA that is not trusted. The range sweep (`make range-sweep`, doc/range_sweep.rst) found five rows missing outside the points that CI runs, listed under range_sweep.
 
 ## The 5 mA range
 
