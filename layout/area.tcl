@@ -24,7 +24,7 @@ set blocks {
         XMLC sky130_fd_pr__cap_mim_m3_1     {w 22 l 22}
     }
     divider {
-        XRU  sky130_fd_pr__res_high_po_0p69 {w 0.69 l 52 nx 12 guard 1}
+        XRU  sky130_fd_pr__res_high_po_0p69 {w 0.69 l 46.2 nx 12 guard 1}
         XCF  sky130_fd_pr__cap_mim_m3_1     {w 14 l 14}
     }
     bias {
